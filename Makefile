@@ -1,0 +1,35 @@
+PYTHON ?= python3
+CONFIG := signoff/gyro_readout.toml
+SIM := signoff sim $(CONFIG)
+
+.PHONY: test pytest signoff budget plot crossings dwell
+
+# what CI runs
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
+	signoff run $(CONFIG)
+
+budget:
+	$(PYTHON) budget/error_budget.py
+
+# the channel at typical, ring motion in and baseband out
+plot:
+	$(SIM) function --corner tt
+	$(PYTHON) -m readout.plot build/signoff/gyro_readout.sim.function/spec/function/tt/function.txt doc/channel_tt.png
+
+# shortest benches at the crossings of the specification's ranges, outside CI
+crossings:
+	$(SIM) charge_amp_loop --corner ss_cold
+	$(SIM) post_amp_loop --corner ss_cold
+	$(SIM) lowpass_loop --corner ss_cold
+	$(SIM) demodulator_ron --corner ss_cold
+	$(SIM) supply --corner ff_hot --at vdd=1.08
+	$(SIM) charge_amp_loop --corner ff_hot --at vdd=1.08
+	$(SIM) post_amp_loop --corner ff_hot --at vdd=1.08
+	$(SIM) lowpass_loop --corner ff_hot --at vdd=1.08

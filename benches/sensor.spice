@@ -1,0 +1,32 @@
+* Sensor pair, drive sources and output load of the channel benches
+
+* carriers, anti-phase about vcm
+Vcarp carp_src 0 dc 0.45 ac 0.5 sin(0.45 0.5 {fcarrier})
+Rcarp carp_src carp 50
+Vcarn carn_src 0 dc 0.45 ac 0.5 180 sin(0.45 -0.5 {fcarrier})
+Rcarn carn_src carn 50
+
+* demodulation clock, high while carp is above vcm
+Vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {0.5/fcarrier-1n} {1/fcarrier})
+Rclk clk_src clk 50
+
+* common-mode reference
+Vvcm vcm_src 0 0.45
+Rvcm vcm_src vcm 50
+
+* charge-defined sense capacitors, Q = C(t) * v
+* Each charge is formed on an auxiliary node across 1 F and its current is
+* copied into the electrode by an F source. A ddt() term would vanish in .op,
+* .ac and .noise.
+Bqp qp 0 V = (100e-15 + 0.5e-15*v(delta)) * (v(carp) - v(sense))
+Vqp qp qp_cap 0
+Cqp qp_cap 0 1
+Fqp carp sense Vqp 1
+Bqn qn 0 V = (100e-15 - 0.5e-15*v(delta)) * (v(carn) - v(sense))
+Vqn qn qn_cap 0
+Cqn qn_cap 0 1
+Fqn carn sense Vqn 1
+
+* bond-pad parasitic and output load
+Cpar sense 0 {cpar}
+Cload out 0 2p

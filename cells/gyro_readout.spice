@@ -1,0 +1,17 @@
+* gyro_readout channel, top level
+.subckt gyro_readout vdd vss sense vcm clk out
+
+Xbias vdd vss pbias nbias bias
+Xcharge vdd vss sense vcm ca_out ca_out pbias charge_amp
+Xpost vdd vss ca_out vcm pa_out pa_out pa_inv pa_inv pbias post_amp
+Xdemod vdd vss pa_out pa_inv clk dm_out demodulator
+Xfilter vdd vss dm_out out out pbias lowpass
+
+* inter-block wire loads
+Xwire_pbias pbias vss cparasitic c=60f
+Xwire_ca ca_out vss cparasitic c=20f
+Xwire_pa pa_out vss cparasitic c=20f
+Xwire_inv pa_inv vss cparasitic c=20f
+Xwire_dm dm_out vss cparasitic c=20f
+Xwire_vcm vcm vss cparasitic c=60f
+.ends gyro_readout

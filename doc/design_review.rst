@@ -1,0 +1,146 @@
+Design review
+=============
+
+The channel plan was reviewed before sizing by reviewers who had only the
+requirements and the plan. Each finding below is a case worked through the
+plan that failed, with the fix now carried by the design and the test or run
+that shows it holds. A second reading of the plan added the two cases at the
+end of the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 27 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With CI and R from out to sense inside one cell there is no place to
+       open the charge-amplifier loop. A probe at the port reads load over
+       output impedance (about 530 at 2 MHz), not loop gain. The post-amplifier
+       and low-pass had the same gap.
+     - high
+     - Every feedback cell has an out and an fb port, joined by a wire in
+       gyro_readout. Loop benches put a Middlebrook voltage and current
+       injection between them, so every real load stays in place.
+     - charge_amp_loop, post_amp_loop, lowpass_loop benches; pytest on an
+       ideal two-pole loop against its hand-computed margin
+   * - R2
+     - A unity inverter sharing the 220 MHz gain OTA crosses over near
+       110 MHz at a feedback factor of 1/2, where the pole of the inverting
+       node (two 10 kOhm and 0.4 pF, 80 MHz) leaves 36 to 45 deg of margin.
+     - high
+     - The inverter has its own OTA, compensated for a feedback factor of
+       1/2. A lead capacitor across a feedback resistor cancels the input
+       pole where it falls within three times the crossover.
+     - post_amp_phase_margin and inverter_phase_margin rows at every corner
+   * - R3
+     - At ss_cold the transmission gates see 0.30 to 0.60 V. The PMOS half is
+       off and a 0.13 um NMOS sits at its threshold (about 0.63 V cold with
+       body effect), so Ron moves by orders of magnitude against the
+       Sallen-Key resistor.
+     - high
+     - NMOS switches of L of 1 um or more, sized for Ron below 1% of the
+       Sallen-Key input resistor over that range at ss_cold.
+     - demodulator_ron bench at ss_cold (design notes); nonlinearity row at
+       ss_cold
+   * - R4
+     - A 10 us settle and 5 us average after each staircase step land on the
+       low-pass overshoot at ss_cold (corner near 83 kHz with rppd), reading
+       0.7% of full scale of nonlinearity from settling alone. The offset run
+       began from whichever input the commutator held at the operating point.
+     - high
+     - Low-pass on rppd. The first level of 25 us is discarded, each level
+       settles 20 us and is averaged over 5 us, and an offset sample takes
+       45 us.
+     - transfer and offset rows at ss_cold; one transfer run with twice the
+       dwell (design notes)
+   * - R5
+     - Gain-bandwidth falls 17% at ss_cold with an rppd bias resistor and
+       37% with rhigh. A post-amplifier designed for 220 MHz at typical fails
+       at ss_cold, and a charge amplifier on an rhigh bias reaches only
+       100 MHz.
+     - high
+     - Bias resistor on rppd with the core devices at the inversion level of
+       the input pairs. Targets of 160 MHz (charge amplifier) and 270 MHz
+       (post-amplifier) at typical.
+     - charge_amp_gbw and post_amp_gbw rows at ss_cold; the error budget
+       carries the corner factors
+   * - R6
+     - A sensor written with ddt() contributes nothing in .op, .ac and
+       .noise, so the noise bench's .ac gain is zero and its figure cannot be
+       formed.
+     - medium-high
+     - The sensor charge is formed on an auxiliary node (a B source across
+       1 F whose current an F source copies), which holds in every analysis.
+     - noise bench prints the .ac and transient gains and their agreement;
+       pytest of the sensor on an ideal charge amplifier in .ac and
+       transient
+   * - R7
+     - Tail-current noise moves the input pair's common source, and the loop
+       carries that node's current through Cgs of the input device. An
+       unfiltered 40x mirror of the reference adds about 0.036 aF/rtHz.
+     - medium
+     - pbias is RC-filtered inside the charge amplifier (about 80 kHz).
+     - noise row; the error budget lists the tail term filtered and
+       unfiltered
+   * - R8
+     - The low-pass follower's inputs follow the output to about 0.51 V at
+       +10 fF at ss_cold, which leaves 70 mV for its tail. Its current then
+       drops at one end of the range only and shows as nonlinearity.
+     - medium
+     - Follower pair sized for a gate-source voltage of at most 0.43 V at
+       vcm + 80 mV at ss_cold.
+     - transfer row at ss_cold; headroom record in the design notes
+   * - R9
+     - Phase lag at ss_cold reaches 11.7 deg against the plan's 10 deg
+       (slower post-amplifier, inverter on half of each period, smaller R-CI
+       lead with rhigh 45% higher). The rows still pass.
+     - low
+     - Lag budget of 12 deg with the slow-corner lead, inverter 100 MHz at
+       ss_cold.
+     - sensitivity and parasitic rows at ss_cold
+   * - R10
+     - The 5 MHz stretch row fails at ss_cold (about 4.6 mV/fF), because
+       with the clock in phase with the carrier the lag grows to about
+       31 deg.
+     - low
+     - None within the present scope. The row is a stretch row and stays
+       printed. A fixed designed delay of the demodulation clock is the
+       option once the specification stands.
+     - sensitivity_5mhz stretch row, printed
+   * - R11
+     - The supply table gave 0.90 and 0.60 mA to two uses of one shared OTA,
+       which would draw 1.8 mA.
+     - low
+     - Covered by R2. The inverter has its own OTA.
+     - supply_current row
+   * - R12
+     - A start-up figure means little if the bias drives no load. pbias
+       carries about 20 to 70 pF of mirror gates in the channel.
+     - medium
+     - The start-up bench ramps the supply of the whole channel. The bias
+       drives pbias from its own output diode, so that load stays outside
+       the core loop.
+     - bias_startup row
+   * - S1
+     - A start-up branch too weak to start the core leaves only leakage,
+       which is constant once the ramp ends, so a settling time taken
+       against the run's own final value reads about 1 us and passes.
+     - high
+     - The start-up post-processing reads the core current in amperes
+       through a replica of the bias resistor and fails the run unless that
+       current ends in its working window (5 to 20 uA) before it reports the
+       settling time to 2%.
+     - bias_startup row; pytest cases of a dead bias and of a start-up that
+       never releases; planted fault with a swapped start-up pull-up
+   * - S2
+     - The parasitic row has only a maximum, while more parasitic lowers the
+       sensitivity. A signed change of -2.8% or even -10% would pass. The
+       model agreement row has the same gap.
+     - high
+     - Both figures are sizes of the relative change. The measurement code
+       returns the absolute change.
+     - pytest of the change in both orders of the two inputs

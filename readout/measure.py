@@ -1,0 +1,204 @@
+"""Figures of the channel benches, taken from ngspice wrdata files."""
+
+import warnings
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or sweep from which the figure cannot be formed."""
+
+
+def read_wrdata(path, columns):
+    """Read a wrdata file of `columns` vectors; returns (scale, [vector, ...]).
+
+    wrdata repeats the scale before every vector and writes complex vectors
+    as a real and an imaginary column, so the width tells which it is.
+    """
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.size == 0:
+        raise MeasureError(f"{path}: no data")
+    width = data.shape[1]
+    if width == 2 * columns:
+        step = 2
+    elif width == 3 * columns:
+        step = 3
+    else:
+        raise MeasureError(f"{path}: {width} columns, expected {columns} vectors")
+    scale = data[:, 0]
+    vectors = []
+    for index in range(columns):
+        block = data[:, index * step:(index + 1) * step]
+        if not np.array_equal(block[:, 0], scale):
+            raise MeasureError(f"{path}: vector {index} has another scale")
+        vectors.append(block[:, 1] if step == 2 else block[:, 1] + 1j * block[:, 2])
+    if not all(np.all(np.isfinite(vector)) for vector in vectors):
+        raise MeasureError(f"{path}: non-finite values")
+    return scale, vectors
+
+
+# loop gain
+
+def loop_gain(v_out, v_fb, i_inj):
+    """Middlebrook's double injection.
+
+    v_out and v_fb come from the run with the voltage source between the OTA
+    output (out) and its feedback network (fb) driven; i_inj is the current
+    through that source, from fb to out, when a unit current is injected
+    into fb instead.
+    """
+    t_voltage = -np.asarray(v_out) / np.asarray(v_fb)
+    i_inj = np.asarray(i_inj)
+    t_current = i_inj / (1 - i_inj)
+    return (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
+
+
+def _crossing(freq, magnitude, level):
+    """First frequency where magnitude falls through level, log-interpolated."""
+    above = magnitude >= level
+    if not above[0]:
+        raise MeasureError(f"magnitude starts below {level:g}")
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if falls.size == 0:
+        raise MeasureError(f"magnitude never falls below {level:g}")
+    k = falls[0]
+    x0, x1 = np.log(freq[k]), np.log(freq[k + 1])
+    y0, y1 = np.log(magnitude[k]), np.log(magnitude[k + 1])
+    x = x0 + (np.log(level) - y0) * (x1 - x0) / (y1 - y0)
+    return float(np.exp(x)), k
+
+
+def phase_margin(freq, gain):
+    """Phase margin in degrees and crossover frequency of a loop gain T.
+
+    T is positive at low frequency for negative feedback, so the margin is
+    180 deg plus its unwrapped phase where |T| = 1.
+    """
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain)
+    if freq.size < 3 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency must rise")
+    if np.real(gain[0]) <= 0:
+        raise MeasureError("loop gain is not negative feedback at the lowest frequency")
+    crossover, k = _crossing(freq, np.abs(gain), 1.0)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    w = (np.log(crossover) - np.log(freq[k])) / (np.log(freq[k + 1]) - np.log(freq[k]))
+    phase_at = phase[k] + w * (phase[k + 1] - phase[k])
+    return 180.0 + phase_at, crossover
+
+
+def unity_gain_frequency(freq, gain):
+    """Frequency where |gain| falls through 1."""
+    freq = np.asarray(freq, dtype=float)
+    return _crossing(freq, np.abs(np.asarray(gain)), 1.0)[0]
+
+
+# transient waveforms
+
+def window_mean(time, value, start, stop):
+    """Time average of a waveform with uneven steps over [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside],
+                        [np.interp(stop, time, value)]))
+    return float(np.trapezoid(v, t) / (stop - start))
+
+
+def level_means(time, level, value, average, settling=1):
+    """Mean of value over the last `average` seconds of each constant level.
+
+    Runs of equal level shorter than the average (the points on a step's
+    ramp) are passed over, and the first `settling` levels are dropped.
+    Returns the levels and the means, in the order of the run.
+    """
+    time = np.asarray(time, dtype=float)
+    level = np.round(np.asarray(level, dtype=float), 6)
+    bounds = np.concatenate(([0], np.nonzero(np.diff(level))[0] + 1, [level.size]))
+    runs = [(first, last - 1) for first, last in zip(bounds[:-1], bounds[1:])
+            if time[last - 1] - time[first] >= average]
+    if len(runs) <= settling:
+        raise MeasureError("no level after the settling run")
+    levels, means = [], []
+    for first, last in runs[settling:]:
+        stop = time[last]
+        levels.append(float(level[first]))
+        means.append(window_mean(time, value, stop - average, stop))
+    return np.array(levels), np.array(means)
+
+
+def slope_fit(delta, output):
+    """Least-squares slope of output against delta."""
+    delta = np.asarray(delta, dtype=float)
+    if np.unique(delta).size < 2:
+        raise MeasureError("need at least two distinct levels")
+    return float(np.polyfit(delta, np.asarray(output, dtype=float), 1)[0])
+
+
+def transfer_fit(delta, output, full_scale):
+    """Least-squares slope and largest residual as a share of full scale.
+
+    Returns (slope in output units per delta unit, nonlinearity in percent
+    of |slope| * full_scale).
+    """
+    delta = np.asarray(delta, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if np.unique(delta).size < 3:
+        raise MeasureError("need at least three distinct levels")
+    slope, intercept = np.polyfit(delta, output, 1)
+    residual = output - (slope * delta + intercept)
+    return float(slope), float(100 * np.max(np.abs(residual)) / (abs(slope) * full_scale))
+
+
+def tone_amplitude(time, value, frequency, start, periods):
+    """Amplitude of the tone at `frequency` over whole periods from start."""
+    if periods < 1 or int(periods) != periods:
+        raise MeasureError("periods must be a whole number")
+    stop = start + periods / frequency
+    time = np.asarray(time, dtype=float)
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError("the run is shorter than the periods asked for")
+    stop = min(stop, time[-1])
+    points = 64 * int(periods) * 16
+    grid = np.linspace(start, stop, points, endpoint=False)
+    sample = np.interp(grid, time, np.asarray(value, dtype=float))
+    phase = 2 * np.pi * frequency * grid
+    in_phase = 2 * np.mean(sample * np.cos(phase))
+    quadrature = 2 * np.mean(sample * np.sin(phase))
+    return float(np.hypot(in_phase, quadrature))
+
+
+def settle_time(time, value, final, tolerance):
+    """Last time value lies outside final * (1 +- tolerance).
+
+    Fails where the run ends outside that band, since a signal that never
+    arrives must not read as settled.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    band = abs(final) * tolerance
+    outside = np.abs(value - final) > band
+    if outside[-1]:
+        raise MeasureError("the run ends outside the settling band")
+    if not outside.any():
+        return float(time[0])
+    k = np.nonzero(outside)[0][-1]
+    # the crossing into the band, between step k and k+1
+    v0, v1 = value[k] - final, value[k + 1] - final
+    edge = band if v0 > 0 else -band
+    return float(time[k] + (edge - v0) * (time[k + 1] - time[k]) / (v1 - v0))
+
+
+def change_pct(reference, other):
+    """Size of the relative change from reference to other, in percent."""
+    if reference == 0:
+        raise MeasureError("reference is zero")
+    return float(100 * abs(other - reference) / abs(reference))

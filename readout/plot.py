@@ -1,0 +1,34 @@
+"""Plot the typical channel's output for ring motion: python3 -m readout.plot DATA PNG."""
+
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import measure  # noqa: E402
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m readout.plot function.txt out.png", file=sys.stderr)
+        return 2
+    time, (v_out,) = measure.read_wrdata(argv[0], 1)
+    drive = 10 * np.sin(2 * np.pi * 20e3 * (time - 25e-6)) * (time >= 25e-6)
+    figure, axis = plt.subplots(figsize=(7, 3.2), dpi=100)
+    axis.plot(1e6 * time, 1e3 * (v_out - 0.45), label="out - vcm (mV)")
+    axis.plot(1e6 * time, 6.37 * drive, "--", linewidth=0.8, label="6.37 mV/fF x drive")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("mV")
+    axis.set_title("Channel output, +-10 fF at 20 kHz, tt (schematic)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(argv[1])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,131 @@
+"""Post-processing of the channel benches: python3 -m readout.post BENCH.
+
+Reads the wrdata files that the deck left in $SIGNOFF_DIR (or the current
+folder) and prints each figure as `name = value`. Any file that is missing
+or unreadable ends the run with a non-zero status.
+"""
+
+import glob
+import os
+import sys
+
+import numpy as np
+
+from . import measure
+
+FULL_SCALE_FF = 10.0
+VCM = 0.45
+
+# staircase timing shared with the decks
+AVERAGE_S = 5e-6
+
+# working window of the bias core current over every corner (PTAT over R)
+REFERENCE_UA = (5.0, 20.0)
+
+
+def _path(name):
+    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
+def _print(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def loop():
+    files = sorted(glob.glob(_path("*loop.txt")))
+    if not files:
+        raise measure.MeasureError("no *loop.txt in the run folder")
+    for path in files:
+        prefix = os.path.basename(path)[:-len("loop.txt")]
+        freq, (v_out, v_fb, v_diff, i_inj) = measure.read_wrdata(path, 4)
+        margin, crossover = measure.phase_margin(freq, measure.loop_gain(v_out, v_fb, i_inj))
+        _print(prefix + "phase_margin_deg", margin)
+        _print(prefix + "crossover_mhz", crossover / 1e6)
+        _print(prefix + "gbw_mhz", measure.unity_gain_frequency(freq, v_out / v_diff) / 1e6)
+
+
+def _levels(name, settling=1):
+    time, (v_out, delta) = measure.read_wrdata(_path(name), 2)
+    return measure.level_means(time, delta, v_out, AVERAGE_S, settling)
+
+
+def transfer():
+    slope, nonlinearity = measure.transfer_fit(*_levels("transfer.txt"), FULL_SCALE_FF)
+    _print("sens_mv_per_ff", 1e3 * slope)
+    _print("nonlinearity_pct", nonlinearity)
+
+
+def parasitic():
+    low = 1e3 * measure.slope_fit(*_levels("parasitic_low.txt"))
+    high = 1e3 * measure.slope_fit(*_levels("parasitic_high.txt"))
+    _print("sens_low_mv_per_ff", low)
+    _print("sens_high_mv_per_ff", high)
+    _print("sens_change_pct", measure.change_pct(low, high))
+
+
+def function():
+    time, (v_out,) = measure.read_wrdata(_path("function.txt"), 1)
+    start, frequency = 25e-6, 20e3
+    _print("tone_mv", 1e3 * measure.tone_amplitude(time, v_out, frequency, start, 2))
+
+
+def offset():
+    levels, means = _levels("offset.txt", settling=0)
+    if levels.size != 2 or levels[0] != 0 or levels[1] == 0:
+        raise measure.MeasureError(f"offset run holds levels {levels}, expected 0 then a step")
+    sensitivity = (means[1] - means[0]) / levels[1]
+    _print("offset_mv", 1e3 * (means[0] - VCM))
+    _print("offset_sens_mv_per_ff", 1e3 * sensitivity)
+    _print("offset_ff", (means[0] - VCM) / sensitivity)
+
+
+def noise():
+    _, (gain,) = measure.read_wrdata(_path("noise_ac.txt"), 1)
+    _, (density,) = measure.read_wrdata(_path("noise_density.txt"), 1)
+    time, (v_pa, delta, carrier) = measure.read_wrdata(_path("noise_tran.txt"), 3)
+    frequency = carrier[0]
+    ac_gain = abs(gain[0])
+    if not np.allclose(delta, delta[0]) or delta[0] == 0:
+        raise measure.MeasureError("transient run needs one constant nonzero imbalance")
+    periods = 10
+    start = time[-1] - periods / frequency
+    tran_gain = measure.tone_amplitude(time, v_pa, frequency, start, periods) / abs(delta[0])
+    _print("ac_gain_mv_per_ff", 1e3 * ac_gain)
+    _print("tran_gain_mv_per_ff", 1e3 * tran_gain)
+    _print("gain_agreement_pct", measure.change_pct(tran_gain, ac_gain))
+    _print("output_noise_nv_rthz", 1e9 * density[0])
+    _print("noise_af_rthz", 1e3 * density[0] / ac_gain)
+
+
+def startup():
+    time, (v_resistor, current_scale) = measure.read_wrdata(_path("startup.txt"), 2)
+    current = v_resistor * current_scale
+    final = current[-1]
+    _print("ref_current_ua", 1e6 * final)
+    low, high = REFERENCE_UA
+    if not low <= 1e6 * final <= high:
+        raise measure.MeasureError(
+            f"reference current {1e6 * final:.3g} uA is outside its working window {low:g} to {high:g} uA")
+    _print("settle_us", 1e6 * measure.settle_time(time, current, final, 0.02))
+
+
+BENCHES = {
+    "loop": loop, "transfer": transfer, "parasitic": parasitic,
+    "function": function, "offset": offset, "noise": noise, "startup": startup,
+}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m readout.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]]()
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,63 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "budget"))
+import error_budget as budget  # noqa: E402
+
+TT = budget.CORNERS[0]
+IDEAL = budget.Amplifiers(charge_gbw_hz=1e15, charge_dc_gain=1e12, post_gbw_hz=1e15,
+                          post_dc_gain=1e12, inverter_gbw_hz=1e15, inverter_dc_gain=1e12)
+
+
+def test_ideal_channel_gives_the_nominal_sensitivity_less_the_rc_corner():
+    # 0.5 V / 0.5 pF x 10 x 2/pi = 6.366 mV/fF; 2 MOhm and 0.5 pF at 2 MHz
+    # leave 4.55 deg of lead and 0.3% of magnitude, both costing cos(phase)
+    x = 2 * np.pi * 2e6 * 2e6 * 0.5e-12
+    lead = np.arctan(1 / x)
+    expected = 6.3662 * x / np.hypot(1, x) * np.cos(lead)
+    assert budget.sensitivity_mv_per_ff(2e-12, IDEAL, TT) == pytest.approx(expected, rel=1e-4)
+    assert budget.phase_error_deg(2e-12, IDEAL, TT) == pytest.approx(np.degrees(lead), rel=1e-6)
+    assert np.degrees(lead) == pytest.approx(4.55, abs=0.01)
+
+
+def test_loop_response_at_closed_loop_bandwidth():
+    response = budget.loop_response(10e6, 100e6, 1e9, 0.1)
+    assert abs(response) == pytest.approx(1 / np.sqrt(2), rel=1e-6)
+    assert np.degrees(np.angle(response)) == pytest.approx(-45, abs=1e-4)
+
+
+def test_more_parasitic_lowers_sensitivity():
+    amplifiers = budget.Amplifiers()
+    low = budget.sensitivity_mv_per_ff(0.5e-12, amplifiers, TT)
+    high = budget.sensitivity_mv_per_ff(2e-12, amplifiers, TT)
+    assert high < low
+    assert budget.parasitic_change_pct(amplifiers, TT) == pytest.approx(100 * (low - high) / low)
+
+
+def test_cap_corner_moves_sensitivity_inversely():
+    slow, fast = budget.CORNERS[1], budget.CORNERS[2]
+    assert budget.sensitivity_mv_per_ff(2e-12, IDEAL, slow) < budget.sensitivity_mv_per_ff(2e-12, IDEAL, TT)
+    assert budget.sensitivity_mv_per_ff(2e-12, IDEAL, fast) > budget.sensitivity_mv_per_ff(2e-12, IDEAL, TT)
+
+
+def test_dc_resistor_noise_at_85c():
+    # sqrt(4kT/R) / (2 pi f) / Vs: 0.0158 aF/rtHz for 2 MOhm at 2 MHz
+    assert budget.noise_terms_af()["dc_resistor"] == pytest.approx(0.0158, rel=0.01)
+
+
+def test_matched_input_capacitance_equals_rest_of_node():
+    rest = budget.summing_node_f(2e-12, 0)
+    assert rest == pytest.approx(2.7e-12)
+    assert budget.matched_input_f(2e-12) == pytest.approx(rest, rel=1e-3)
+    # 1.5 pF costs about 4% against the optimum
+    ratio = budget.input_noise_af(1.5e-12) / budget.input_noise_af(rest)
+    assert ratio == pytest.approx(4.2 / 1.5 ** 0.5 / (5.4 / 2.7 ** 0.5), rel=1e-6)
+
+
+def test_pbias_filter_lowers_tail_term():
+    filtered = budget.noise_terms_af()["tail_current"]
+    unfiltered = budget.noise_terms_af(filter_corner_hz=None)["tail_current"]
+    assert unfiltered > 4 * filtered

@@ -1,0 +1,126 @@
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from readout import post
+
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def write(path, *columns):
+    scale = columns[0]
+    np.savetxt(path, np.column_stack([c for vector in columns[1:] for c in (scale, vector)]))
+
+
+def figures(capsys):
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+def test_offset_sign_and_scale(run_folder, capsys):
+    time = np.arange(0, 45e-6, 5e-9)
+    delta = np.interp(time, [0, 25e-6, 25.1e-6, 45e-6], [0, 0, 10, 10])
+    # 6.37 mV above vcm at 0 fF and 6.37 mV/fF: +1 fF
+    write(run_folder / "offset.txt", time, 0.45 + 6.37e-3 * (1 + delta), delta)
+    assert post.main(["offset"]) == 0
+    result = figures(capsys)
+    assert result["offset_ff"] == pytest.approx(1.0, rel=1e-6)
+    assert result["offset_sens_mv_per_ff"] == pytest.approx(6.37, rel=1e-6)
+
+
+def test_offset_refuses_a_run_without_its_step(run_folder):
+    time = np.arange(0, 45e-6, 5e-9)
+    write(run_folder / "offset.txt", time, 0.45 + 0 * time, 0 * time)
+    assert post.main(["offset"]) == 1
+
+
+def test_parasitic_change_both_orders(run_folder, capsys):
+    time = np.arange(0, 75e-6, 5e-9)
+    delta = np.interp(time, [0, 25e-6, 25.1e-6, 50e-6, 50.1e-6, 75e-6], [0, 0, -10, -10, 10, 10])
+    for low, high in ((6.37e-3, 6.0e-3), (6.0e-3, 6.37e-3)):
+        write(run_folder / "parasitic_low.txt", time, 0.45 + low * delta, delta)
+        write(run_folder / "parasitic_high.txt", time, 0.45 + high * delta, delta)
+        assert post.main(["parasitic"]) == 0
+        result = figures(capsys)
+        assert result["sens_change_pct"] == pytest.approx(100 * abs(high - low) / low, rel=1e-4)
+        assert result["sens_change_pct"] > 5
+
+
+def test_startup_settles_and_reads_working_current(run_folder, capsys):
+    time = np.linspace(0, 20e-6, 20001)
+    resistance = 8.6e3
+    current = 10e-6 * (1 - np.exp(-np.clip(time - 0.5e-6, 0, None) / 0.2e-6))
+    write(run_folder / "startup.txt", time, current * resistance, np.full_like(time, 1 / resistance))
+    assert post.main(["startup"]) == 0
+    result = figures(capsys)
+    assert result["ref_current_ua"] == pytest.approx(10, rel=1e-6)
+    assert result["settle_us"] == pytest.approx(0.5 + 0.2 * np.log(50), rel=2e-3)
+
+
+def test_startup_fails_when_bias_stays_dead(run_folder):
+    # leakage only: constant from the end of the ramp, so it "settles" at 1 us
+    time = np.linspace(0, 20e-6, 2001)
+    current = 1e-9 * np.clip(time / 1e-6, 0, 1)
+    write(run_folder / "startup.txt", time, current * 8.6e3, np.full_like(time, 1 / 8.6e3))
+    assert post.main(["startup"]) == 1
+
+
+def test_startup_fails_when_start_up_never_releases(run_folder):
+    time = np.linspace(0, 20e-6, 2001)
+    write(run_folder / "startup.txt", time, np.full_like(time, 0.2), np.full_like(time, 1 / 8.6e3))
+    assert post.main(["startup"]) == 1
+
+
+def test_missing_file_fails(run_folder):
+    for bench in ("loop", "transfer", "parasitic", "function", "offset", "noise", "startup"):
+        assert post.main([bench]) == 1
+
+
+def test_unknown_bench_is_a_usage_error():
+    assert post.main(["nokit"]) == 2
+
+
+def test_ngspice_two_pole_loop_against_hand_value(ngspice, monkeypatch, capsys):
+    folder = ngspice("two_pole_loop.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert post.main(["loop"]) == 0
+    result = figures(capsys)
+
+    # by hand: A(f) beta with beta = 1/2, and the 1k output resistance into
+    # the 20k divider parallel with 1 pF
+    def loop(f):
+        s = 2j * np.pi * f
+        a = 1000 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 30e6))
+        load = 1 / (1 / 20e3 + s * 1e-12)
+        return a * 0.5 * load / (load + 1e3)
+
+    crossover = brentq(lambda f: abs(loop(f)) - 1, 1e4, 1e9)
+    margin = 180 + np.degrees(np.angle(loop(crossover)))
+    assert result["crossover_mhz"] == pytest.approx(crossover / 1e6, rel=5e-3)
+    assert result["phase_margin_deg"] == pytest.approx(margin, abs=0.3)
+    # OTA gain v(out)/vid of the voltage-injection run: with vid = v(fb)/2
+    # and the load current through the output resistance it is -(A + 2 Ro/Z),
+    # so it crosses 1 just under the 1 MHz of the gain-bandwidth product
+    def ota(f):
+        a = 1000 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 30e6))
+        load = 1 / (1 / 20e3 + 2j * np.pi * f * 1e-12)
+        return a + 2 * 1e3 / load
+
+    gbw = brentq(lambda f: abs(ota(f)) - 1, 1e4, 1e7)
+    assert result["gbw_mhz"] == pytest.approx(gbw / 1e6, rel=5e-3)
+    assert 0.95 < gbw / 1e6 < 1.0
+
+
+def test_ngspice_sensor_gives_one_millivolt_per_femtofarad(ngspice, monkeypatch, capsys):
+    folder = ngspice("sensor_check.spice")
+    from readout import measure
+    _, (ac,) = measure.read_wrdata(folder / "sensor_ac.txt", 1)
+    time, (out, delta, carrier) = measure.read_wrdata(folder / "sensor_tran.txt", 3)
+    # 0.5 V carriers on 0.5 pF: 1 mV/fF, less 0.3% for the 2 MOhm
+    assert abs(ac[0]) == pytest.approx(1e-3, rel=0.01)
+    tran = measure.tone_amplitude(time, out, carrier[0], time[-1] - 4 / carrier[0], 4) / delta[0]
+    assert tran == pytest.approx(abs(ac[0]), rel=0.01)
