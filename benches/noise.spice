@@ -16,12 +16,14 @@ Vdelta delta 0 1
 op
 let fc = v(fc)
 let tstep = 0.01 / fc
-ac lin 1 $&fc $&fc
+set carrier = $&fc
+set step = $&tstep
+ac lin 1 $carrier $carrier
 wrdata noise_ac.txt v(xchip.pa_out)
-noise v(xchip.pa_out) Vcarp lin 1 $&fc $&fc
+noise v(xchip.pa_out) Vcarp lin 1 $carrier $carrier
 setplot noise1
 wrdata noise_density.txt onoise_spectrum
-tran $&tstep 8u 0 $&tstep
+tran $step 8u 0 $step
 wrdata noise_tran.txt v(xchip.pa_out) v(delta) v(fc)
 .endc
 .end

@@ -13,9 +13,9 @@ Xreplica replica 0 0 rppd w=2u l=66u
 Vreplica replica 0 0.1
 
 .control
-save v(xchip.xbias.rsrc) i(vreplica)
+save v(xchip.xbias.rsrc) i(vreplica) v(xchip.xbias.kick) v(vdd)
 tran 2n 20u 0 2n
 let siemens = -i(vreplica) / 0.1
-wrdata startup.txt v(xchip.xbias.rsrc) siemens
+wrdata startup.txt v(xchip.xbias.rsrc) siemens v(xchip.xbias.kick) v(vdd)
 .endc
 .end

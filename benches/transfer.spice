@@ -15,7 +15,8 @@ Vdelta delta 0 pwl(0 0 25u 0 25.1u -10 50u -10 50.1u -5 75u -5 75.1u 0 100u 0 10
 save v(out) v(delta) v(fc)
 op
 let tstep = 0.01 / v(fc)
-tran $&tstep 150u 0 $&tstep
+set step = $&tstep
+tran $step 150u 0 $step
 wrdata transfer.txt v(out) v(delta)
 .endc
 .end

@@ -58,6 +58,16 @@ def loop_gain(v_out, v_fb, i_inj):
     return (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
 
 
+def ota_gain(gain, v_fb, v_diff):
+    """OTA gain with its real load, from the loop gain T of double injection.
+
+    The network alone maps v(fb) to the OTA's differential input, so the OTA
+    is T over that ratio. Taking v(out)/v_diff of the voltage-injection run
+    instead would add the injected current through the output impedance.
+    """
+    return np.asarray(gain) * np.asarray(v_fb) / np.asarray(v_diff)
+
+
 def _crossing(freq, magnitude, level):
     """First frequency where magnitude falls through level, log-interpolated."""
     above = magnitude >= level

@@ -22,6 +22,9 @@ AVERAGE_S = 5e-6
 # working window of the bias core current over every corner (PTAT over R)
 REFERENCE_UA = (5.0, 20.0)
 
+# the start-up gate must end below this share of the supply
+START_UP_RELEASED = 0.2
+
 
 def _path(name):
     return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
@@ -38,10 +41,12 @@ def loop():
     for path in files:
         prefix = os.path.basename(path)[:-len("loop.txt")]
         freq, (v_out, v_fb, v_diff, i_inj) = measure.read_wrdata(path, 4)
-        margin, crossover = measure.phase_margin(freq, measure.loop_gain(v_out, v_fb, i_inj))
+        gain = measure.loop_gain(v_out, v_fb, i_inj)
+        margin, crossover = measure.phase_margin(freq, gain)
+        ota = measure.ota_gain(gain, v_fb, v_diff)
         _print(prefix + "phase_margin_deg", margin)
         _print(prefix + "crossover_mhz", crossover / 1e6)
-        _print(prefix + "gbw_mhz", measure.unity_gain_frequency(freq, v_out / v_diff) / 1e6)
+        _print(prefix + "gbw_mhz", measure.unity_gain_frequency(freq, ota) / 1e6)
 
 
 def _levels(name, settling=1):
@@ -98,14 +103,16 @@ def noise():
 
 
 def startup():
-    time, (v_resistor, current_scale) = measure.read_wrdata(_path("startup.txt"), 2)
-    current = v_resistor * current_scale
+    time, (v_resistor, siemens, kick, supply) = measure.read_wrdata(_path("startup.txt"), 4)
+    current = v_resistor * siemens
     final = current[-1]
     _print("ref_current_ua", 1e6 * final)
     low, high = REFERENCE_UA
     if not low <= 1e6 * final <= high:
         raise measure.MeasureError(
             f"reference current {1e6 * final:.3g} uA is outside its working window {low:g} to {high:g} uA")
+    if kick[-1] > START_UP_RELEASED * supply[-1]:
+        raise measure.MeasureError(f"start-up branch still on at the end (kick {kick[-1]:.3g} V)")
     _print("settle_us", 1e6 * measure.settle_time(time, current, final, 0.02))
 
 

@@ -44,6 +44,15 @@ def test_phase_margin_of_two_pole_loop_matches_hand_value():
     assert 45 < margin < 60
 
 
+def test_ota_gain_removes_the_injection_through_output_resistance():
+    freq = np.logspace(3, 9, 301)
+    v_out, v_fb, i_inj, true = injections(freq)
+    v_diff = 0.5 * v_fb
+    ota = measure.ota_gain(measure.loop_gain(v_out, v_fb, i_inj), v_fb, v_diff)
+    # the loaded OTA: A (Z / (Z + Ro)) with Z = 5k and Ro = 1k
+    assert np.allclose(ota, two_pole(freq) * 5 / 6, rtol=1e-9)
+
+
 def test_phase_margin_refuses_positive_feedback():
     freq = np.logspace(3, 9, 101)
     with pytest.raises(measure.MeasureError):

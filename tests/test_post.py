@@ -54,7 +54,9 @@ def test_startup_settles_and_reads_working_current(run_folder, capsys):
     time = np.linspace(0, 20e-6, 20001)
     resistance = 8.6e3
     current = 10e-6 * (1 - np.exp(-np.clip(time - 0.5e-6, 0, None) / 0.2e-6))
-    write(run_folder / "startup.txt", time, current * resistance, np.full_like(time, 1 / resistance))
+    supply = 1.2 * np.clip(time / 1e-6, 0, 1)
+    kick = np.where(time < 0.8e-6, supply, 0.01)
+    write(run_folder / "startup.txt", time, current * resistance, np.full_like(time, 1 / resistance), kick, supply)
     assert post.main(["startup"]) == 0
     result = figures(capsys)
     assert result["ref_current_ua"] == pytest.approx(10, rel=1e-6)
@@ -65,13 +67,25 @@ def test_startup_fails_when_bias_stays_dead(run_folder):
     # leakage only: constant from the end of the ramp, so it "settles" at 1 us
     time = np.linspace(0, 20e-6, 2001)
     current = 1e-9 * np.clip(time / 1e-6, 0, 1)
-    write(run_folder / "startup.txt", time, current * 8.6e3, np.full_like(time, 1 / 8.6e3))
+    supply = 1.2 * np.clip(time / 1e-6, 0, 1)
+    write(run_folder / "startup.txt", time, current * 8.6e3, np.full_like(time, 1 / 8.6e3), 0 * time, supply)
     assert post.main(["startup"]) == 1
 
 
 def test_startup_fails_when_start_up_never_releases(run_folder):
+    # twice the working current is still inside the window; kick stays high
     time = np.linspace(0, 20e-6, 2001)
-    write(run_folder / "startup.txt", time, np.full_like(time, 0.2), np.full_like(time, 1 / 8.6e3))
+    supply = np.full_like(time, 1.08)
+    write(run_folder / "startup.txt", time, np.full_like(time, 0.112), np.full_like(time, 1 / 9.4e3),
+          0.98 * supply, supply)
+    assert post.main(["startup"]) == 1
+
+
+def test_startup_fails_above_working_window(run_folder):
+    time = np.linspace(0, 20e-6, 2001)
+    supply = np.full_like(time, 1.2)
+    write(run_folder / "startup.txt", time, np.full_like(time, 0.204), np.full_like(time, 1 / 8.6e3),
+          0 * time, supply)
     assert post.main(["startup"]) == 1
 
 
@@ -102,17 +116,16 @@ def test_ngspice_two_pole_loop_against_hand_value(ngspice, monkeypatch, capsys):
     margin = 180 + np.degrees(np.angle(loop(crossover)))
     assert result["crossover_mhz"] == pytest.approx(crossover / 1e6, rel=5e-3)
     assert result["phase_margin_deg"] == pytest.approx(margin, abs=0.3)
-    # OTA gain v(out)/vid of the voltage-injection run: with vid = v(fb)/2
-    # and the load current through the output resistance it is -(A + 2 Ro/Z),
-    # so it crosses 1 just under the 1 MHz of the gain-bandwidth product
+    # OTA gain with its load: A Z / (Z + Ro), just under the 1 MHz of the
+    # gain-bandwidth product because of the 1k into 20k
     def ota(f):
         a = 1000 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 30e6))
         load = 1 / (1 / 20e3 + 2j * np.pi * f * 1e-12)
-        return a + 2 * 1e3 / load
+        return a * load / (load + 1e3)
 
     gbw = brentq(lambda f: abs(ota(f)) - 1, 1e4, 1e7)
     assert result["gbw_mhz"] == pytest.approx(gbw / 1e6, rel=5e-3)
-    assert 0.95 < gbw / 1e6 < 1.0
+    assert 0.94 < gbw / 1e6 < 0.96
 
 
 def test_ngspice_sensor_gives_one_millivolt_per_femtofarad(ngspice, monkeypatch, capsys):
