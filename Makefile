@@ -25,6 +25,8 @@ plot:
 
 # shortest benches at the crossings of the specification's ranges, outside CI
 crossings:
+	$(SIM) headroom --corner ss_cold
+	$(SIM) headroom --corner ff_hot --at vdd=1.08
 	$(SIM) charge_amp_loop --corner ss_cold
 	$(SIM) post_amp_loop --corner ss_cold
 	$(SIM) lowpass_loop --corner ss_cold
@@ -33,3 +35,8 @@ crossings:
 	$(SIM) charge_amp_loop --corner ff_hot --at vdd=1.08
 	$(SIM) post_amp_loop --corner ff_hot --at vdd=1.08
 	$(SIM) lowpass_loop --corner ff_hot --at vdd=1.08
+
+# the transfer staircase at twice its dwell, to show the figures have settled
+dwell:
+	$(SIM) transfer --corner tt
+	$(SIM) transfer --corner tt --at dwell=50u --out build/dwell

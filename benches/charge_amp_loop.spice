@@ -1,22 +1,16 @@
-charge_amp loop gain and OTA gain-bandwidth with the real load
+charge_amp loop gain and OTA gain-bandwidth in the channel
 .param cpar=2p fcarrier=2meg
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/sensor.spice
 Vdelta delta 0 0
 
+* the channel with the charge-amplifier loop opened between out and fb
+* Its load, the post-amplifier input resistor, hangs on the fb side.
 Xbias vdd 0 pbias nbias bias
 Xdut vdd 0 sense vcm ca_out ca_fb pbias charge_amp
-
-* post_amp input stand-in, 10 kOhm into its virtual ground and a wire
-* Its own 0.45 V source keeps the signal current out of vcm, as the real
-* virtual ground does.
-XRload ca_fb pa_vg 0 rppd w=1u l=38.5u
-Rvg pa_vg pa_vcm 100
-Vpa_vcm pa_vcm 0 0.45
-Cwire ca_fb 0 0.2p
-
-* sensor.spice loads the channel output node, which has no driver here
-Rout out 0 1meg
+Xpost vdd 0 ca_fb vcm pa_out pa_out pa_inv pa_inv pbias post_amp
+Xdemod vdd 0 pa_out pa_inv clk dm_out demodulator
+Xfilter vdd 0 dm_out out out pbias lowpass
 
 * injection between out and fb
 Vinj ca_fb ca_out dc 0 ac 0

@@ -1,40 +1,29 @@
-Sallen-Key follower loop gain
-
-.param fcarrier=2meg cpar=2p
-
+lowpass follower loop gain in the channel
+.param cpar=2p fcarrier=2meg
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/sensor.spice
-
-* no charge amplifier here, so the sense node is held at vcm
 Vdelta delta 0 0
-Vsense sense 0 0.45
 
+* the channel with the follower loop opened between out and fb
 Xbias vdd 0 pbias nbias bias
-Xdm vdd 0 vcm vcm clk dm_out demodulator
-Xlp vdd 0 dm_out out fb pbias lowpass
+Xcharge vdd 0 sense vcm ca_out ca_out pbias charge_amp
+Xpost vdd 0 ca_out vcm pa_out pa_out pa_inv pa_inv pbias post_amp
+Xdemod vdd 0 pa_out pa_inv clk dm_out demodulator
+Xdut vdd 0 dm_out out lp_fb pbias lowpass
 
 * injection pair
-Vinj fb out dc 0 ac 0
-Iinj 0 fb dc 0 ac 0
+Vinj lp_fb out dc 0 ac 0
+Iinj 0 lp_fb dc 0 ac 0
 
 .control
-save vdd out fb xlp.inp xlp.tail vinj#branch
-
-* follower headroom at the top of the output range
-alter vvcm dc = 0.53
-op
-let pair_vgs = v(xlp.tail) - v(xlp.inp)
-let tail_vds = v(vdd) - v(xlp.tail)
-echo "pair_vgs_v = $&pair_vgs"
-echo "tail_vds_v = $&tail_vds"
-alter vvcm dc = 0.45
+save out lp_fb xdut.inp Vinj#branch
 
 alter @Vinj[acmag] = 1
 ac dec 50 10k 5g
 alter @Vinj[acmag] = 0
 alter @Iinj[acmag] = 1
 ac dec 50 10k 5g
-let vid = ac1.v(fb) - ac1.v(xlp.inp)
-wrdata loop.txt ac1.v(out) ac1.v(fb) vid ac2.i(Vinj)
+let vid = ac1.v(lp_fb) - ac1.v(xdut.inp)
+wrdata loop.txt ac1.v(out) ac1.v(lp_fb) vid ac2.i(Vinj)
 .endc
 .end

@@ -1,30 +1,26 @@
-Post-amplifier loop gains, gain -10 stage and unity inverter
-
+post_amp loop gains, gain -10 stage and unity inverter, in the channel
+.param cpar=2p fcarrier=2meg
 Vdd vdd 0 {vdd}
+.include $ROOT/benches/sensor.spice
+Vdelta delta 0 0
 
-* common mode, and the charge amplifier output at rest
-Vvcm vcm_source 0 0.45
-Rvcm vcm_source vcm 50
-Rin_source vcm in 50
-
+* the channel with both post-amplifier loops opened
+* The clock rests low at the operating point, so out_inv drives the low-pass
+* and out sees the open gate's capacitance.
 Xbias vdd 0 pbias nbias bias
-Xdut vdd 0 in vcm out fb out_inv fb_inv pbias post_amp
-
-* demodulator switch and Sallen-Key input resistor, until those cells exist
-XRload out vcm 0 rppd w=1u l=778.2u
-Cload out 0 0.3p
-XRload_inv out_inv vcm 0 rppd w=1u l=778.2u
-Cload_inv out_inv 0 0.3p
+Xcharge vdd 0 sense vcm ca_out ca_out pbias charge_amp
+Xdut vdd 0 ca_out vcm pa_out pa_fb pa_inv pa_inv_fb pbias post_amp
+Xdemod vdd 0 pa_fb pa_inv_fb clk dm_out demodulator
+Xfilter vdd 0 dm_out out out pbias lowpass
 
 * injection pairs
-Vinj fb out dc 0 ac 0
-Iinj 0 fb dc 0 ac 0
-Vinj_inv fb_inv out_inv dc 0 ac 0
-Iinj_inv 0 fb_inv dc 0 ac 0
-
-.save v(out) v(fb) v(vcm) v(xdut.sum) v(out_inv) v(fb_inv) v(xdut.sum_inv) i(Vinj) i(Vinj_inv)
+Vinj pa_fb pa_out dc 0 ac 0
+Iinj 0 pa_fb dc 0 ac 0
+Vinj_inv pa_inv_fb pa_inv dc 0 ac 0
+Iinj_inv 0 pa_inv_fb dc 0 ac 0
 
 .control
+save pa_out pa_fb pa_inv pa_inv_fb vcm xdut.sum xdut.sum_inv Vinj#branch Vinj_inv#branch
 alter @Vinj[acmag] = 1
 ac dec 50 10k 5g
 alter @Vinj[acmag] = 0
@@ -38,9 +34,8 @@ alter @Iinj_inv[acmag] = 1
 ac dec 50 10k 5g
 
 let vid = ac1.v(xdut.sum) - ac1.v(vcm)
-wrdata loop.txt ac1.v(out) ac1.v(fb) vid ac2.i(Vinj)
+wrdata loop.txt ac1.v(pa_out) ac1.v(pa_fb) vid ac2.i(Vinj)
 let vid_inv = ac3.v(xdut.sum_inv) - ac3.v(vcm)
-wrdata inverter_loop.txt ac3.v(out_inv) ac3.v(fb_inv) vid_inv ac4.i(Vinj_inv)
+wrdata inverter_loop.txt ac3.v(pa_inv) ac3.v(pa_inv_fb) vid_inv ac4.i(Vinj_inv)
 .endc
-
 .end

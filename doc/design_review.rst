@@ -93,7 +93,8 @@ end of the table.
      - medium
      - Follower pair sized for a gate-source voltage of at most 0.43 V at
        vcm + 80 mV at ss_cold.
-     - transfer row at ss_cold; headroom record in the design notes
+     - transfer row at ss_cold; headroom bench at ss_cold and at ff_hot
+       with 1.08 V (design notes)
    * - R9
      - Phase lag at ss_cold reaches 11.7 deg against the plan's 10 deg
        (slower post-amplifier, inverter on half of each period, smaller R-CI
@@ -132,8 +133,9 @@ end of the table.
      - high
      - The start-up post-processing reads the core current in amperes
        through a replica of the bias resistor and fails the run unless that
-       current ends in its working window (5 to 20 uA) before it reports the
-       settling time to 2%.
+       current ends in its working window (5 to 20 uA), and that the
+       start-up node has released, before it reports the settling time to 2%
+       of that working current.
      - bias_startup row; pytest cases of a dead bias and of a start-up that
        never releases; planted fault with a swapped start-up pull-up
    * - S2

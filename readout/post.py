@@ -103,16 +103,31 @@ def noise():
 
 
 def startup():
+    """Settling of the bias core current to 2% of its working value.
+
+    The working value is the current at the end of the run, accepted only
+    where it lies in the working window and the start-up gate has released.
+    A bias that stays dead, or starts in a wrong state, has not settled
+    within the run: settle_us then prints the run's length, a lower bound
+    that fails the row, and the reason goes to stderr.
+    """
     time, (v_resistor, siemens, kick, supply) = measure.read_wrdata(_path("startup.txt"), 4)
     current = v_resistor * siemens
     final = current[-1]
     _print("ref_current_ua", 1e6 * final)
+    _print("kick_share", kick[-1] / supply[-1])
     low, high = REFERENCE_UA
+    reasons = []
     if not low <= 1e6 * final <= high:
-        raise measure.MeasureError(
-            f"reference current {1e6 * final:.3g} uA is outside its working window {low:g} to {high:g} uA")
+        reasons.append(f"reference current {1e6 * final:.3g} uA is outside its working window {low:g} to {high:g} uA")
     if kick[-1] > START_UP_RELEASED * supply[-1]:
-        raise measure.MeasureError(f"start-up branch still on at the end (kick {kick[-1]:.3g} V)")
+        reasons.append(f"start-up branch still on at the end (kick {kick[-1]:.3g} V)")
+    if reasons:
+        for reason in reasons:
+            print(f"not settled: {reason}", file=sys.stderr)
+        print("settle_us below is the run's length, a lower bound", file=sys.stderr)
+        _print("settle_us", 1e6 * time[-1])
+        return
     _print("settle_us", 1e6 * measure.settle_time(time, current, final, 0.02))
 
 

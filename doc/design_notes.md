@@ -15,3 +15,59 @@ The output copies sit at a drain voltage of about 0.75 V against 0.33 V on the c
 ### A missing start-up branch is not seen on a 1 us ramp
 
 The first planted start-up fault tied the start-up pull-down to the wrong gate, and a second removed the start-up device. Both channels still started within 1 us on the ramp, because pcore lags the rising supply on its own junction capacitance and turns the PMOS mirror on. The start-up branch matters for slow ramps, which the bench does not make. The planted fault is therefore a start-up branch that never releases (pull-up drawn as a switch), which the bench catches through the working-current window.
+
+### The follower's headroom print sat in a loop bench
+
+The first low-pass loop bench also printed the follower's |Vgs| and tail Vds at vcm + 80 mV, as bare node differences. These figures moved to a bench of their own (headroom), which prints for every OTA the saturation margin |Vds| − |Vdsat| of the pair and of the tail from the model's own saturation voltage, so a device that leaves saturation reads below zero.
+
+### A dead bias read as settled
+
+Taken against the run's own final value, a bias left at leakage current settles within the ramp, so the start-up row passed a dead channel (design review, case S1). The start-up measurement now accepts the final current as the working value only where it lies in the 5 to 20 uA window and the start-up gate has released; otherwise settle_us is the run's length, a lower bound that fails the row. The first version of that check ended the measurement with an error instead, which `signoff run` counts as no value rather than as a failed row, so the planted start-up fault was not seen as caught. Two rows of the project's own configuration (bias_working_current, bias_startup_released) print the window and the gate.
+
+## Runs at the crossings (outside CI)
+
+Commands: `make crossings` (loop benches at ss_cold and at ff_hot with 1.08 V, the headroom bench at the same two points, the demodulator's Ron at ss_cold, the supply current at ff_hot with 1.08 V) and `make dwell`. Each is `signoff sim signoff/gyro_readout.toml BENCH --corner C [--at vdd=1.08]` on the schematic, run on 2026-12-22.
+
+### Headroom of the OTA input pairs and tails
+
+Saturation margin |Vds| − |Vdsat| in volts, with the PMOS pair's |Vgs|, at rest (headroom bench, schematic). The low-pass follower is also read with its input at vcm + 80 mV (lp at +80 mV).
+
+| OTA | | tt | ss_cold | ff_hot | ff_hot, 1.08 V |
+|---|---|---|---|---|---|
+| charge amplifier | pair \|Vgs\| | 0.397 | 0.457 | 0.333 | 0.321 |
+| | pair margin | 0.219 | 0.341 | 0.074 | 0.103 |
+| | tail margin | 0.211 | 0.068 | 0.360 | 0.138 |
+| post-amplifier | pair \|Vgs\| | 0.436 | 0.480 | 0.387 | 0.371 |
+| | pair margin | 0.287 | 0.378 | 0.175 | 0.200 |
+| | tail margin | 0.172 | 0.045 | 0.306 | 0.087 |
+| inverter | pair \|Vgs\| | 0.418 | 0.466 | 0.365 | 0.351 |
+| | pair margin | 0.363 | 0.427 | 0.282 | 0.297 |
+| | tail margin | 0.189 | 0.059 | 0.327 | 0.107 |
+| low-pass follower | pair \|Vgs\| | 0.334 | 0.405 | 0.260 | 0.251 |
+| | pair margin | 0.315 | 0.384 | 0.225 | 0.240 |
+| | tail margin | 0.276 | 0.119 | 0.445 | 0.217 |
+| lp at +80 mV | pair \|Vgs\| | 0.333 | 0.404 | 0.259 | 0.250 |
+| | pair margin | 0.397 | 0.466 | 0.310 | 0.324 |
+| | tail margin | 0.197 | 0.041 | 0.364 | 0.137 |
+
+Every pair and tail stays in saturation at every point. The thin ones are the tails at ss_cold: 45 mV in the post-amplifier, 59 mV in the inverter, 68 mV in the charge amplifier and 41 mV in the follower at vcm + 80 mV. With vcm fixed at 0.45 V and a PMOS pair, 1.08 V leaves about 0.15 V across the tail once the pair's |Vgs| of 0.46 to 0.48 V is taken. All loop figures still hold there (below), but these tails are the first place to look when a block is polished: a wider tail for a lower Vdsat, or a pair further into weak inversion.
+
+### Loops at the crossings
+
+| Bench | ss_cold | ff_hot, 1.08 V |
+|---|---|---|
+| charge_amp_loop, 0.5 pF: PM / GBW | 71.0 deg / 264.6 MHz | 67.7 deg / 366.8 MHz |
+| charge_amp_loop, 2 pF: PM / GBW | 77.0 deg / 262.6 MHz | 74.5 deg / 365.3 MHz |
+| post_amp_loop: PM / GBW | 73.3 deg / 257.8 MHz | 62.4 deg / 368.3 MHz |
+| post_amp_loop, inverter: PM | 76.3 deg | 62.2 deg |
+| lowpass_loop: PM | 79.5 deg | 72.1 deg |
+
+Supply current at ff_hot with 1.08 V: 2.85 mA (supply bench).
+
+### Demodulator on-resistance
+
+Over inputs of 0.30 to 0.60 V at ss_cold, the highest on-resistance of a transmission gate is 1.10 kOhm, 0.39% of the Sallen-Key input resistor (283 kOhm at tt, more at ss_cold with its wcs resistors), so the switch adds no visible gain error (demodulator_ron bench).
+
+### Transfer at twice the dwell
+
+The transfer staircase dwells 25 us at each level and averages its last 5 us. At tt, the deck at its own dwell gives 6.1635 mV/fF and 0.0015% FS; with `--at dwell=50u` it gives 6.1634 mV/fF and 0.0032% FS (5 MHz carrier: 5.9578 and 5.9577 mV/fF). The sensitivity agrees to 0.002%; the nonlinearity moves by about 2 uV of a 127 mV full scale, far inside its 1% limit, so the 25 us dwell has settled.
