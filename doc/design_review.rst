@@ -108,10 +108,12 @@ end of the table.
        with the clock in phase with the carrier the lag grows to about
        31 deg.
      - low
-     - None within the present scope. The row is a stretch row and stays
-       printed. A fixed designed delay of the demodulation clock is the
-       option once the specification stands.
-     - sensitivity_5mhz stretch row, printed
+     - Lag budget held through the gain-bandwidth targets of R5 and the
+       inverter's own OTA. The first channel on transistors meets the row at
+       every corner; its worst, 5.21 mV/fF at ss_cold, is 2.3% above the
+       limit. A fixed designed delay of the demodulation clock stays the
+       option if a polished block loses that margin.
+     - sensitivity_5mhz stretch row, printed by every run
    * - R11
      - The supply table gave 0.90 and 0.60 mA to two uses of one shared OTA,
        which would draw 1.8 mA.

@@ -25,7 +25,9 @@ def main(argv):
     axis.set_title("Channel output, +-10 fF at 20 kHz, tt (schematic)")
     axis.grid(True, alpha=0.3)
     axis.legend(loc="upper right", fontsize=8)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, "run: signoff sim signoff/gyro_readout.toml function --corner tt",
+                fontsize=7, color="0.4")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(argv[1])
     return 0
 

@@ -27,9 +27,34 @@ Every feedback block brings its OTA output (out) and the top of its feedback net
 
 ## Results
 
-The table holds the worst figure over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs) from one `signoff run signoff/gyro_readout.toml` on the schematic. No block is drawn yet, so no figure comes from an extracted layout. The full table of that run is build/signoff/gyro_readout/spec/table.md.
+The table holds the worst figure over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs) from one `signoff run signoff/gyro_readout.toml` on the schematic, run on 2026-12-22, which ended SIGNOFF OPEN with the model row open. No block is drawn yet, so no figure comes from an extracted layout. The full table of that run is build/signoff/gyro_readout/spec/table.md.
 
-RESULTS_TABLE
+| Row | Specification's limit | Worst | Where | View |
+|---|---|---|---|---|
+| Sensitivity, 2 pF parasitic | 5.096 to 7.644 mV/fF | 5.621 mV/fF | ss_cold | schematic |
+| Nonlinearity over ±10 fF | at most 1% FS | 0.011% FS | ss_cold | schematic |
+| Sensitivity change, parasitic 0.5 to 2 pF | at most 2% | 0.87% | ff_hot | schematic |
+| Offset, 3 sigma of 30 mismatch samples | within ±2 fF | 0.67 fF | ss_cold | schematic |
+| Input-referred noise, 2 pF, 85 C | at most 0.1 aF/rtHz | 0.0408 aF/rtHz | tt | schematic |
+| Supply current, 1.2 V, 27 C | at most 3.3 mA | 2.18 mA | tt | schematic |
+| 20 kHz tone for ±10 fF, typical | 50.96 to 76.44 mV | 61.4 mV | tt | schematic |
+| 20 kHz tone for ±10 fF, all corners | 50.96 to 76.44 mV | 55.9 mV | ss_cold | schematic |
+| Charge-amplifier phase margin, 0.5 and 2 pF | at least 55 deg | 69.2 deg | ff_hot, 0.5 pF | schematic |
+| Charge-amplifier GBW | at least 120 MHz | 262.6 MHz | ss_cold, 2 pF | schematic |
+| Post-amplifier phase margin | at least 55 deg | 62.0 deg | ff_hot | schematic |
+| Post-amplifier GBW | at least 220 MHz | 257.8 MHz | ss_cold | schematic |
+| Inverting copy phase margin | at least 55 deg | 62.6 deg | ff_hot | schematic |
+| Sallen-Key buffer phase margin | at least 55 deg | 73.0 deg | ff_hot | schematic |
+| Bias start-up on a 1 us supply ramp | at most 5 us | 0.96 us | ss_cold | schematic |
+| Model sensitivity against the transistors | at most 5% | not measured: no model yet | | |
+| Stretch: sensitivity with a 5 MHz carrier | 5.096 to 7.644 mV/fF | 5.213 mV/fF | ss_cold | schematic |
+| Stretch: noise | at most 0.05 aF/rtHz | 0.0408 aF/rtHz | tt | schematic |
+
+The project's own rows on the start-up bench: the bias core current ends between 5.75 uA (ss_cold) and 14.2 uA, inside its 5 to 20 uA window, and the start-up gate ends at 1.2% of the supply or less (schematic, same run).
+
+![Channel output at typical](doc/channel_tt.png)
+
+The plot is the function bench at tt on the schematic (`make plot`, which runs `signoff sim signoff/gyro_readout.toml function --corner tt`).
 
 ## Sign-off
 
