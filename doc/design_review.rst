@@ -5,7 +5,8 @@ The channel plan was reviewed before sizing by reviewers who had only the
 requirements and the plan. Each finding below is a case worked through the
 plan that failed, with the fix now carried by the design and the test or run
 that shows it holds. A second reading of the plan added the two cases at the
-end of the table.
+end of the table. Figures in the failing cases are hand figures worked from
+the plan, not simulations.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +111,8 @@ end of the table.
      - low
      - Lag budget held through the gain-bandwidth targets of R5 and the
        inverter's own OTA. The first channel on transistors meets the row at
-       every corner; its worst, 5.21 mV/fF at ss_cold, is 2.3% above the
+       every corner; its worst, 5.21 mV/fF at ss_cold (signoff run of
+       2026-12-22, schematic), is 2.3% above the
        limit. A fixed designed delay of the demodulation clock stays the
        option if a polished block loses that margin.
      - sensitivity_5mhz stretch row, printed by every run

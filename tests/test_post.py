@@ -63,39 +63,26 @@ def test_startup_settles_and_reads_working_current(run_folder, capsys):
     assert result["settle_us"] == pytest.approx(0.5 + 0.2 * np.log(50), rel=2e-3)
 
 
-def test_startup_reads_run_length_when_bias_stays_dead(run_folder, capsys):
-    # leakage only: constant from the end of the ramp, so it "settles" at 1 us
+_RAMP = 1.2 * np.clip(np.linspace(0, 20e-6, 2001) / 1e-6, 0, 1)
+
+
+@pytest.mark.parametrize("v_resistor, siemens, kick_share, supply, current_ua", [
+    # dead bias: leakage only, constant from the end of the ramp, so it "settles" at 1 us
+    (1e-9 * 8.6e3 * _RAMP / 1.2, 1 / 8.6e3, 0.0, _RAMP, 1e-3),
+    # stuck start-up: twice the working current is still inside the window, kick stays high
+    (0.112, 1 / 9.4e3, 0.98, 1.08, 0.112 / 9.4e3 * 1e6),
+    # current above the working window, start-up released
+    (0.204, 1 / 8.6e3, 0.0, 1.2, 0.204 / 8.6e3 * 1e6),
+], ids=["dead", "never_releases", "above_window"])
+def test_startup_reads_run_length_when_not_settled(run_folder, capsys, v_resistor, siemens, kick_share,
+                                                   supply, current_ua):
     time = np.linspace(0, 20e-6, 2001)
-    current = 1e-9 * np.clip(time / 1e-6, 0, 1)
-    supply = 1.2 * np.clip(time / 1e-6, 0, 1)
-    write(run_folder / "startup.txt", time, current * 8.6e3, np.full_like(time, 1 / 8.6e3), 0 * time, supply)
+    v_resistor, siemens, supply = (np.broadcast_to(x, time.shape) for x in (v_resistor, siemens, supply))
+    write(run_folder / "startup.txt", time, v_resistor, siemens, kick_share * supply, supply)
     assert post.main(["startup"]) == 0
     result = figures(capsys)
-    assert result["ref_current_ua"] == pytest.approx(1e-3, rel=1e-3)
-    assert result["settle_us"] == pytest.approx(20)
-
-
-def test_startup_reads_run_length_when_start_up_never_releases(run_folder, capsys):
-    # twice the working current is still inside the window; kick stays high
-    time = np.linspace(0, 20e-6, 2001)
-    supply = np.full_like(time, 1.08)
-    write(run_folder / "startup.txt", time, np.full_like(time, 0.112), np.full_like(time, 1 / 9.4e3),
-          0.98 * supply, supply)
-    assert post.main(["startup"]) == 0
-    result = figures(capsys)
-    assert result["ref_current_ua"] == pytest.approx(0.112 / 9.4e3 * 1e6, rel=1e-5)
-    assert result["kick_share"] == pytest.approx(0.98)
-    assert result["settle_us"] == pytest.approx(20)
-
-
-def test_startup_reads_run_length_above_working_window(run_folder, capsys):
-    time = np.linspace(0, 20e-6, 2001)
-    supply = np.full_like(time, 1.2)
-    write(run_folder / "startup.txt", time, np.full_like(time, 0.204), np.full_like(time, 1 / 8.6e3),
-          0 * time, supply)
-    assert post.main(["startup"]) == 0
-    result = figures(capsys)
-    assert result["ref_current_ua"] == pytest.approx(0.204 / 8.6e3 * 1e6, rel=1e-5)
+    assert result["ref_current_ua"] == pytest.approx(current_ua, rel=1e-5)
+    assert result["kick_share"] == pytest.approx(kick_share, abs=1e-9)
     assert result["settle_us"] == pytest.approx(20)
 
 

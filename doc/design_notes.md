@@ -16,6 +16,22 @@ The output copies sit at a drain voltage of about 0.75 V against 0.33 V on the c
 
 The first planted start-up fault tied the start-up pull-down to the wrong gate, and a second removed the start-up device. Both channels still started within 1 us on the ramp, because pcore lags the rising supply on its own junction capacitance and turns the PMOS mirror on. The start-up branch matters for slow ramps, which the bench does not make. The planted fault is therefore a start-up branch that never releases (pull-up drawn as a switch), which the bench catches through the working-current window.
 
+### Wide PMOS fingers raised the threshold
+
+The first charge-amplifier pair used PMOS fingers wider than 10 um, and the model's threshold climbed with finger width. Every PMOS finger is now 10 um or less (ng sets the count).
+
+### The post-amplifier's tail bias ran away on rppd
+
+A long rppd resistor in the RC filter of the tail's gate, a node that only drives gates, let the operating point run away to a wrong solution. The 100 kOhm filter resistor is rhigh instead.
+
+### .noise stopped on a source without an AC value
+
+The noise analysis names the positive carrier as its input, and ngspice stopped the run while that source had no AC magnitude. The carrier sources carry `ac 0.5`, which the .ac gain of the noise bench also uses.
+
+### A carrier frequency of zero in the control block
+
+The first noise and transfer decks stopped with a frequency of 0, because the carrier frequency did not reach the analysis lines of the control block. Each deck now reads it from a B source (fc) after `op` and hands it on through a control variable.
+
 ### The follower's headroom print sat in a loop bench
 
 The first low-pass loop bench also printed the follower's |Vgs| and tail Vds at vcm + 80 mV, as bare node differences. These figures moved to a bench of their own (headroom), which prints for every OTA the saturation margin |Vds| − |Vdsat| of the pair and of the tail from the model's own saturation voltage, so a device that leaves saturation reads below zero.
@@ -71,3 +87,19 @@ Over inputs of 0.30 to 0.60 V at ss_cold, the highest on-resistance of a transmi
 ### Transfer at twice the dwell
 
 The transfer staircase dwells 25 us at each level and averages its last 5 us. At tt, the deck at its own dwell gives 6.1635 mV/fF and 0.0015% FS; with `--at dwell=50u` it gives 6.1634 mV/fF and 0.0032% FS (5 MHz carrier: 5.9578 and 5.9577 mV/fF). The sensitivity agrees to 0.002%; the nonlinearity moves by about 2 uV of a 127 mV full scale, far inside its 1% limit, so the 25 us dwell has settled.
+
+## Error budget against the benches
+
+The error budget (`make budget`) was compared by hand with the signoff run of 2026-12-22 on the schematic.
+
+| Figure | Corner | Budget | Schematic |
+|---|---|---|---|
+| Sensitivity, 2 pF (mV/fF) | tt | 6.117 | 6.164 |
+| | ss_cold | 5.507 | 5.621 |
+| | ff_hot | 6.813 | 6.710 |
+| Change 0.5 to 2 pF (%) | tt | 0.99 | 0.63 |
+| | ss_cold | 1.31 | 0.63 |
+| | ff_hot | 0.64 | 0.87 |
+| Noise, 2 pF, 85 C (aF/rtHz) | tt | 0.0394 | 0.0408 |
+
+Sensitivity agrees within about 2% and noise within 4%. The parasitic change does not follow the budget. The budget takes the loop gain from the GBW alone, so it puts the largest change at ss_cold, while the schematic's largest is at ff_hot, where the OTAs' DC gain is lowest. The budget's loop gain needs the DC gain before it can stand in for that row. This comparison is not repeated by CI.
