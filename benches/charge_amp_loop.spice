@@ -2,6 +2,10 @@ charge_amp loop gain and OTA gain-bandwidth in the channel
 .param cpar=2p fcarrier=2meg
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/sensor.spice
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/post_amp.spice
+.include $ROOT/cells/demodulator.spice
+.include $ROOT/cells/lowpass.spice
 Vdelta delta 0 0
 
 * the channel with the charge-amplifier loop opened between out and fb

@@ -41,13 +41,16 @@ XCc comp out cap_cmim w=25.8u l=25.8u
 
 * feedback network, CI bottom plate on fb
 XCI sense fb cap_cmim w=18.2u l=18.2u
-XR sense fb vss rhigh w=0.5u l=617u
 
-* wire loads
-Xwire_sense sense vss cparasitic c=20f
-Xwire_vcm vcm vss cparasitic c=20f
-Xwire_tail tail vss cparasitic c=20f
-Xwire_stage1 stage1 vss cparasitic c=10f
-Xwire_out out vss cparasitic c=20f
-Xwire_fb fb vss cparasitic c=10f
+* R as eight segments, so the body capacitance is spread along it as in
+* the drawn chain. One device lumps it at the ends, which reads as -9 fF
+* across CI at the carrier.
+XR0 sense r1 vss rhigh w=0.5u l=77.13u
+XR1 r1 r2 vss rhigh w=0.5u l=77.13u
+XR2 r2 r3 vss rhigh w=0.5u l=77.13u
+XR3 r3 r4 vss rhigh w=0.5u l=77.13u
+XR4 r4 r5 vss rhigh w=0.5u l=77.13u
+XR5 r5 r6 vss rhigh w=0.5u l=77.13u
+XR6 r6 r7 vss rhigh w=0.5u l=77.13u
+XR7 r7 fb vss rhigh w=0.5u l=77.13u
 .ends charge_amp
