@@ -2,6 +2,7 @@ charge_amp loop gain and OTA gain-bandwidth in the channel
 .param cpar=2p fcarrier=2meg
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/sensor.spice
+.include $ROOT/cells/gyro_readout.spice
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/post_amp.spice
 .include $ROOT/cells/demodulator.spice
@@ -15,6 +16,7 @@ Xdut vdd 0 sense vcm ca_out ca_fb pbias charge_amp
 Xpost vdd 0 ca_fb vcm pa_out pa_out pa_inv pa_inv pbias post_amp
 Xdemod vdd 0 pa_out pa_inv clk dm_out demodulator
 Xfilter vdd 0 dm_out out out pbias lowpass
+Xwires 0 pbias ca_fb pa_out pa_inv dm_out vcm channel_wires
 
 * injection between out and fb
 Vinj ca_fb ca_out dc 0 ac 0

@@ -1,4 +1,4 @@
-gyro_readout input-referred noise at the carrier
+gyro_readout input-referred noise, demodulated estimate from .noise
 .param cpar=2p fcarrier=2meg
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/sensor.spice
@@ -9,20 +9,61 @@ Bcarrier fc 0 V={fcarrier}
 * 1 fF imbalance, so the .ac output at the carrier is the gain per fF
 Vdelta delta 0 1
 
-* ngspice has no periodic noise analysis, so the density at the
-* post-amplifier output at the carrier, referred through the .ac gain, is an
-* estimate of what the demodulator folds to baseband.
+* commutator and low-pass alone, for the noise they add at baseband
+* Their inputs sit at vcm behind the post-amplifier's output resistance,
+* measured below and drawn with noiseless resistors, so that nothing ahead
+* of the commutator, which it chops away, is counted here. They have their
+* own bias cell for the same reason.
+Vhold hold 0 dc 0.45 ac 0
+Rhold hold bb_in 1 noisy=0
+Rhold_inv hold bb_in_inv 1 noisy=0
+Vclk_hold bb_clk 0 0
+Xbias_bb vdd 0 bb_pbias bb_nbias bias
+Xdemod_bb vdd 0 bb_in bb_in_inv bb_clk bb_dm demodulator
+Xfilter_bb vdd 0 bb_dm bb_out bb_out bb_pbias lowpass
+Cload_bb bb_out 0 2p
+
+* probe of the post-amplifier's output resistance, open in every other run
+Iprobe 0 xchip.pa_out dc 0 ac 0
+
+* ngspice has no periodic noise analysis. The density at the post-amplifier
+* output at the carrier and its odd harmonics, referred through the .ac gain,
+* is an estimate of what the commutator folds to baseband.
 .control
 op
 let fc = v(fc)
 let tstep = 0.01 / fc
+let top = 99 * fc
+let supply = v(vdd)
 set carrier = $&fc
 set step = $&tstep
+set highest = $&top
+set clk_high = $&supply
+
 ac lin 1 $carrier $carrier
 wrdata noise_ac.txt v(xchip.pa_out)
-noise v(xchip.pa_out) Vcarp lin 1 $carrier $carrier
+noise v(xchip.pa_out) Vcarp lin 50 $carrier $highest
 setplot noise1
-wrdata noise_density.txt onoise_spectrum
+wrdata noise_harmonics.txt onoise_spectrum
+
+alter @Iprobe[acmag] = 1
+ac lin 1 20k 20k
+let zout = abs(v(xchip.pa_out))
+alter @Iprobe[acmag] = 0
+echo "post_amp_zout_ohm = $&zout"
+alter Rhold = $&zout
+alter Rhold_inv = $&zout
+alter @Vhold[acmag] = 1
+ac lin 1 20k 20k
+wrdata noise_baseband_gain.txt v(bb_out)
+alter @Vhold[acmag] = 0
+alter Vclk_hold dc = $clk_high
+noise v(bb_out) Vhold lin 1 20k 20k
+wrdata noise_baseband_high.txt onoise_spectrum
+alter Vclk_hold dc = 0
+noise v(bb_out) Vhold lin 1 20k 20k
+wrdata noise_baseband_low.txt onoise_spectrum
+
 tran $step 8u 0 $step
 wrdata noise_tran.txt v(xchip.pa_out) v(delta) v(fc)
 .endc

@@ -2,6 +2,7 @@ post_amp loop gains, gain -10 stage and unity inverter, in the channel
 .param cpar=2p fcarrier=2meg
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/sensor.spice
+.include $ROOT/cells/gyro_readout.spice
 Vdelta delta 0 0
 
 * the channel with both post-amplifier loops opened
@@ -12,6 +13,7 @@ Xcharge vdd 0 sense vcm ca_out ca_out pbias charge_amp
 Xdut vdd 0 ca_out vcm pa_out pa_fb pa_inv pa_inv_fb pbias post_amp
 Xdemod vdd 0 pa_fb pa_inv_fb clk dm_out demodulator
 Xfilter vdd 0 dm_out out out pbias lowpass
+Xwires 0 pbias ca_out pa_fb pa_inv_fb dm_out vcm channel_wires
 
 * injection pairs
 Vinj pa_fb pa_out dc 0 ac 0

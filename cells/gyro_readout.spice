@@ -6,12 +6,17 @@ Xcharge vdd vss sense vcm ca_out ca_out pbias charge_amp
 Xpost vdd vss ca_out vcm pa_out pa_out pa_inv pa_inv pbias post_amp
 Xdemod vdd vss pa_out pa_inv clk dm_out demodulator
 Xfilter vdd vss dm_out out out pbias lowpass
+Xwires vss pbias ca_out pa_out pa_inv dm_out vcm channel_wires
+.ends gyro_readout
 
 * inter-block wire loads
+* A subcircuit of its own, so the loop benches that rebuild the channel
+* around an opened loop load it exactly as here.
+.subckt channel_wires vss pbias ca_out pa_out pa_inv dm_out vcm
 Xwire_pbias pbias vss cparasitic c=60f
 Xwire_ca ca_out vss cparasitic c=20f
 Xwire_pa pa_out vss cparasitic c=20f
 Xwire_inv pa_inv vss cparasitic c=20f
 Xwire_dm dm_out vss cparasitic c=20f
 Xwire_vcm vcm vss cparasitic c=60f
-.ends gyro_readout
+.ends channel_wires

@@ -207,6 +207,36 @@ def settle_time(time, value, final, tolerance):
     return float(time[k] + (edge - v0) * (time[k + 1] - time[k]) / (v1 - v0))
 
 
+# noise of a chopped channel
+
+def demodulated_density(frequency, density, carrier, least_harmonic=15, fall_db=20.0):
+    """Density that a square-wave commutator folds from the carrier's odd harmonics.
+
+    density is the .noise spectrum in V/rtHz at f, 3f, 5f and so on. The
+    square wave weighs harmonic k by 4/(pi k) and the in-phase parts of both
+    sidebands fold together, so each adds 8/(pi^2 k^2) of its power. The sum
+    stops once the density has fallen fall_db below its value at the carrier,
+    and not before least_harmonic. Returns the density at baseband and the
+    last harmonic summed.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size == 0 or frequency.shape != density.shape:
+        raise MeasureError("harmonics and densities do not pair up")
+    harmonic = frequency / carrier
+    odd = np.arange(1, 2 * harmonic.size, 2)
+    if not np.allclose(harmonic, odd, rtol=0, atol=1e-6):
+        raise MeasureError("the spectrum is not taken at 1, 3, 5, ... times the carrier")
+    if np.any(density < 0):
+        raise MeasureError("negative noise density")
+    fallen = (density <= density[0] * 10 ** (-fall_db / 20)) & (odd >= least_harmonic)
+    if not fallen.any():
+        raise MeasureError(f"the density has not fallen {fall_db:g} dB by harmonic {odd[-1]}")
+    last = int(np.argmax(fallen))
+    power = np.sum(8 / (np.pi * odd[:last + 1]) ** 2 * density[:last + 1] ** 2)
+    return float(np.sqrt(power)), int(odd[last])
+
+
 def change_pct(reference, other):
     """Size of the relative change from reference to other, in percent."""
     if reference == 0:

@@ -85,21 +85,45 @@ def offset():
 
 
 def noise():
+    """Input-referred noise of the channel, in aF/rtHz, from .noise.
+
+    The carrier figure is the density at the post-amplifier output at the
+    carrier over the gain per fF there. The demodulated figure adds what the
+    commutator folds from the odd harmonics (measure.demodulated_density)
+    and what the commutator and low-pass add at baseband themselves, both
+    referred through the demodulated gain (2/pi) G.
+    """
     _, (gain,) = measure.read_wrdata(_path("noise_ac.txt"), 1)
-    _, (density,) = measure.read_wrdata(_path("noise_density.txt"), 1)
+    harmonics, (density,) = measure.read_wrdata(_path("noise_harmonics.txt"), 1)
+    _, (baseband_gain,) = measure.read_wrdata(_path("noise_baseband_gain.txt"), 1)
+    _, (baseband_high,) = measure.read_wrdata(_path("noise_baseband_high.txt"), 1)
+    _, (baseband_low,) = measure.read_wrdata(_path("noise_baseband_low.txt"), 1)
     time, (v_pa, delta, carrier) = measure.read_wrdata(_path("noise_tran.txt"), 3)
     frequency = carrier[0]
     ac_gain = abs(gain[0])
     if not np.allclose(delta, delta[0]) or delta[0] == 0:
         raise measure.MeasureError("transient run needs one constant nonzero imbalance")
+    if ac_gain == 0 or abs(baseband_gain[0]) == 0:
+        raise measure.MeasureError("zero gain, the noise cannot be referred to the input")
     periods = 10
     start = time[-1] - periods / frequency
     tran_gain = measure.tone_amplitude(time, v_pa, frequency, start, periods) / abs(delta[0])
+
+    demodulated_gain = 2 / np.pi * ac_gain
+    folded, last = measure.demodulated_density(harmonics, density, frequency)
+    baseband = np.sqrt((baseband_high[0] ** 2 + baseband_low[0] ** 2) / 2) / abs(baseband_gain[0])
+    chopped_af = 1e3 * folded / demodulated_gain
+    baseband_af = 1e3 * baseband / demodulated_gain
+
     _print("ac_gain_mv_per_ff", 1e3 * ac_gain)
     _print("tran_gain_mv_per_ff", 1e3 * tran_gain)
     _print("gain_agreement_pct", measure.change_pct(tran_gain, ac_gain))
     _print("output_noise_nv_rthz", 1e9 * density[0])
-    _print("noise_af_rthz", 1e3 * density[0] / ac_gain)
+    _print("carrier_noise_af_rthz", 1e3 * density[0] / ac_gain)
+    _print("harmonics_summed", last)
+    _print("chopped_noise_af_rthz", chopped_af)
+    _print("baseband_noise_af_rthz", baseband_af)
+    _print("noise_af_rthz", np.hypot(chopped_af, baseband_af))
 
 
 def startup():

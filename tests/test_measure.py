@@ -185,3 +185,51 @@ def test_read_wrdata_refuses_garbled(tmp_path, text):
 def test_read_wrdata_refuses_missing(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "absent.txt", 1)
+
+
+# folding of the carrier's odd harmonics
+
+def odd_harmonics(count, carrier=2e6):
+    return carrier * np.arange(1, 2 * count, 2)
+
+
+def test_demodulated_density_of_flat_spectrum_is_the_carrier_density():
+    # flat to 2001 fc, then gone: sum of 8/(pi^2 k^2) over odd k is 1 (pi^2/8 in power)
+    frequency = odd_harmonics(1002)
+    density = np.where(frequency < 2002 * 2e6, 3e-7, 1e-9)
+    folded, last = measure.demodulated_density(frequency, density, 2e6)
+    assert last == 2003
+    assert folded == pytest.approx(3e-7, rel=2e-4)
+
+
+def test_demodulated_density_of_falling_spectrum_stops_at_least_harmonic():
+    # S(k) = S(1) / k^2 has fallen 20 dB by k = 11, but the sum runs to k = 15
+    frequency = odd_harmonics(50)
+    k = frequency / 2e6
+    folded, last = measure.demodulated_density(frequency, 1e-7 / k, 2e6)
+    assert last == 15
+    expected = np.sqrt(np.sum(8 / (np.pi * k[:8]) ** 2 * (1e-7 / k[:8]) ** 2))
+    assert folded == pytest.approx(expected, rel=1e-12)
+    # and the whole series: 8/pi^2 * pi^4/96 = pi^2/12 in power
+    assert folded == pytest.approx(1e-7 * np.pi / np.sqrt(12), rel=1e-4)
+
+
+def test_demodulated_density_runs_until_the_spectrum_has_fallen():
+    frequency = odd_harmonics(50)
+    k = frequency / 2e6
+    density = np.where(k < 31, 2e-7, 1e-8)
+    folded, last = measure.demodulated_density(frequency, density, 2e6)
+    assert last == 31
+    summed = np.sum(8 / (np.pi * k[:15]) ** 2) * 4e-14 + 8 / (np.pi * 31) ** 2 * 1e-16
+    assert folded == pytest.approx(np.sqrt(summed), rel=1e-12)
+
+
+@pytest.mark.parametrize("frequency, density", [
+    (np.arange(1, 51) * 2e6, np.full(50, 1e-7)),                           # every harmonic, not odd ones
+    (odd_harmonics(50), np.full(50, 1e-7)),                                # never falls 20 dB
+    (odd_harmonics(50), np.full(49, 1e-7)),                                # lengths differ
+    (odd_harmonics(50), -1e-7 / (odd_harmonics(50) / 2e6)),                # negative
+], ids=["all_harmonics", "never_falls", "lengths", "negative"])
+def test_demodulated_density_refuses_bad_spectra(frequency, density):
+    with pytest.raises(measure.MeasureError):
+        measure.demodulated_density(frequency, density, 2e6)

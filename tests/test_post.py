@@ -134,3 +134,47 @@ def test_ngspice_sensor_gives_one_millivolt_per_femtofarad(ngspice, monkeypatch,
     assert abs(ac[0]) == pytest.approx(1e-3, rel=0.01)
     tran = measure.tone_amplitude(time, out, carrier[0], time[-1] - 4 / carrier[0], 4) / delta[0]
     assert tran == pytest.approx(abs(ac[0]), rel=0.01)
+
+
+def write_noise_run(folder, gain=9.8e-3, carrier_density=4e-7, baseband_density=1.2e-7, baseband_gain=0.95 - 0.29j):
+    """Files of a noise run with a flat post-amplifier spectrum to 31 fc."""
+    carrier = 2e6
+    np.savetxt(folder / "noise_ac.txt", [[carrier, gain, 0.0]])
+    harmonics = carrier * np.arange(1, 100, 2)
+    write(folder / "noise_harmonics.txt", harmonics, np.where(harmonics < 32 * carrier, carrier_density, 1e-9))
+    np.savetxt(folder / "noise_baseband_gain.txt", [[20e3, baseband_gain.real, baseband_gain.imag]])
+    write(folder / "noise_baseband_high.txt", np.array([20e3]), np.array([baseband_density]))
+    write(folder / "noise_baseband_low.txt", np.array([20e3]), np.array([baseband_density]))
+    time = np.arange(0, 8e-6, 5e-9)
+    write(folder / "noise_tran.txt", time, 0.45 + gain * np.sin(2 * np.pi * carrier * time),
+          np.ones_like(time), np.full_like(time, carrier))
+
+
+def test_noise_refers_folded_and_baseband_parts_to_the_input(run_folder, capsys):
+    write_noise_run(run_folder)
+    assert post.main(["noise"]) == 0
+    result = figures(capsys)
+    assert result["carrier_noise_af_rthz"] == pytest.approx(1e3 * 4e-7 / 9.8e-3, rel=1e-5)
+    assert result["harmonics_summed"] == 33
+    folded = 4e-7 * np.sqrt(np.sum(8 / (np.pi * np.arange(1, 32, 2)) ** 2))
+    chopped = 1e3 * folded / (2 / np.pi * 9.8e-3)
+    baseband = 1e3 * 1.2e-7 / abs(0.95 - 0.29j) / (2 / np.pi * 9.8e-3)
+    assert result["chopped_noise_af_rthz"] == pytest.approx(chopped, rel=1e-5)
+    assert result["baseband_noise_af_rthz"] == pytest.approx(baseband, rel=1e-5)
+    assert result["noise_af_rthz"] == pytest.approx(np.hypot(chopped, baseband), rel=1e-5)
+    assert result["gain_agreement_pct"] < 0.1
+
+
+def test_noise_doubles_with_half_the_gain(run_folder, capsys):
+    write_noise_run(run_folder)
+    assert post.main(["noise"]) == 0
+    full = figures(capsys)["noise_af_rthz"]
+    write_noise_run(run_folder, gain=4.9e-3)
+    assert post.main(["noise"]) == 0
+    assert figures(capsys)["noise_af_rthz"] == pytest.approx(2 * full, rel=1e-5)
+
+
+def test_noise_refuses_a_missing_baseband_run(run_folder):
+    write_noise_run(run_folder)
+    (run_folder / "noise_baseband_low.txt").unlink()
+    assert post.main(["noise"]) == 1
