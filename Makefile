@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/gyro_readout.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test pytest signoff budget plot crossings dwell
+.PHONY: test pytest signoff budget plot crossings dwell layout layout-plot
 
 # what CI runs
 test: pytest signoff
@@ -40,3 +40,10 @@ crossings:
 dwell:
 	$(SIM) transfer --corner tt
 	$(SIM) transfer --corner tt --at dwell=50u --out build/dwell
+
+# the drawn charge-amplifier core, and its picture
+layout:
+	$(or $(PYTHON_EXE),python3) layout/charge_amp.py
+
+layout-plot: layout
+	klayout -zz -r layout/render.py -rd gds=build/gds/charge_amp.gds -rd png=doc/charge_amp_layout.png
