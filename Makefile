@@ -2,7 +2,11 @@ PYTHON ?= python3
 CONFIG := signoff/gyro_readout.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test pytest signoff budget plot crossings dwell layout layout-plot
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSS := signoff sim crossings/gyro_readout.toml
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+.PHONY: test pytest signoff budget plot crossings dwell layout pex layout-plot
 
 # what CI runs
 test: pytest signoff
@@ -10,10 +14,10 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: pex
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 budget:
 	$(PYTHON) budget/error_budget.py
@@ -24,7 +28,7 @@ plot:
 	$(PYTHON) -m readout.plot build/signoff/gyro_readout.sim.function/spec/function/tt/function.txt doc/channel_tt.png
 
 # shortest benches at the crossings of the specification's ranges, outside CI
-crossings:
+crossings: pex
 	$(SIM) headroom --corner ss_cold
 	$(SIM) headroom --corner ff_hot --at vdd=1.08
 	$(SIM) charge_amp_loop --corner ss_cold
@@ -35,6 +39,9 @@ crossings:
 	$(SIM) charge_amp_loop --corner ff_hot --at vdd=1.08
 	$(SIM) post_amp_loop --corner ff_hot --at vdd=1.08
 	$(SIM) lowpass_loop --corner ff_hot --at vdd=1.08
+	for corner in ss_cold_bcs ff_hot_wcs; do \
+	  for bench in headroom charge_amp_loop post_amp_loop lowpass_loop demodulator_ron; do \
+	    $(CROSS) $$bench --corner $$corner --samples 0 || exit 1; done; done
 
 # the transfer staircase at twice its dwell, to show the figures have settled
 dwell:
@@ -43,7 +50,13 @@ dwell:
 
 # the drawn charge-amplifier core, and its picture
 layout:
-	$(or $(PYTHON_EXE),python3) layout/charge_amp.py
+	$(KLAYOUT_PYTHON) layout/charge_amp.py
+
+# the extracted core for the channel benches, with its fingers merged
+pex: layout
+	signoff extract signoff/charge_amp.toml charge_amp
+	mkdir -p build/pex
+	$(PYTHON) layout/merge_fingers.py build/extracted/charge_amp.spice build/pex/charge_amp.spice
 
 layout-plot: layout
 	klayout -zz -r layout/render.py -rd gds=build/gds/charge_amp.gds -rd png=doc/charge_amp_layout.png
