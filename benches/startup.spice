@@ -9,7 +9,7 @@ Vdelta delta 0 0
 * replica of the bias degeneration resistor
 * Its current gives 1/R at this corner and temperature, so the core current
 * reads in amperes. It must keep the geometry of XRS in the bias cell.
-Xreplica replica 0 0 rppd w=2u l=66u
+Xreplica replica 0 0 rppd w=2u l=57.5u
 Vreplica replica 0 0.1
 
 .control

@@ -2,38 +2,51 @@
 .subckt bias vdd vss pbias nbias
 
 * PMOS mirror of the core
-XMP1 nbias pcore vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=1.9p ad=1.9p ps=21.6u pd=21.6u
-XMP2 pcore pcore vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=1.9p ad=1.9p ps=21.6u pd=21.6u
+* L = 8u puts the mirror in strong inversion, where a threshold offset moves
+* its current least. At 20u/4u it still added 0.9% of unit sigma.
+XMP1 nbias pcore vdd vdd sg13_lv_pmos w=20u l=8u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMP2 pcore pcore vdd vdd sg13_lv_pmos w=20u l=8u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * NMOS pair, K = 4 by four repeated unit devices
-* gm/Id near 15 at 10 uA, so the core sits at the input pairs' inversion level
-XMN1 nbias nbias vss vss sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMN2A pcore nbias rsrc vss sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMN2B pcore nbias rsrc vss sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMN2C pcore nbias rsrc vss sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMN2D pcore nbias rsrc vss sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* The 25u/5u unit keeps W/L = 5, so gm/Id stays near 15 as in the OTA pairs.
+* Its 125 um2 of gate holds the pair's share of the unit-current sigma to
+* about 1.8% at ss_cold, against 7.6% with the earlier 5u/1u unit.
+XMN1 nbias nbias vss vss sg13_lv_nmos w=25u l=5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+XMN2A pcore nbias rsrc vss sg13_lv_nmos w=25u l=5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+XMN2B pcore nbias rsrc vss sg13_lv_nmos w=25u l=5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+XMN2C pcore nbias rsrc vss sg13_lv_nmos w=25u l=5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+XMN2D pcore nbias rsrc vss sg13_lv_nmos w=25u l=5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
 
 * degeneration, I = n Vt ln(K) / R, so gm of the copies goes as 1/R
-XRS rsrc vss vss rppd w=2u l=66u
+* l = 57.5u sets the pbias unit at 8.9 uA per 10u of width at tt, as before
+* the resize.
+XRS rsrc vss vss rppd w=2u l=57.5u
 
 * pbias output branch
 * The OTA mirror gates hang tens of pF on pbias. A copy into its own diode
 * keeps that load out of the core loop, which would otherwise settle in
-* several microseconds. Three copies, not four, because their higher Vds
-* adds about 25% to each, so the diode runs at the 10 uA unit's density.
-XMO1 pbias nbias vss vss sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMO2 pbias nbias vss vss sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMO3 pbias nbias vss vss sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMPO pbias pbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=7.5p ad=7.5p ps=86u pd=86u
+* several microseconds. The diode is six 10 uA units wide at L = 0.5u, the
+* OTA mirrors' density, because its own offset reaches every OTA (1.0% of
+* sigma here, 1.2% at four units). Five copies rather than six, because
+* their higher Vds adds about 10% to each.
+XMO1 pbias nbias vss vss sg13_lv_nmos w=25u l=5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+XMO2 pbias nbias vss vss sg13_lv_nmos w=25u l=5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+XMO3 pbias nbias vss vss sg13_lv_nmos w=25u l=5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+XMO4 pbias nbias vss vss sg13_lv_nmos w=25u l=5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+XMO5 pbias nbias vss vss sg13_lv_nmos w=25u l=5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+XMPO pbias pbias vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
 
 * start-up
 * kick idles high through a weak pull-up and pushes current from pcore into
-* nbias until the core conducts, then XMS3 pulls it low.
+* nbias until the core conducts, then XMS3 pulls it low. The long core
+* devices leave nbias near 0.33 V at ss_cold, where a 4u XMS3 could not
+* beat the pull-up, so XMS3 is 20u wide.
 XMS1 pcore kick nbias vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS2 kick vss vdd vdd sg13_lv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMS3 kick nbias vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS3 kick nbias vss vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * wire loads
 Xwire_pbias pbias vss cparasitic c=30f
-Xwire_nbias nbias vss cparasitic c=10f
+Xwire_nbias nbias vss cparasitic c=40f
+Xwire_pcore pcore vss cparasitic c=20f
 .ends bias
