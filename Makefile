@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/gyro_readout.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: test pytest signoff budget plot crossings dwell
+.PHONY: test pytest signoff budget plot crossings dwell slow_ramp
 
 # what CI runs
 test: pytest signoff
@@ -40,3 +40,8 @@ crossings:
 dwell:
 	$(SIM) transfer --corner tt
 	$(SIM) transfer --corner tt --at dwell=50u --out build/dwell
+
+# the start-up bench on a 1 ms supply ramp, outside CI
+slow_ramp:
+	$(SIM) startup --corner ss_cold --at ramp=1m --out build/slow_ramp/ss_cold
+	$(SIM) startup --corner ff_hot --at ramp=1m --out build/slow_ramp/ff_hot

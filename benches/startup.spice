@@ -1,6 +1,6 @@
 gyro_readout bias start-up on a supply ramp
-.param cpar=2p fcarrier=2meg
-Vdd vdd 0 pwl(0 0 1u {vdd})
+.param cpar=2p fcarrier=2meg ramp=1u
+Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 .include $ROOT/benches/sensor.spice
 .include $ROOT/cells/gyro_readout.spice
 Xchip vdd 0 sense vcm clk out gyro_readout
@@ -12,9 +12,20 @@ Vdelta delta 0 0
 Xreplica replica 0 0 rppd w=2u l=57.5u
 Vreplica replica 0 0.1
 
+* run length and step
+* The run ends 19 us after the ramp. The step stays 2 ns on the standard ramp
+* and opens to 5 ns, 100 points a carrier period, on a slow one.
+Bstop tstop 0 V={ramp+19u}
+Bstep tstep 0 V={min(5n, max(2n, ramp/500))}
+
 .control
-save v(xchip.xbias.rsrc) i(vreplica) v(xchip.xbias.kick) v(vdd)
-tran 2n 20u 0 2n
+save v(xchip.xbias.rsrc) i(vreplica) v(xchip.xbias.kick) v(vdd) v(tstop) v(tstep)
+op
+let tend = v(tstop)
+let tmax = v(tstep)
+set stop = $&tend
+set step = $&tmax
+tran $step $stop 0 $step
 let siemens = -i(vreplica) / 0.1
 wrdata startup.txt v(xchip.xbias.rsrc) siemens v(xchip.xbias.kick) v(vdd)
 .endc

@@ -70,7 +70,7 @@ Run the tests (pytest of the measurement code and the error budget, then the who
 
     make test
 
-`make budget` prints the error budget's predictions, and `make crossings` runs the shortest benches at the crossings of the specification's ranges (outside CI). Python needs numpy, scipy, matplotlib and pytest (requirements.txt).
+`make budget` prints the error budget's predictions, `make crossings` runs the shortest benches at the crossings of the specification's ranges, and `make slow_ramp` runs the start-up bench on a 1 ms supply ramp at ss_cold and ff_hot (both outside CI). Python needs numpy, scipy, matplotlib and pytest (requirements.txt).
 
 ## Layout of the repository
 
