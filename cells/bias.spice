@@ -18,8 +18,8 @@ XMN2C pcore nbias rsrc vss sg13_lv_nmos w=25u l=5u ng=5 as=5.5p ad=5.5p ps=32.2u
 XMN2D pcore nbias rsrc vss sg13_lv_nmos w=25u l=5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
 
 * degeneration, I = n Vt ln(K) / R, so gm of the copies goes as 1/R
-* l = 57.5u sets the pbias unit at 8.9 uA per 10u of width at tt, as before
-* the resize.
+* l = 57.5u sets the unit at 9.1 uA per 10u of pbias width at tt, where it
+* was before the resize.
 XRS rsrc vss vss rppd w=2u l=57.5u
 
 * pbias output branch
@@ -28,7 +28,7 @@ XRS rsrc vss vss rppd w=2u l=57.5u
 * several microseconds. The diode is six 10 uA units wide at L = 0.5u, the
 * OTA mirrors' density, because its own offset reaches every OTA (1.0% of
 * sigma here, 1.2% at four units). Five copies rather than six, because
-* their higher Vds adds about 10% to each.
+* their higher Vds adds about 15% to each.
 XMO1 pbias nbias vss vss sg13_lv_nmos w=25u l=5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
 XMO2 pbias nbias vss vss sg13_lv_nmos w=25u l=5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
 XMO3 pbias nbias vss vss sg13_lv_nmos w=25u l=5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
