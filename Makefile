@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSS := signoff sim crossings/gyro_readout.toml
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: test pytest signoff budget plot crossings dwell layout pex layout-plot
+.PHONY: test pytest signoff budget plot crossings dwell layout pex layout-plot slow_ramp
 
 # what CI runs
 test: pytest signoff
@@ -23,7 +23,7 @@ budget:
 	$(PYTHON) budget/error_budget.py
 
 # the channel at typical, ring motion in and baseband out
-plot:
+plot: pex
 	$(SIM) function --corner tt
 	$(PYTHON) -m readout.plot build/signoff/gyro_readout.sim.function/spec/function/tt/function.txt doc/channel_tt.png
 
@@ -44,7 +44,7 @@ crossings: pex
 	    $(CROSS) $$bench --corner $$corner --samples 0 || exit 1; done; done
 
 # the transfer staircase at twice its dwell, to show the figures have settled
-dwell:
+dwell: pex
 	$(SIM) transfer --corner tt
 	$(SIM) transfer --corner tt --at dwell=50u --out build/dwell
 
@@ -60,3 +60,8 @@ pex: layout
 
 layout-plot: layout
 	klayout -zz -r layout/render.py -rd gds=build/gds/charge_amp.gds -rd png=doc/charge_amp_layout.png
+
+# the start-up bench on a 1 ms supply ramp, outside CI
+slow_ramp: pex
+	$(SIM) startup --corner ss_cold --at ramp=1m --out build/slow_ramp/ss_cold
+	$(SIM) startup --corner ff_hot --at ramp=1m --out build/slow_ramp/ff_hot

@@ -40,6 +40,30 @@ The first low-pass loop bench also printed the follower's |Vgs| and tail Vds at 
 
 Taken against the run's own final value, a bias left at leakage current settles within the ramp, so the start-up row passed a dead channel (design review, case S1). The start-up measurement now accepts the final current as the working value only where it lies in the 5 to 20 uA window and the start-up gate has released; otherwise settle_us is the run's length, a lower bound that fails the row. The first version of that check ended the measurement with an error instead, which `signoff run` counts as no value rather than as a failed row, so the planted start-up fault was not seen as caught. Two rows of the project's own configuration (bias_working_current, bias_startup_released) print the window and the gate.
 
+### The noise figure left out what the commutator folds
+
+The first noise bench divided the density at the post-amplifier output at the carrier by the carrier gain (0.0406 aF/rtHz at tt, 85 C). The commutator multiplies by a square wave, so the baseband also receives the in-phase noise of both sidebands of every odd harmonic, weighted 8/(pi^2 k^2) in power, against a signal gain of 2/pi, and the commutator and low-pass add their own noise after the chopping. The noise bench now sweeps .noise over the odd harmonics up to 99 times the carrier and sums them until the density has fallen 20 dB, and at least to the 15th (49 at tt), and adds a .noise of the commutator and low-pass alone at 20 kHz. Their inputs are held at vcm through noiseless resistors of the post-amplifier's measured output resistance (58 ohm at tt), with the clock held high and low in turn. At tt, 85 C, on the schematic: 0.0612 aF/rtHz folded, 0.0186 aF/rtHz at baseband, 0.0640 aF/rtHz in all. The carrier figure stays printed as carrier_noise_af_rthz. The stretch row (0.05 aF/rtHz) is missed on this definition.
+
+### The lumped R read as a smaller CI
+
+The kit's rhigh model puts its body capacitance at its two ends. As one 2 MOhm device, R therefore carried none of the capacitance spread along its length, and at 2 MHz the channel read as if CI were about 9 fF larger. R is now eight series segments, in the netlist and in the drawing. In a scratch .ac run at 2 MHz (tt, schematic) the charge amplifier's gain moved from 0.9847 to 1.0036 mV/fF (+1.9%) and its phase from -177.17 to -177.31 deg, and the post-amplifier output from 9.726 to 9.913 mV/fF. Removing the charge amplifier's own estimated wire loads at the same time moved it by less than 0.01%.
+
+### Mirrored PCells landed one finger width low
+
+pya.DTrans with the mirror flag mirrors about the x axis before the shift, so a flipped device's diffusion sat one finger width below where the script assumed. Its gate contacts landed on the n-well tap strip, and KLayout's DRC reported Cnt.j, CntB and NW.d/NW.e errors. The placement helper now adds the finger width to the shift, so its y is always the lower edge of the diffusion.
+
+### TopMetal1 next to the CI plate
+
+The TopMetal1 strip from the sense via stack entered the top plate of CI 0.36 um from the MIM corner and left a 0.64 um notch against the plate. The deck wants TopMetal1 outside a MIM at least 0.6 um from it and TopMetal1 notches of at least 1.64 um. The strip now enters from the side as a plain rectangle, 0.6 um or more from every MIM corner.
+
+### The via_stack PCell refuses string counts
+
+The kit's via_stack PCell stops with a type error when vn_columns or vn_rows are given as strings. The layout script draws its own cut arrays instead.
+
+### Magic's fingers made the channel ten times slower
+
+Magic writes each finger of a multi-finger PCell as a device of its own, about 400 transistors for the charge amplifier. A loop bench of the channel took 18 s a run against 1.5 s on the schematic, and the transfer bench more than 20 minutes, which the CI time cannot hold with the mismatch rows. layout/merge_fingers.py merges fingers on the same four nets, model and length into one device with the summed width, junction areas and perimeters and ng set to the count, and copies every wiring capacitor. The channel benches run that netlist (the extracted key of its cell), and the core's own configuration runs Magic's netlist as written. The two agree on the transfer (6.2650 against 6.2705 mV/fF at tt) but not on the loop. The merged core reads 69.6 and 76.5 deg and 363 and 367 MHz at tt (0.5 and 2 pF), Magic's fingers 68.7 and 75.5 deg and 340 and 343 MHz. In a two-device test at the pair's operating point, 80 single-finger instances carry about 9% more gate capacitance than one device with ng = 80, although their DC currents and gm agree exactly, so the difference is in the kit model's handling of one finger against many, not in the wiring. Both views are held to the phase-margin row at every corner.
+
 ## Runs at the crossings (outside CI)
 
 Commands: `make crossings` (loop benches at ss_cold and at ff_hot with 1.08 V, the headroom bench at the same two points, the demodulator's Ron at ss_cold, the supply current at ff_hot with 1.08 V) and `make dwell`. Each is `signoff sim signoff/gyro_readout.toml BENCH --corner C [--at vdd=1.08]` on the schematic, run on 2026-12-22.
