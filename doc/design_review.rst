@@ -150,3 +150,85 @@ the plan, not simulations.
      - Both figures are sizes of the relative change. The measurement code
        returns the absolute change.
      - pytest of the change in both orders of the two inputs
+
+Review of the first channel on transistors
+------------------------------------------
+
+The channel that met every row on the schematic was read again with its
+netlists, benches and measurement code, and each case below was worked with
+a short simulation. The figures in the failing cases come from those runs on
+the first channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 27 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The noise figure was the density at the carrier over the carrier
+       gain. The commutator multiplies by a square wave, so the baseband
+       also receives both sidebands of every odd harmonic, and the
+       post-amplifier output is flat to about 30 MHz. The demodulated figure
+       is about 1.5 times the carrier one, and the low-pass after the
+       commutator adds its own unchopped noise (about 0.019 aF/rtHz). The
+       stretch row was printed as met when it was not.
+     - high
+     - noise_af_rthz is the demodulated estimate. The bench sums the
+       in-phase folding of the odd harmonics, 8/(pi^2 k^2) in power, until
+       the density has fallen 20 dB and at least to the 15th, and adds a
+       .noise of the commutator and low-pass alone at 20 kHz, with their
+       inputs held at vcm through the post-amplifier's output resistance.
+       The carrier figure is printed as carrier_noise_af_rthz.
+     - noise and noise_stretch rows; pytest of the sum on a flat spectrum
+       and on a 1/k^2 spectrum, and of the bench's post-processing
+   * - C2
+     - A beta multiplier's current moves with the threshold mismatch of its
+       small core devices. 30 samples at ss_cold gave a sigma of 8% in the
+       unit current that every OTA shares, which put the post-amplifier's
+       gain-bandwidth at 206 MHz at mean less 3 sigma. No loop row carried
+       samples.
+     - medium-high
+     - Larger core, PMOS mirror in strong inversion, five output copies into
+       a six-unit pbias diode: 1.75% at ss_cold. Rows of the project's own
+       hold every loop figure at mean less 3 sigma of 30 samples.
+     - charge_amp, post_amp, inverter and lowpass mismatch rows at every
+       corner; bias_unit bench
+   * - C3
+     - The start-up row could not fail for a missing start-up branch. On the
+       1 us supply ramp the core starts on its junction capacitance alone,
+       and so it does on a 1 ms ramp at ff_hot.
+     - medium
+     - A start-up bench that holds the core in its zero-current state with
+       the supply up, and a row of the project's own on it at every corner.
+     - bias_startup_zero_state row; planted fault that deletes the injector
+       (caught at tt and ss_cold, since leakage starts the core at ff_hot);
+       1 ms ramps at ss_cold and ff_hot in the design notes
+   * - C4
+     - No bench printed the carrier phases or the low-pass phase that the
+       model needs. A model without the low-pass lag of 16 to 20 deg at
+       20 kHz reads 6% low at ss_cold.
+     - medium
+     - Comes with the model, which takes these phases from the block
+       benches at each corner. The noise bench already measures the
+       low-pass gain and phase at 20 kHz for its baseband part.
+     - model_agreement row, pending until the model is built
+   * - C5
+     - The kit's rhigh lumps its body capacitance at its ends, so one
+       2 MOhm device misses the capacitance spread along R. At 2 MHz that
+       reads as about 9 fF on CI, 2% of the sensitivity, which neither the
+       schematic nor an extraction of one device shows.
+     - low-medium
+     - R is eight series segments in the netlist and in the layout.
+     - sensitivity row on the extracted core; the change is in the design
+       notes
+   * - C6
+     - The loop benches rebuilt the channel without the top-level wire
+       loads, so their real load was not the channel's.
+     - low
+     - The top-level wire loads are a subcircuit of their own, which
+       gyro_readout and every loop bench instantiate.
+     - loop rows and their mismatch rows
