@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSS := signoff sim crossings/gyro_readout.toml
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: test pytest signoff budget plot crossings dwell layout pex layout-plot slow_ramp
+.PHONY: test pytest signoff budget plot crossings dwell layout pex layout-plot slow_ramp schematic
 
 # what CI runs
 test: pytest signoff
@@ -56,7 +56,7 @@ layout:
 pex: layout
 	signoff extract signoff/charge_amp.toml charge_amp
 	mkdir -p build/pex
-	$(PYTHON) layout/merge_fingers.py build/extracted/charge_amp.spice build/pex/charge_amp.spice
+	$(PYTHON) layout/merge_fingers.py build/extracted/charge_amp.spice cells/charge_amp.spice build/pex/charge_amp.spice
 
 layout-plot: layout
 	klayout -zz -r layout/render.py -rd gds=build/gds/charge_amp.gds -rd png=doc/charge_amp_layout.png
@@ -65,3 +65,8 @@ layout-plot: layout
 slow_ramp: pex
 	$(SIM) startup --corner ss_cold --at ramp=1m --out build/slow_ramp/ss_cold
 	$(SIM) startup --corner ff_hot --at ramp=1m --out build/slow_ramp/ff_hot
+
+# every row with the charge amplifier as its schematic, beside the extracted run
+schematic:
+	$(SIM) transfer parasitic function offset noise supply startup startup_zero \
+	  charge_amp_loop post_amp_loop lowpass_loop --schematic --out build/schematic

@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
 """Merge the parallel MOS fingers of an extracted netlist into one device each.
 
-usage: merge_fingers.py EXTRACTED MERGED
+usage: merge_fingers.py EXTRACTED SCHEMATIC MERGED
 
 Magic writes every finger of a multi-finger PCell as a device of its own,
 which makes the channel benches about ten times slower. Fingers on the same
 four nets and of the same model and length become one device with the
 summed width, junction areas and perimeters and ng set to their count.
 Every other line, the wiring capacitors among them, is copied as it is.
+A merged device takes the name of the first schematic device on the same
+nets with the same length, so that benches can probe it as on the
+schematic (XM1A then stands for XM1A and XM1B together). Dummies, which
+the schematic lacks, are named XD and a number.
 """
 
 import re
@@ -30,32 +34,52 @@ def number(text):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
-def merge(lines):
+def mos(line):
+    """Nets, model and parameters of a MOS instance line, drain and source in a
+    fixed order with their junctions; None for any other line."""
+    fields = line.split()
+    if line.startswith("+"):
+        raise NetlistError("continuation lines are not expected")
+    if not fields or not fields[0].upper().startswith("X") or len(fields) < 6 or fields[5] not in MOS_MODELS:
+        return None
+    drain, gate, source, bulk, model = fields[1:6]
+    params = {}
+    for item in fields[6:]:
+        if "=" not in item:
+            raise NetlistError(f"unexpected field {item!r} in {line.strip()!r}")
+        key, value = item.split("=", 1)
+        params[key.lower()] = value
+    if drain > source:
+        drain, source = source, drain
+        params["as"], params["ad"] = params.get("ad", "0"), params.get("as", "0")
+        params["ps"], params["pd"] = params.get("pd", "0"), params.get("ps", "0")
+    return fields[0], (drain, gate, source, bulk, model, number(params["l"])), params
+
+
+def schematic_names(lines):
+    """First schematic device name for each set of nets, model and length."""
+    names = {}
+    for line in lines:
+        found = mos(line)
+        if found:
+            names.setdefault(found[1], found[0])
+    return names
+
+
+def merge(lines, names=None):
     """Return the netlist lines with parallel fingers merged."""
+    names = names or {}
     devices = OrderedDict()
     out = []
     for line in lines:
-        fields = line.split()
-        if line.startswith("+"):
-            raise NetlistError("continuation lines are not expected in Magic's netlist")
-        if not fields or not fields[0].upper().startswith("X") or len(fields) < 6 or fields[5] not in MOS_MODELS:
+        found = mos(line)
+        if found is None:
             out.append((None, line))
             continue
-        drain, gate, source, bulk, model = fields[1:6]
-        params = {}
-        for item in fields[6:]:
-            if "=" not in item:
-                raise NetlistError(f"unexpected field {item!r} in {line.strip()!r}")
-            key, value = item.split("=", 1)
-            params[key.lower()] = value
+        _, nets, params = found
         if "ng" in params or "m" in params:
             raise NetlistError(f"a finger that is already a group: {line.strip()!r}")
-        # drain and source in a fixed order, their junctions with them
-        if drain > source:
-            drain, source = source, drain
-            params["as"], params["ad"] = params.get("ad", "0"), params.get("as", "0")
-            params["ps"], params["pd"] = params.get("pd", "0"), params.get("ps", "0")
-        key = (drain, gate, source, bulk, model, number(params["l"]), params.get("pre_layout", "0"))
+        key = nets + (params.get("pre_layout", "0"),)
         if key not in devices:
             devices[key] = {name: 0.0 for name in SUMMED} | {"ng": 0, "l": params["l"]}
             out.append((key, None))
@@ -71,26 +95,29 @@ def merge(lines):
             continue
         drain, gate, source, bulk, model, _, pre_layout = key
         group = devices[key]
-        sizes = " ".join(f"{name}={group[name]:.6g}" for name in SUMMED)
-        text.append(f"XM{index} {drain} {gate} {source} {bulk} {model} {sizes} l={group['l']} "
+        name = names.get(key[:6], f"XD{index}")
+        sizes = " ".join(f"{size}={group[size]:.6g}" for size in SUMMED)
+        text.append(f"{name} {drain} {gate} {source} {bulk} {model} {sizes} l={group['l']} "
                     f"ng={group['ng']} pre_layout={pre_layout}\n")
     return text
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) != 3:
         print(__doc__.split("\n\n")[1], file=sys.stderr)
         return 2
     try:
         with open(argv[0]) as source:
             lines = source.readlines()
+        with open(argv[1]) as source:
+            names = schematic_names(source.readlines())
         if not any(line.lower().startswith(".subckt") for line in lines):
             raise NetlistError(f"{argv[0]}: no subcircuit")
-        merged = merge(lines)
+        merged = merge(lines, names)
     except (OSError, NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    with open(argv[1], "w") as target:
+    with open(argv[2], "w") as target:
         target.writelines(merged)
     return 0
 

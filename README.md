@@ -10,76 +10,108 @@ gyro_readout is a synchronous-detection capacitance readout channel for the sens
  vcm 0.45 V ── all non-inverting inputs          [bias] ── pbias to every OTA
 ```
 
+## Setup
+
+The project needs ngspice 45, KLayout with its Python module ($PYTHON_EXE or python3), Magic and netgen, the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the sign-off tool installed on the machine (`signoff help` describes it). Clone the project with the shared folder beside it (../shared holds the specification and the locked limits that `signoff lock` compares). Python needs numpy, scipy, matplotlib and pytest:
+
+    python3 -m pip install -r requirements.txt
+
 ## Blocks
 
 Each block is one hand-written SPICE subcircuit under cells/. The reason for each size is given beside the device.
 
 | Cell | Ports | Circuit |
 |---|---|---|
-| bias | vdd vss pbias nbias | Beta multiplier on an rppd resistor with start-up. pbias is the gate of a PMOS diode at 10 uA per W=10u L=0.5u, driven from its own output branch. |
-| charge_amp | vdd vss sense vcm out fb pbias | Two-stage Miller OTA with a common-centroid PMOS input pair. CI (one 0.5 pF cap_cmim) and R (one 2 MOhm rhigh) run from fb to sense. pbias is RC-filtered before both mirrors. |
+| bias | vdd vss pbias nbias | Beta multiplier on an rppd resistor with start-up. pbias is the gate of a PMOS diode at 10 uA per W=10u L=0.5u, driven by five copies of the core current. |
+| charge_amp | vdd vss sense vcm out fb pbias | Two-stage Miller OTA with a common-centroid PMOS input pair. CI (one 0.5 pF cap_cmim) and R (2 MOhm as eight rhigh segments) run from fb to sense. pbias is RC-filtered before both mirrors. This cell is drawn. |
 | post_amp | vdd vss in vcm out fb out_inv fb_inv pbias | Gain −10 (10 kOhm and 100 kOhm rppd) and a unity inverter with its own OTA. |
 | demodulator | vdd vss in in_inv clk out | Two CMOS transmission gates with long NMOS switches. out follows in while clk is high. |
 | lowpass | vdd vss in out fb pbias | Unity-gain Sallen-Key at 100 kHz, Q 0.707, rppd and cap_cmim, PMOS-input Miller follower. |
-| gyro_readout | vdd vss sense vcm clk out | Top level. Joins each amplifier's out to its fb with a wire. |
+| gyro_readout | vdd vss sense vcm clk out | Top level. Joins each amplifier's out to its fb with a wire and carries the inter-block wire loads. |
 
 Every feedback block brings its OTA output (out) and the top of its feedback network (fb) to ports, so the loop benches can inject between them with every real load in place.
 
+The ports of the channel are these.
+
+| Port | Direction | Level | Driven by |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | the chip supply |
+| sense | input | virtual ground at vcm | the common electrode of the sense pair, behind 0.5 to 2 pF of pad |
+| vcm | input | 0.45 V | a reference through 50 ohm (bench) |
+| clk | input | 0 to vdd, 2 MHz | the drive loop, high while carrier+ is above vcm |
+| out | output | vcm + 6.37 mV/fF nominal | drives 2 pF |
+
+## Drawn core
+
+layout/charge_amp.py draws the charge amplifier with CI and R from the kit's PCells (`make layout` writes build/gds/charge_amp.gds, which is never committed). The input pair is one row, dummy, XM1A, XM2A, XM2B, XM1B, dummy, in its own n-well on the common source, and the mirror is dummy, XM3, XM4, XM4, XM3, dummy on the same centre line. CI and the R chain sit at the end of the sense wire, with fb about 5 um long. The core is 193.9 um by 88.4 um. Magic's extraction puts 69.8 fF of wiring on sense (46.8 fF of it to the pair's common source and well) and 7.8 fF on fb, and 1043 fF on all nets.
+
+![Drawn charge amplifier](doc/charge_amp_layout.png)
+
+The picture is made from the GDS by `make layout-plot`.
+
+Magic writes every finger as a device of its own, which makes the channel benches about ten times slower. For the channel, `make pex` merges parallel fingers of Magic's netlist into one device each (layout/merge_fingers.py) and keeps every wiring capacitor, and the channel's configuration simulates that netlist. The core's own configuration, signoff/charge_amp.toml, simulates Magic's netlist as written. The two agree on the transfer within 0.1%, but the merged core reads about 1 deg more phase margin and 6% more gain-bandwidth at tt, which comes from the kit model's gate capacitance for one finger against many (design notes).
+
 ## Results
 
-The table holds the worst figure over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs) from one `signoff run signoff/gyro_readout.toml` on the schematic, run on 2026-12-22, which ended SIGNOFF OPEN with the model row open. No block is drawn yet, so no figure comes from an extracted layout. The full table of that run is build/signoff/gyro_readout/spec/table.md.
+The table holds the worst figure over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). The extracted column is one `make signoff` of 2026-12-23, in which signoff/charge_amp.toml ended SIGNOFF PASS and signoff/gyro_readout.toml ended SIGNOFF OPEN with only the model row open. In that run the charge amplifier is its extracted layout with merged fingers and the other four blocks are their schematics. The schematic column is `make schematic` of the same day, every block as its schematic.
 
-| Row | Specification's limit | Worst | Where | View |
+| Row | Specification's limit | Extracted core | Schematic | Where |
 |---|---|---|---|---|
-| Sensitivity, 2 pF parasitic | 5.096 to 7.644 mV/fF | 5.621 mV/fF | ss_cold | schematic |
-| Nonlinearity over ±10 fF | at most 1% FS | 0.011% FS | ss_cold | schematic |
-| Sensitivity change, parasitic 0.5 to 2 pF | at most 2% | 0.87% | ff_hot | schematic |
-| Offset, 3 sigma of 30 mismatch samples | within ±2 fF | 0.67 fF | ss_cold | schematic |
-| Input-referred noise, 2 pF, 85 C | at most 0.1 aF/rtHz | 0.0408 aF/rtHz | tt | schematic |
-| Supply current, 1.2 V, 27 C | at most 3.3 mA | 2.18 mA | tt | schematic |
-| 20 kHz tone for ±10 fF, typical | 50.96 to 76.44 mV | 61.4 mV | tt | schematic |
-| 20 kHz tone for ±10 fF, all corners | 50.96 to 76.44 mV | 55.9 mV | ss_cold | schematic |
-| Charge-amplifier phase margin, 0.5 and 2 pF | at least 55 deg | 69.2 deg | ff_hot, 0.5 pF | schematic |
-| Charge-amplifier GBW | at least 120 MHz | 262.6 MHz | ss_cold, 2 pF | schematic |
-| Post-amplifier phase margin | at least 55 deg | 62.0 deg | ff_hot | schematic |
-| Post-amplifier GBW | at least 220 MHz | 257.8 MHz | ss_cold | schematic |
-| Inverting copy phase margin | at least 55 deg | 62.6 deg | ff_hot | schematic |
-| Sallen-Key buffer phase margin | at least 55 deg | 73.0 deg | ff_hot | schematic |
-| Bias start-up on a 1 us supply ramp | at most 5 us | 0.96 us | ss_cold | schematic |
+| Sensitivity, 2 pF parasitic | 5.096 to 7.644 mV/fF | 5.708 (6.849 greatest) | 5.718 (6.860) | ss_cold (ff_hot) |
+| Nonlinearity over ±10 fF | at most 1% FS | 0.0107% | 0.0108% | ff_hot, ss_cold |
+| Sensitivity change, parasitic 0.5 to 2 pF | at most 2% | 0.83% | 0.87% | ff_hot |
+| Offset, 3 sigma of 30 mismatch samples | within ±2 fF | 0.71 fF | 0.70 fF | ss_cold |
+| Input-referred noise, 2 pF, 85 C, demodulated (.noise estimate) | at most 0.1 aF/rtHz | 0.0624 | 0.0637 | tt |
+| Supply current, 1.2 V, 27 C | at most 3.3 mA | 2.21 mA | 2.21 mA | tt |
+| 20 kHz tone for ±10 fF, typical | 50.96 to 76.44 mV | 62.5 mV | 62.6 mV | tt |
+| 20 kHz tone for ±10 fF, all corners | 50.96 to 76.44 mV | 56.7 mV | 56.8 mV | ss_cold |
+| Charge-amplifier phase margin, 0.5 and 2 pF | at least 55 deg | 68.0 deg | 69.5 deg | ff_hot, 0.5 pF |
+| Charge-amplifier GBW | at least 120 MHz | 287.7 MHz | 287.5 MHz | ss_cold, 2 pF |
+| Post-amplifier phase margin | at least 55 deg | 62.0 deg | 62.0 deg | ff_hot |
+| Post-amplifier GBW | at least 220 MHz | 279.1 MHz | 279.1 MHz | ss_cold |
+| Inverting copy phase margin | at least 55 deg | 62.1 deg | 62.1 deg | ff_hot |
+| Sallen-Key buffer phase margin | at least 55 deg | 72.8 deg | 72.8 deg | ff_hot |
+| Bias start-up on a 1 us supply ramp | at most 5 us | 1.71 us | 1.71 us | tt |
 | Model sensitivity against the transistors | at most 5% | not measured: no model yet | | |
-| Stretch: sensitivity with a 5 MHz carrier | 5.096 to 7.644 mV/fF | 5.213 mV/fF | ss_cold | schematic |
-| Stretch: noise | at most 0.05 aF/rtHz | 0.0408 aF/rtHz | tt | schematic |
+| Stretch: sensitivity with a 5 MHz carrier | 5.096 to 7.644 mV/fF | 5.299 mV/fF | 5.303 mV/fF | ss_cold |
+| Stretch: noise | at most 0.05 aF/rtHz | 0.0624, missed | 0.0637, missed | tt |
 
-The project's own rows on the start-up bench: the bias core current ends between 5.75 uA (ss_cold) and 14.2 uA, inside its 5 to 20 uA window, and the start-up gate ends at 1.2% of the supply or less (schematic, same run).
+The core alone (signoff/charge_amp.toml, Magic's netlist as written, same run) has no DRC error, matches in LVS (24 devices and 7 ports) and keeps at least 67.4 deg of phase margin (ff_hot, 0.5 pF).
+
+The project's own rows, in the extracted run: every loop figure holds at mean less 3 sigma of 30 mismatch samples at every corner (worst 61.5 deg, the post-amplifier at ff_hot, and 266.0 MHz, its gain-bandwidth at ss_cold), the bias starts from its zero-current state within 0.70 us (ff_hot), its core current ends between 6.00 uA (ss_cold) and 13.9 uA, and its start-up gate ends at 0.5% of the supply or less.
+
+The noise figure is the demodulated estimate: the post-amplifier's output noise folded from the carrier's odd harmonics (0.060 aF/rtHz of the extracted figure) and the baseband noise of the commutator and low-pass (0.019 aF/rtHz). The density at the carrier alone, over the carrier gain, is 0.040 aF/rtHz (carrier_noise_af_rthz).
 
 ![Channel output at typical](doc/channel_tt.png)
 
-The plot is the function bench at tt on the schematic (`make plot`, which runs `signoff sim signoff/gyro_readout.toml function --corner tt`).
+The plot is the function bench at tt (`make plot`, which runs `signoff sim signoff/gyro_readout.toml function --corner tt`), made on the schematic before the core was drawn.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the machine, and ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT. `signoff run` simulates every bench of signoff/gyro_readout.toml at every corner and holds each figure to the specification's locked limits (signoff/gyro_readout.limits.toml). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and the channel is not signed off while any row stands there.
+`signoff run` simulates every bench of a configuration at every corner and holds each figure to the specification's locked limits. signoff/gyro_readout.toml (kind models) holds the channel rows with the extracted core, and signoff/charge_amp.toml (kind analog) holds the drawn core: DRC, LVS and its phase margin alone. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and the channel is not signed off while any row stands there.
 
 ## Commands
+
+Run the tests (pytest of the measurement code, the netlist merge and the error budget, then the layout, its extraction and the whole sign-off of every configuration in signoff/):
+
+    make test
 
 Run the channel at typical with ±10 fF of ring motion at 20 kHz and write a plot of its output to doc/channel_tt.png:
 
     make plot
 
-Run the tests (pytest of the measurement code and the error budget, then the whole sign-off):
-
-    make test
-
-`make budget` prints the error budget's predictions, `make crossings` runs the shortest benches at the crossings of the specification's ranges, and `make slow_ramp` runs the start-up bench on a 1 ms supply ramp at ss_cold and ff_hot (both outside CI). Python needs numpy, scipy, matplotlib and pytest (requirements.txt).
+`make layout` draws the core, `make pex` extracts it for the channel, and `make schematic` runs every row with the core as its schematic. `make budget` prints the error budget's predictions, `make crossings` runs the shortest benches at the crossings of the specification's ranges (also at the corners of crossings/gyro_readout.toml, slow transistors with fast passives and the reverse), and `make slow_ramp` runs the start-up bench on a 1 ms supply ramp at ss_cold and ff_hot (all outside CI).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | cells/ | the five blocks and the top level |
+| layout/ | the layout script of the charge amplifier, its picture script and the finger merge of its extraction |
 | benches/ | ngspice decks, one per bench, and the shared sensor and source include |
 | readout/ | measurement code that turns the decks' wrdata files into figures |
 | budget/ | the error budget |
 | tests/ | pytest cases, decks they run (tests/cases) and planted faults (tests/faults) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| crossings/ | a configuration of the project's own with the crossing corners |
+| doc/ | design review, design notes, plots |

@@ -1,6 +1,6 @@
 # Design notes
 
-Each design failure met on the way is kept here with its cause and its fix, followed by the runs made outside CI at the crossings of the specification's ranges. Figures name their run and view. All runs so far are on the schematic.
+Each design failure met on the way is kept here with its cause and its fix, followed by the runs made outside CI at the crossings of the specification's ranges. Figures name their run and view. The earlier notes describe the cells as they were when the failure was met, so some of their sizes and figures have since changed.
 
 ## Failures and fixes
 
@@ -64,6 +64,26 @@ The kit's via_stack PCell stops with a type error when vn_columns or vn_rows are
 
 Magic writes each finger of a multi-finger PCell as a device of its own, about 400 transistors for the charge amplifier. A loop bench of the channel took 18 s a run against 1.5 s on the schematic, and the transfer bench more than 20 minutes, which the CI time cannot hold with the mismatch rows. layout/merge_fingers.py merges fingers on the same four nets, model and length into one device with the summed width, junction areas and perimeters and ng set to the count, and copies every wiring capacitor. The channel benches run that netlist (the extracted key of its cell), and the core's own configuration runs Magic's netlist as written. The two agree on the transfer (6.2650 against 6.2705 mV/fF at tt) but not on the loop. The merged core reads 69.6 and 76.5 deg and 363 and 367 MHz at tt (0.5 and 2 pF), Magic's fingers 68.7 and 75.5 deg and 340 and 343 MHz. In a two-device test at the pair's operating point, 80 single-finger instances carry about 9% more gate capacitance than one device with ng = 80, although their DC currents and gm agree exactly, so the difference is in the kit model's handling of one finger against many, not in the wiring. Both views are held to the phase-margin row at every corner.
 
+### One offset sample stopped at a clock edge
+
+In the first whole run with the extracted core, sample 30 of the offset row at tt stopped with a timestep too small at 37.001 us, the end of a clock edge, with the trouble at a node between two rppd segments of the low-pass. It stopped there in every rerun of the same deck. The same deck runs through with a 1 TOhm rshunt on every node, and also with the largest step cut from 5 ns to 4 ns. The configurations now set rshunt=1e12, which takes 0.5 pA from a node at 0.45 V and adds no visible noise, so that every bench gets the better-conditioned matrix. The offset of that sample is 0.17 fF.
+
+### Lengthening the NMOS core alone left the unit current at 5.6% sigma
+
+The first bias cell gave a unit-current sigma of 8.2% in 30 mismatch samples at ss_cold (bias_unit bench, a 40-unit PMOS copy of pbias). A 20u/4u NMOS unit, 16 times the area, took it only to 5.6%, because the 10u/0.5u PMOS mirror of the core ran in weak inversion, where a threshold offset moves the current most, and gave 5.5% on its own. The mirror is now 20u/8u in strong inversion (gm/Id 6.3) and adds 0.6%. With a 25u/5u NMOS unit, five output copies and a six-unit pbias diode the sigma is 1.75% at ss_cold (1.30% at tt), and the supply current's sigma at ss_cold went from 7.95% to 1.56%. The post-amplifier's gain-bandwidth at ss_cold went from 206 to 264 MHz at mean less 3 sigma. The bias cell draws 75 uA at tt, up from 57 uA.
+
+### The start-up gate stayed half on at ss_cold after the resize
+
+The longer core devices leave nbias near 0.33 V at ss_cold, where the 4u XMS3 could not overcome the weak pull-up, and kick sat at 0.54 to 0.65 V, so XMS1 kept feeding current into the core. XMS3 is now 20u wide and kick ends at 3 mV at ss_cold across the mismatch samples.
+
+### Without the injector the zero-current state does not hold at ff_hot
+
+The zero-state bench holds nbias, rsrc, pcore and pbias at their zero-current values for the operating point and releases them at t = 0, with kick left free (it starts at 1.195 V at tt). With XMS1 deleted the core stays below 0.04 uA for 10 us at tt and ss_cold, but at 85 C leakage alone starts it in about 1.9 us. The planted fault is therefore caught by the zero-state row at tt and ss_cold only, as its header says. The same fault still starts on the 1 us ramp at tt, in 4.2 us.
+
+### The larger core starts more slowly on the ramp
+
+Settling on the 1 us supply ramp went from 0.96 us to 1.71 us at tt, inside the 5 us of the specification.
+
 ## Runs at the crossings (outside CI)
 
 Commands: `make crossings` (loop benches at ss_cold and at ff_hot with 1.08 V, the headroom bench at the same two points, the demodulator's Ron at ss_cold, the supply current at ff_hot with 1.08 V) and `make dwell`. Each is `signoff sim signoff/gyro_readout.toml BENCH --corner C [--at vdd=1.08]` on the schematic, run on 2026-12-22.
@@ -103,6 +123,10 @@ Every pair and tail stays in saturation at every point. The thin ones are the ta
 | lowpass_loop: PM | 79.5 deg | 72.1 deg |
 
 Supply current at ff_hot with 1.08 V: 2.85 mA (supply bench).
+
+### Start-up on a 1 ms supply ramp
+
+`make slow_ramp` runs the start-up bench with a 1 ms ramp at ss_cold and ff_hot, stopping 19 us after the ramp (schematic, resized bias, run once outside CI). At ss_cold the start-up branch does the work: kick rises to 0.53 V, the core reaches half its final current at 573 us (vdd 0.62 V), where kick releases, and it stays within 2% of 6.00 uA from 960 us on. At ff_hot the core follows the supply on leakage and kick never rises above 2 mV. It reaches half its final current at 477 us (vdd 0.63 V) and stays within 2% of 13.9 uA from 942 us on. Both runs start, so neither corner has a state in which a slow ramp leaves the bias off.
 
 ### Demodulator on-resistance
 
