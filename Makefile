@@ -39,6 +39,8 @@ crossings: pex
 	$(SIM) charge_amp_loop --corner ff_hot --at vdd=1.08
 	$(SIM) post_amp_loop --corner ff_hot --at vdd=1.08
 	$(SIM) lowpass_loop --corner ff_hot --at vdd=1.08
+	signoff sim signoff/charge_amp.toml charge_amp_loop --corner ss_cold
+	signoff sim signoff/charge_amp.toml charge_amp_loop --corner ff_hot --at vdd=1.08
 	for corner in ss_cold_bcs ff_hot_wcs; do \
 	  for bench in headroom charge_amp_loop post_amp_loop lowpass_loop demodulator_ron; do \
 	    $(CROSS) $$bench --corner $$corner --samples 0 || exit 1; done; done

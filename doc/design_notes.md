@@ -44,7 +44,7 @@ Taken against the run's own final value, a bias left at leakage current settles 
 
 The first noise bench divided the density at the post-amplifier output at the carrier by the carrier gain (0.0406 aF/rtHz at tt, 85 C). The commutator multiplies by a square wave, so the baseband also receives the in-phase noise of both sidebands of every odd harmonic, weighted 8/(pi^2 k^2) in power, against a signal gain of 2/pi, and the commutator and low-pass add their own noise after the chopping. The noise bench now sweeps .noise over the odd harmonics up to 99 times the carrier and sums them until the density has fallen 20 dB, and at least to the 15th (49 at tt), and adds a .noise of the commutator and low-pass alone at 20 kHz. Their inputs are held at vcm through noiseless resistors of the post-amplifier's measured output resistance (58 ohm at tt), with the clock held high and low in turn. At tt, 85 C, on the schematic: 0.0612 aF/rtHz folded, 0.0186 aF/rtHz at baseband, 0.0640 aF/rtHz in all. The carrier figure stays printed as carrier_noise_af_rthz. The stretch row (0.05 aF/rtHz) is missed on this definition.
 
-### The lumped R read as a smaller CI
+### The lumped R read as a larger CI
 
 The kit's rhigh model puts its body capacitance at its two ends. As one 2 MOhm device, R therefore carried none of the capacitance spread along its length, and at 2 MHz the channel read as if CI were about 9 fF larger. R is now eight series segments, in the netlist and in the drawing. In a scratch .ac run at 2 MHz (tt, schematic) the charge amplifier's gain moved from 0.9847 to 1.0036 mV/fF (+1.9%) and its phase from -177.17 to -177.31 deg, and the post-amplifier output from 9.726 to 9.913 mV/fF. Removing the charge amplifier's own estimated wire loads at the same time moved it by less than 0.01%.
 
@@ -86,51 +86,55 @@ Settling on the 1 us supply ramp went from 0.96 us to 1.71 us at tt, inside the 
 
 ## Runs at the crossings (outside CI)
 
-Commands: `make crossings` (loop benches at ss_cold and at ff_hot with 1.08 V, the headroom bench at the same two points, the demodulator's Ron at ss_cold, the supply current at ff_hot with 1.08 V) and `make dwell`. Each is `signoff sim signoff/gyro_readout.toml BENCH --corner C [--at vdd=1.08]` on the schematic, run on 2026-12-22.
+`make crossings` runs the shortest benches where the specification's ranges cross: the headroom and loop benches at ss_cold and at ff_hot with 1.08 V, the demodulator's Ron at ss_cold, the supply current at ff_hot with 1.08 V, and the same headroom, loop and Ron benches at two corners of crossings/gyro_readout.toml that put transistors and passives at opposite ends (ss_cold_bcs: ss, 1.08 V, −40 C, passives bcs; ff_hot_wcs: ff, 1.32 V, 85 C, passives wcs). The figures below are from that target run on 2026-12-23 with the resized bias and the extracted core (merged fingers), unless a line says otherwise. `make dwell` is the transfer check further down.
 
 ### Headroom of the OTA input pairs and tails
 
-Saturation margin |Vds| − |Vdsat| in volts, with the PMOS pair's |Vgs|, at rest (headroom bench, schematic). The low-pass follower is also read with its input at vcm + 80 mV (lp at +80 mV).
+Saturation margin |Vds| − |Vdsat| in volts, with the PMOS pair's |Vgs|, at rest (headroom bench). The low-pass follower is also read with its input at vcm + 80 mV (lp at +80 mV).
 
-| OTA | | tt | ss_cold | ff_hot | ff_hot, 1.08 V |
+| OTA | | ss_cold | ff_hot, 1.08 V | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
-| charge amplifier | pair \|Vgs\| | 0.397 | 0.457 | 0.333 | 0.321 |
-| | pair margin | 0.219 | 0.341 | 0.074 | 0.103 |
-| | tail margin | 0.211 | 0.068 | 0.360 | 0.138 |
-| post-amplifier | pair \|Vgs\| | 0.436 | 0.480 | 0.387 | 0.371 |
-| | pair margin | 0.287 | 0.378 | 0.175 | 0.200 |
-| | tail margin | 0.172 | 0.045 | 0.306 | 0.087 |
-| inverter | pair \|Vgs\| | 0.418 | 0.466 | 0.365 | 0.351 |
-| | pair margin | 0.363 | 0.427 | 0.282 | 0.297 |
-| | tail margin | 0.189 | 0.059 | 0.327 | 0.107 |
-| low-pass follower | pair \|Vgs\| | 0.334 | 0.405 | 0.260 | 0.251 |
-| | pair margin | 0.315 | 0.384 | 0.225 | 0.240 |
-| | tail margin | 0.276 | 0.119 | 0.445 | 0.217 |
-| lp at +80 mV | pair \|Vgs\| | 0.333 | 0.404 | 0.259 | 0.250 |
-| | pair margin | 0.397 | 0.466 | 0.310 | 0.324 |
-| | tail margin | 0.197 | 0.041 | 0.364 | 0.137 |
+| charge amplifier | pair \|Vgs\| | 0.460 | 0.322 | 0.468 | 0.317 |
+| | pair margin | 0.335 | 0.101 | 0.320 | 0.113 |
+| | tail margin | 0.064 | 0.136 | 0.051 | 0.386 |
+| post-amplifier | pair \|Vgs\| | 0.484 | 0.373 | 0.494 | 0.367 |
+| | pair margin | 0.374 | 0.198 | 0.362 | 0.206 |
+| | tail margin | 0.040 | 0.086 | 0.025 | 0.336 |
+| inverter | pair \|Vgs\| | 0.470 | 0.352 | 0.479 | 0.346 |
+| | pair margin | 0.424 | 0.296 | 0.417 | 0.301 |
+| | tail margin | 0.054 | 0.105 | 0.040 | 0.355 |
+| low-pass follower | pair \|Vgs\| | 0.407 | 0.252 | 0.414 | 0.248 |
+| | pair margin | 0.381 | 0.240 | 0.373 | 0.246 |
+| | tail margin | 0.115 | 0.214 | 0.103 | 0.465 |
+| lp at +80 mV | pair \|Vgs\| | 0.406 | 0.251 | 0.412 | 0.247 |
+| | pair margin | 0.463 | 0.324 | 0.455 | 0.330 |
+| | tail margin | 0.036 | 0.135 | 0.025 | 0.384 |
 
-Every pair and tail stays in saturation at every point. The thin ones are the tails at ss_cold: 45 mV in the post-amplifier, 59 mV in the inverter, 68 mV in the charge amplifier and 41 mV in the follower at vcm + 80 mV. With vcm fixed at 0.45 V and a PMOS pair, 1.08 V leaves about 0.15 V across the tail once the pair's |Vgs| of 0.46 to 0.48 V is taken. All loop figures still hold there (below), but these tails are the first place to look when a block is polished: a wider tail for a lower Vdsat, or a pair further into weak inversion.
+Every pair and tail stays in saturation at every point. The thinnest are the tails at ss_cold with fast passives: 25 mV in the post-amplifier and in the follower at vcm + 80 mV, 40 mV in the inverter and 51 mV in the charge amplifier. The fast rppd of the bias resistor raises every current there while the slow transistors need the most |Vgs|. The rows still hold at these points (below), but these tails are the first place to look when a block is reworked.
 
 ### Loops at the crossings
 
-| Bench | ss_cold | ff_hot, 1.08 V |
-|---|---|---|
-| charge_amp_loop, 0.5 pF: PM / GBW | 71.0 deg / 264.6 MHz | 67.7 deg / 366.8 MHz |
-| charge_amp_loop, 2 pF: PM / GBW | 77.0 deg / 262.6 MHz | 74.5 deg / 365.3 MHz |
-| post_amp_loop: PM / GBW | 73.3 deg / 257.8 MHz | 62.4 deg / 368.3 MHz |
-| post_amp_loop, inverter: PM | 76.3 deg | 62.2 deg |
-| lowpass_loop: PM | 79.5 deg | 72.1 deg |
+Phase margin and OTA gain-bandwidth (loop benches). The charge-amplifier lines with "Magic" are signoff/charge_amp.toml, which runs Magic's netlist as written. The runs at ss_cold and at ff_hot with 1.08 V also gave the mismatch rows' 30 samples, and the sigma is given where it is largest.
 
-Supply current at ff_hot with 1.08 V: 2.85 mA (supply bench).
+| Bench | ss_cold | ff_hot, 1.08 V | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|
+| charge_amp_loop, 0.5 pF: PM / GBW | 71.3 deg / 291 MHz | 66.8 deg / 378 MHz | 67.4 deg / 366 MHz | 71.7 deg / 353 MHz |
+| charge_amp_loop, 2 pF: PM / GBW | 77.6 deg / 288 MHz | 74.7 deg / 375 MHz | 75.0 deg / 363 MHz | 77.9 deg / 348 MHz |
+| same, Magic, 0.5 pF: PM / GBW | 70.3 deg / 274 MHz | 66.3 deg / 355 MHz | not run | not run |
+| same, Magic, 2 pF: PM / GBW | 76.7 deg / 271 MHz | 73.9 deg / 353 MHz | not run | not run |
+| post_amp_loop: PM / GBW | 72.9 deg / 279 MHz | 62.3 deg / 371 MHz | 65.0 deg / 368 MHz | 70.2 deg / 324 MHz |
+| post_amp_loop, inverter: PM | 76.0 deg | 61.9 deg | 65.7 deg | 73.0 deg |
+| lowpass_loop: PM | 80.0 deg | 72.2 deg | 74.3 deg | 79.2 deg |
+
+Sigma of 30 samples at ss_cold: 4.5 MHz on both gain-bandwidths and at most 0.25 deg on a phase margin. Supply current at ff_hot with 1.08 V: 2.92 mA (supply bench).
+
+### Demodulator on-resistance
+
+Over inputs of 0.30 to 0.60 V, the highest on-resistance of a transmission gate is 1.10 kOhm at ss_cold and at ss_cold_bcs and 0.40 kOhm at ff_hot_wcs, 0.39% and 0.14% of the 283 kOhm Sallen-Key input resistor at tt (demodulator_ron bench). With bcs passives that resistor is about 10% lower, which takes the slow-transistor figure to about 0.43%, so the switch adds no visible gain error.
 
 ### Start-up on a 1 ms supply ramp
 
 `make slow_ramp` runs the start-up bench with a 1 ms ramp at ss_cold and ff_hot, stopping 19 us after the ramp (schematic, resized bias, run once outside CI). At ss_cold the start-up branch does the work: kick rises to 0.53 V, the core reaches half its final current at 573 us (vdd 0.62 V), where kick releases, and it stays within 2% of 6.00 uA from 960 us on. At ff_hot the core follows the supply on leakage and kick never rises above 2 mV. It reaches half its final current at 477 us (vdd 0.63 V) and stays within 2% of 13.9 uA from 942 us on. Both runs start, so neither corner has a state in which a slow ramp leaves the bias off.
-
-### Demodulator on-resistance
-
-Over inputs of 0.30 to 0.60 V at ss_cold, the highest on-resistance of a transmission gate is 1.10 kOhm, 0.39% of the Sallen-Key input resistor (283 kOhm at tt, more at ss_cold with its wcs resistors), so the switch adds no visible gain error (demodulator_ron bench).
 
 ### Transfer at twice the dwell
 
