@@ -42,7 +42,7 @@ Taken against the run's own final value, a bias left at leakage current settles 
 
 ### The noise figure left out what the commutator folds
 
-The first noise bench divided the density at the post-amplifier output at the carrier by the carrier gain (0.0406 aF/rtHz at tt, 85 C). The commutator multiplies by a square wave, so the baseband also receives the in-phase noise of both sidebands of every odd harmonic, weighted 8/(pi^2 k^2) in power, against a signal gain of 2/pi, and the commutator and low-pass add their own noise after the chopping. The noise bench now sweeps .noise over the odd harmonics up to 99 times the carrier and sums them until the density has fallen 20 dB, and at least to the 15th (49 at tt), and adds a .noise of the commutator and low-pass alone at 20 kHz. Their inputs are held at vcm through noiseless resistors of the post-amplifier's measured output resistance (58 ohm at tt), with the clock held high and low in turn. At tt, 85 C, on the schematic: 0.0612 aF/rtHz folded, 0.0186 aF/rtHz at baseband, 0.0640 aF/rtHz in all. The carrier figure stays printed as carrier_noise_af_rthz. The stretch row (0.05 aF/rtHz) is missed on this definition.
+The first noise bench divided the density at the post-amplifier output at the carrier by the carrier gain (0.0406 aF/rtHz at tt, 85 C). The commutator multiplies by a square wave, so the baseband also receives the in-phase noise of both sidebands of every odd harmonic, weighted 8/(pi^2 k^2) in power, against a signal gain of 2/pi, and the commutator and low-pass add their own noise after the chopping. The noise bench now sweeps .noise over the odd harmonics up to 99 times the carrier and sums them until the density has fallen 20 dB, and at least to the 15th (49 at tt), and adds a .noise of the commutator and low-pass alone at 20 kHz. Their inputs are held at vcm through noiseless resistors of the post-amplifier's measured output resistance (58 ohm at tt), with the clock held high and low in turn. In a `signoff sim` of the noise bench at tt, 85 C, on the schematic with the bias as it then was: 0.0612 aF/rtHz folded, 0.0186 aF/rtHz at baseband, 0.0640 aF/rtHz in all. The carrier figure stays printed as carrier_noise_af_rthz. The stretch row (0.05 aF/rtHz) is missed on this definition.
 
 ### The lumped R read as a larger CI
 
@@ -62,7 +62,15 @@ The kit's via_stack PCell stops with a type error when vn_columns or vn_rows are
 
 ### Magic's fingers made the channel ten times slower
 
-Magic writes each finger of a multi-finger PCell as a device of its own, about 400 transistors for the charge amplifier. A loop bench of the channel took 18 s a run against 1.5 s on the schematic, and the transfer bench more than 20 minutes, which the CI time cannot hold with the mismatch rows. layout/merge_fingers.py merges fingers on the same four nets, model and length into one device with the summed width, junction areas and perimeters and ng set to the count, and copies every wiring capacitor. The channel benches run that netlist (the extracted key of its cell), and the core's own configuration runs Magic's netlist as written. The two agree on the transfer (6.2650 against 6.2705 mV/fF at tt) but not on the loop. The merged core reads 69.6 and 76.5 deg and 363 and 367 MHz at tt (0.5 and 2 pF), Magic's fingers 68.7 and 75.5 deg and 340 and 343 MHz. In a two-device test at the pair's operating point, 80 single-finger instances carry about 9% more gate capacitance than one device with ng = 80, although their DC currents and gm agree exactly, so the difference is in the kit model's handling of one finger against many, not in the wiring. Both views are held to the phase-margin row at every corner.
+Magic writes each finger of a multi-finger PCell as a device of its own, about 400 transistors for the charge amplifier. A loop bench of the channel took 18 s a run against 1.5 s on the schematic, and the transfer bench more than 20 minutes, which the CI time cannot hold with the mismatch rows. layout/merge_fingers.py merges fingers on the same four nets, model and length into one device with the summed width, junction areas and perimeters and ng set to the count, and copies every wiring capacitor. The channel benches run that netlist (the extracted key of its cell), and the core's own configuration runs Magic's netlist as written. The two agree on the transfer (6.2650 against 6.2705 mV/fF at tt) but not on the loop. In `signoff sim` runs of charge_amp_loop at tt on 2026-12-23 (bias as it then was), the merged core reads 69.6 and 76.5 deg and 363 and 367 MHz (0.5 and 2 pF), Magic's fingers 68.7 and 75.5 deg and 340 and 343 MHz. The transfer figures are `signoff sim` runs of the transfer bench at tt on the same day. In a two-device test at the pair's operating point, 80 single-finger instances carry about 9% more gate capacitance than one device with ng = 80, although their DC currents and gm agree exactly, so the difference is in the kit model's handling of one finger against many, not in the wiring. Both views are held to the phase-margin row at every corner.
+
+### Three slips in the noise deck's control block
+
+The first demodulated noise deck stopped three times before it ran. A .noise sweep of more than one point leaves its integrated-noise plot current, so the spectrum vector was not found until the deck selected the spectral plot (setplot noise1). A vector made with let in the operating-point plot is gone once a later analysis makes its own plot, so the supply value for the held clock is now kept in a control variable. And {vdd} is not expanded inside the control block. With both clock states given properly, the held-high and held-low densities come out equal, as the two paths are symmetric.
+
+### The headroom bench could not find the extracted pair
+
+The headroom bench probes the charge amplifier's pair and tail by their schematic names, and the first merged netlist named its devices by number, so `make crossings` stopped at its first bench. The merge now gives each merged device the name of the first schematic device on the same nets and length (XM1A stands for XM1A and XM1B together), and names dummies XD with a number.
 
 ### One offset sample stopped at a clock edge
 
