@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSS := signoff sim crossings/gyro_readout.toml
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: test pytest signoff budget plot crossings dwell layout pex layout-plot slow_ramp schematic
+.PHONY: test pytest signoff budget plot model crossings dwell layout pex layout-plot slow_ramp schematic
 
 # what CI runs
 test: pytest signoff
@@ -26,6 +26,11 @@ budget:
 plot: pex
 	$(SIM) function --corner tt
 	$(PYTHON) -m readout.plot build/signoff/gyro_readout.sim.function/spec/function/tt/function.txt doc/channel_tt.png
+
+# the model at every corner, and its rate spectrum at typical
+model: pex
+	$(SIM) model
+	$(PYTHON) -m model.plot build/signoff/gyro_readout.sim.model/spec/model/tt/command.log doc/model_rate_spectrum.png
 
 # shortest benches at the crossings of the specification's ranges, outside CI
 crossings: pex

@@ -168,8 +168,12 @@ def transfer_fit(delta, output, full_scale):
     return float(slope), float(100 * np.max(np.abs(residual)) / (abs(slope) * full_scale))
 
 
-def tone_amplitude(time, value, frequency, start, periods):
-    """Amplitude of the tone at `frequency` over whole periods from start."""
+def tone_phasor(time, value, frequency, start, periods):
+    """Tone at `frequency` over whole periods from start, as a complex amplitude.
+
+    The phase is taken against sin(2 pi f (t - start)), so a tone that lags
+    a sine starting at `start` has a negative angle.
+    """
     if periods < 1 or int(periods) != periods:
         raise MeasureError("periods must be a whole number")
     stop = start + periods / frequency
@@ -180,10 +184,15 @@ def tone_amplitude(time, value, frequency, start, periods):
     points = 64 * int(periods) * 16
     grid = np.linspace(start, stop, points, endpoint=False)
     sample = np.interp(grid, time, np.asarray(value, dtype=float))
-    phase = 2 * np.pi * frequency * grid
-    in_phase = 2 * np.mean(sample * np.cos(phase))
-    quadrature = 2 * np.mean(sample * np.sin(phase))
-    return float(np.hypot(in_phase, quadrature))
+    phase = 2 * np.pi * frequency * (grid - start)
+    sine = 2 * np.mean(sample * np.sin(phase))
+    cosine = 2 * np.mean(sample * np.cos(phase))
+    return complex(sine, cosine)
+
+
+def tone_amplitude(time, value, frequency, start, periods):
+    """Amplitude of the tone at `frequency` over whole periods from start."""
+    return abs(tone_phasor(time, value, frequency, start, periods))
 
 
 def settle_time(time, value, final, tolerance):

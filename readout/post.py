@@ -26,8 +26,8 @@ REFERENCE_UA = (5.0, 20.0)
 START_UP_RELEASED = 0.2
 
 
-def _path(name):
-    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+def _path(name, folder=None):
+    return os.path.join(folder or os.environ.get("SIGNOFF_DIR", "."), name)
 
 
 def _print(name, value):
@@ -49,8 +49,8 @@ def loop():
         _print(prefix + "gbw_mhz", measure.unity_gain_frequency(freq, ota) / 1e6)
 
 
-def _levels(name, settling=1):
-    time, (v_out, delta) = measure.read_wrdata(_path(name), 2)
+def _levels(name, settling=1, folder=None):
+    time, (v_out, delta) = measure.read_wrdata(_path(name, folder), 2)
     return measure.level_means(time, delta, v_out, AVERAGE_S, settling)
 
 
@@ -71,20 +71,27 @@ def parasitic():
 def function():
     time, (v_out,) = measure.read_wrdata(_path("function.txt"), 1)
     start, frequency = 25e-6, 20e3
-    _print("tone_mv", 1e3 * measure.tone_amplitude(time, v_out, frequency, start, 2))
+    tone = measure.tone_phasor(time, v_out, frequency, start, 2)
+    _print("tone_mv", 1e3 * abs(tone))
+    _print("tone_phase_deg", np.degrees(np.angle(tone)))
 
 
-def offset():
-    levels, means = _levels("offset.txt", settling=0)
+def offset_figures(folder=None):
+    levels, means = _levels("offset.txt", settling=0, folder=folder)
     if levels.size != 2 or levels[0] != 0 or levels[1] == 0:
         raise measure.MeasureError(f"offset run holds levels {levels}, expected 0 then a step")
     sensitivity = (means[1] - means[0]) / levels[1]
-    _print("offset_mv", 1e3 * (means[0] - VCM))
-    _print("offset_sens_mv_per_ff", 1e3 * sensitivity)
-    _print("offset_ff", (means[0] - VCM) / sensitivity)
+    return {"offset_mv": 1e3 * (means[0] - VCM),
+            "offset_sens_mv_per_ff": 1e3 * sensitivity,
+            "offset_ff": (means[0] - VCM) / sensitivity}
 
 
-def noise():
+def offset():
+    for name, value in offset_figures().items():
+        _print(name, value)
+
+
+def noise_figures(folder=None):
     """Input-referred noise of the channel, in aF/rtHz, from .noise.
 
     The carrier figure is the density at the post-amplifier output at the
@@ -93,12 +100,12 @@ def noise():
     and what the commutator and low-pass add at baseband themselves, both
     referred through the demodulated gain (2/pi) G.
     """
-    _, (gain,) = measure.read_wrdata(_path("noise_ac.txt"), 1)
-    harmonics, (density,) = measure.read_wrdata(_path("noise_harmonics.txt"), 1)
-    _, (baseband_gain,) = measure.read_wrdata(_path("noise_baseband_gain.txt"), 1)
-    _, (baseband_high,) = measure.read_wrdata(_path("noise_baseband_high.txt"), 1)
-    _, (baseband_low,) = measure.read_wrdata(_path("noise_baseband_low.txt"), 1)
-    time, (v_pa, delta, carrier) = measure.read_wrdata(_path("noise_tran.txt"), 3)
+    _, (gain,) = measure.read_wrdata(_path("noise_ac.txt", folder), 1)
+    harmonics, (density,) = measure.read_wrdata(_path("noise_harmonics.txt", folder), 1)
+    _, (baseband_gain,) = measure.read_wrdata(_path("noise_baseband_gain.txt", folder), 1)
+    _, (baseband_high,) = measure.read_wrdata(_path("noise_baseband_high.txt", folder), 1)
+    _, (baseband_low,) = measure.read_wrdata(_path("noise_baseband_low.txt", folder), 1)
+    time, (v_pa, delta, carrier) = measure.read_wrdata(_path("noise_tran.txt", folder), 3)
     frequency = carrier[0]
     ac_gain = abs(gain[0])
     if not np.allclose(delta, delta[0]) or delta[0] == 0:
@@ -115,15 +122,20 @@ def noise():
     chopped_af = 1e3 * folded / demodulated_gain
     baseband_af = 1e3 * baseband / demodulated_gain
 
-    _print("ac_gain_mv_per_ff", 1e3 * ac_gain)
-    _print("tran_gain_mv_per_ff", 1e3 * tran_gain)
-    _print("gain_agreement_pct", measure.change_pct(tran_gain, ac_gain))
-    _print("output_noise_nv_rthz", 1e9 * density[0])
-    _print("carrier_noise_af_rthz", 1e3 * density[0] / ac_gain)
-    _print("harmonics_summed", last)
-    _print("chopped_noise_af_rthz", chopped_af)
-    _print("baseband_noise_af_rthz", baseband_af)
-    _print("noise_af_rthz", np.hypot(chopped_af, baseband_af))
+    return {"ac_gain_mv_per_ff": 1e3 * ac_gain,
+            "tran_gain_mv_per_ff": 1e3 * tran_gain,
+            "gain_agreement_pct": measure.change_pct(tran_gain, ac_gain),
+            "output_noise_nv_rthz": 1e9 * density[0],
+            "carrier_noise_af_rthz": 1e3 * density[0] / ac_gain,
+            "harmonics_summed": last,
+            "chopped_noise_af_rthz": chopped_af,
+            "baseband_noise_af_rthz": baseband_af,
+            "noise_af_rthz": np.hypot(chopped_af, baseband_af)}
+
+
+def noise():
+    for name, value in noise_figures().items():
+        _print(name, value)
 
 
 def startup():

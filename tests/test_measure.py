@@ -132,6 +132,16 @@ def test_tone_amplitude_ignores_dc_and_carrier_ripple():
     assert measure.tone_amplitude(time, value, 20e3, 25e-6, 2) == pytest.approx(63.7e-3, rel=1e-3)
 
 
+@pytest.mark.parametrize("lag_deg", [16.6, -16.6])
+def test_tone_phasor_gives_a_lag_as_a_negative_angle(lag_deg):
+    time = np.linspace(0, 125e-6, 25001)
+    lag = np.radians(lag_deg)
+    value = 0.45 + 60e-3 * np.sin(2 * np.pi * 20e3 * (time - 25e-6) - lag)
+    tone = measure.tone_phasor(time, value, 20e3, 25e-6, 2)
+    assert abs(tone) == pytest.approx(60e-3, rel=1e-3)
+    assert np.degrees(np.angle(tone)) == pytest.approx(-lag_deg, abs=0.05)
+
+
 def test_tone_amplitude_refuses_short_run():
     time = np.linspace(0, 60e-6, 1000)
     with pytest.raises(measure.MeasureError):

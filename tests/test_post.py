@@ -86,6 +86,16 @@ def test_startup_reads_run_length_when_not_settled(run_folder, capsys, v_resisto
     assert result["settle_us"] == pytest.approx(20)
 
 
+def test_function_prints_the_tone_and_its_lag(run_folder, capsys):
+    time = np.linspace(0, 125e-6, 25001)
+    drive = np.sin(2 * np.pi * 20e3 * (time - 25e-6) - np.radians(17)) * (time >= 25e-6)
+    write(run_folder / "function.txt", time, 0.45 + 62.5e-3 * drive)
+    assert post.main(["function"]) == 0
+    result = figures(capsys)
+    assert result["tone_mv"] == pytest.approx(62.5, rel=2e-3)
+    assert result["tone_phase_deg"] == pytest.approx(-17, abs=0.1)
+
+
 def test_missing_file_fails(run_folder):
     for bench in ("loop", "transfer", "parasitic", "function", "offset", "noise", "startup"):
         assert post.main([bench]) == 1
