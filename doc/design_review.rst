@@ -212,10 +212,13 @@ the first channel.
        model needs. A model without the low-pass lag of 16 to 20 deg at
        20 kHz reads 6% low at ss_cold.
      - medium
-     - Comes with the model, which takes these phases from the block
-       benches at each corner. The noise bench already measures the
-       low-pass gain and phase at 20 kHz for its baseband part.
-     - model_agreement row, pending until the model is built
+     - The model bench measures the carrier gain and phase at ca_out,
+       pa_out and pa_inv, the loop gains at the carrier, the commutation
+       instant and the low-pass response at each corner, and the model
+       carries each of them. The function bench prints the tone's phase
+       against the ring motion.
+     - model_agreement and model_sensitivity rows at every corner; the
+       planted post-amplifier resistor fault
    * - C5
      - The kit's rhigh lumps its body capacitance at its ends, so one
        2 MOhm device misses the capacitance spread along R. At 2 MHz that
