@@ -22,13 +22,15 @@ Xwires 0 pbias ca_fb pa_out pa_inv dm_out vcm channel_wires
 Vinj ca_fb ca_out dc 0 ac 0
 Iinj 0 ca_fb dc 0 ac 0
 
+* The sweep starts at 100 Hz because the OTA gain still falls 0.7 dB
+* between 10 and 100 kHz, and dc_gain_db needs a flat first decade.
 .control
 save ca_out ca_fb sense vcm Vinj#branch
 alter @Vinj[acmag] = 1
-ac dec 50 10k 5g
+ac dec 50 100 5g
 alter @Vinj[acmag] = 0
 alter @Iinj[acmag] = 1
-ac dec 50 10k 5g
+ac dec 50 100 5g
 let vid = ac1.v(sense) - ac1.v(vcm)
 wrdata loop.txt ac1.v(ca_out) ac1.v(ca_fb) vid ac2.i(Vinj)
 .endc

@@ -17,14 +17,16 @@ Xwires 0 pbias ca_out pa_out pa_inv dm_out vcm channel_wires
 Vinj lp_fb out dc 0 ac 0
 Iinj 0 lp_fb dc 0 ac 0
 
+* The sweep starts at 10 Hz because the follower's OTA has its dominant
+* pole near 4 kHz, and dc_gain_db needs a flat first decade.
 .control
 save out lp_fb xdut.inp Vinj#branch
 
 alter @Vinj[acmag] = 1
-ac dec 50 10k 5g
+ac dec 50 10 5g
 alter @Vinj[acmag] = 0
 alter @Iinj[acmag] = 1
-ac dec 50 10k 5g
+ac dec 50 10 5g
 let vid = ac1.v(lp_fb) - ac1.v(xdut.inp)
 wrdata loop.txt ac1.v(out) ac1.v(lp_fb) vid ac2.i(Vinj)
 .endc

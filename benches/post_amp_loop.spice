@@ -21,19 +21,21 @@ Iinj 0 pa_fb dc 0 ac 0
 Vinj_inv pa_inv_fb pa_inv dc 0 ac 0
 Iinj_inv 0 pa_inv_fb dc 0 ac 0
 
+* The sweep starts at 100 Hz because the inverter's OTA gain falls 1 dB
+* between 10 and 100 kHz, and dc_gain_db needs a flat first decade.
 .control
 save pa_out pa_fb pa_inv pa_inv_fb vcm xdut.sum xdut.sum_inv Vinj#branch Vinj_inv#branch
 alter @Vinj[acmag] = 1
-ac dec 50 10k 5g
+ac dec 50 100 5g
 alter @Vinj[acmag] = 0
 alter @Iinj[acmag] = 1
-ac dec 50 10k 5g
+ac dec 50 100 5g
 alter @Iinj[acmag] = 0
 alter @Vinj_inv[acmag] = 1
-ac dec 50 10k 5g
+ac dec 50 100 5g
 alter @Vinj_inv[acmag] = 0
 alter @Iinj_inv[acmag] = 1
-ac dec 50 10k 5g
+ac dec 50 100 5g
 
 let vid = ac1.v(xdut.sum) - ac1.v(vcm)
 wrdata loop.txt ac1.v(pa_out) ac1.v(pa_fb) vid ac2.i(Vinj)

@@ -108,6 +108,30 @@ def unity_gain_frequency(freq, gain):
     return _crossing(freq, np.abs(np.asarray(gain)), 1.0)[0]
 
 
+def dc_gain(freq, gain, flatness=0.01):
+    """Magnitude of a gain at the lowest frequency of its sweep.
+
+    The sweep must be flat there: over its first decade |gain| may move by
+    no more than `flatness` of its first value. A sweep that starts on a
+    slope fails instead of reading low, because one pole a decade above the
+    start already takes 0.5% off the first point and far more past it.
+    """
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.abs(np.asarray(gain))
+    if freq.size < 3 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency must rise")
+    if freq[-1] < 10 * freq[0]:
+        raise MeasureError("the sweep is shorter than a decade")
+    if magnitude[0] == 0:
+        raise MeasureError("zero gain at the lowest frequency")
+    decade = magnitude[freq <= 10 * freq[0] * (1 + 1e-9)]
+    spread = np.max(np.abs(decade / magnitude[0] - 1))
+    if spread > flatness:
+        raise MeasureError(f"gain moves {100 * spread:.2g}% over the first decade from "
+                           f"{freq[0]:g} Hz, so the sweep must start lower")
+    return float(magnitude[0])
+
+
 # transient waveforms
 
 def window_mean(time, value, start, stop):

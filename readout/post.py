@@ -47,6 +47,7 @@ def loop():
         _print(prefix + "phase_margin_deg", margin)
         _print(prefix + "crossover_mhz", crossover / 1e6)
         _print(prefix + "gbw_mhz", measure.unity_gain_frequency(freq, ota) / 1e6)
+        _print(prefix + "dc_gain_db", 20 * np.log10(measure.dc_gain(freq, ota)))
 
 
 def _levels(name, settling=1):

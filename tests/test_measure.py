@@ -70,6 +70,37 @@ def test_unity_gain_frequency_of_integrator():
     assert measure.unity_gain_frequency(freq, 160e6 / (1j * freq)) == pytest.approx(160e6, rel=1e-6)
 
 
+def test_dc_gain_of_one_pole():
+    freq = np.logspace(1, 9, 401)
+    gain = 520.0 / (1 + 1j * freq / 700e3)
+    assert measure.dc_gain(freq, gain) == pytest.approx(520.0, rel=1e-4)
+    assert measure.dc_gain(freq, -gain) == pytest.approx(520.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("pole", [20e3, 300e3])
+def test_dc_gain_refuses_a_sweep_that_starts_on_the_slope(pole):
+    # a pole at twice the start reads 11% low, and one at 30 times the start
+    # still moves 5% over the first decade
+    freq = np.logspace(4, 9, 251)
+    with pytest.raises(measure.MeasureError, match="start lower"):
+        measure.dc_gain(freq, 520.0 / (1 + 1j * freq / pole))
+
+
+def test_dc_gain_refuses_a_step_inside_the_first_decade():
+    # flat at both ends, but 0.7 dB lower above 30 kHz, as the charge
+    # amplifier's OTA is between 10 and 100 kHz
+    freq = np.logspace(4, 9, 251)
+    gain = 520.0 * (1 + 1j * freq / 32.5e3) / (1 + 1j * freq / 30e3) / (1 + 1j * freq / 700e3)
+    with pytest.raises(measure.MeasureError):
+        measure.dc_gain(freq, gain)
+
+
+@pytest.mark.parametrize("freq", [np.array([1e3, 2e3, 5e3]), np.array([1e3, 1e4, 1e4, 1e5])])
+def test_dc_gain_needs_a_rising_decade(freq):
+    with pytest.raises(measure.MeasureError):
+        measure.dc_gain(freq, np.full(freq.shape, 100.0))
+
+
 def test_window_mean_on_uneven_steps():
     time = np.array([0, 1, 1.5, 4, 10.0])
     value = 2 * time + 1

@@ -86,6 +86,43 @@ def test_startup_reads_run_length_when_not_settled(run_folder, capsys, v_resisto
     assert result["settle_us"] == pytest.approx(20)
 
 
+def write_loop(path, freq, ota, beta=0.5, output_ohm=1e3, load_ohm=5e3):
+    """Both injection runs around an OTA of gain `ota` with output resistance."""
+    a_beta = ota * beta
+    v_fb = 1 / (1 + a_beta + output_ohm / load_ohm)
+    node = 1 / ((1 + a_beta) / output_ohm + 1 / load_ohm)
+    vectors = (v_fb - 1, v_fb, beta * v_fb, node * (1 + a_beta) / output_ohm)
+    np.savetxt(path, np.column_stack([c for v in vectors for c in (freq, v.real, v.imag)]))
+
+
+def test_loop_reads_each_dc_gain_with_its_load(run_folder, capsys):
+    freq = np.logspace(2, 9.5, 376)
+    write_loop(run_folder / "loop.txt", freq, 900 / (1 + 1j * freq / 400e3))
+    write_loop(run_folder / "inverter_loop.txt", freq, 600 / (1 + 1j * freq / 500e3))
+    assert post.main(["loop"]) == 0
+    result = figures(capsys)
+    # 1k into 5k leaves 5/6 of the gain
+    assert result["dc_gain_db"] == pytest.approx(20 * np.log10(750), abs=0.01)
+    assert result["inverter_dc_gain_db"] == pytest.approx(20 * np.log10(500), abs=0.01)
+    assert result["gbw_mhz"] == pytest.approx(300, rel=0.01)
+
+
+def test_loop_refuses_a_sweep_that_starts_on_the_slope(run_folder, capsys):
+    freq = np.logspace(4, 9.5, 276)
+    write_loop(run_folder / "loop.txt", freq, 900 / (1 + 1j * freq / 20e3))
+    assert post.main(["loop"]) == 1
+    assert "start lower" in capsys.readouterr().err
+
+
+def test_loop_refuses_a_garbled_file(run_folder):
+    freq = np.logspace(2, 9.5, 376)
+    write_loop(run_folder / "loop.txt", freq, 900 / (1 + 1j * freq / 400e3))
+    lines = (run_folder / "loop.txt").read_text().splitlines()
+    lines[3] = lines[3].replace("e", "x", 1)
+    (run_folder / "loop.txt").write_text("\n".join(lines) + "\n")
+    assert post.main(["loop"]) == 1
+
+
 def test_missing_file_fails(run_folder):
     for bench in ("loop", "transfer", "parasitic", "function", "offset", "noise", "startup"):
         assert post.main([bench]) == 1
@@ -123,6 +160,8 @@ def test_ngspice_two_pole_loop_against_hand_value(ngspice, monkeypatch, capsys):
     gbw = brentq(lambda f: abs(ota(f)) - 1, 1e4, 1e7)
     assert result["gbw_mhz"] == pytest.approx(gbw / 1e6, rel=5e-3)
     assert 0.94 < gbw / 1e6 < 0.96
+    # and its DC gain, 1000 into the same 20k / 21k
+    assert result["dc_gain_db"] == pytest.approx(20 * np.log10(1000 * 20 / 21), abs=0.01)
 
 
 def test_ngspice_sensor_gives_one_millivolt_per_femtofarad(ngspice, monkeypatch, capsys):

@@ -15,12 +15,13 @@ Iinj 0 fb dc 0 ac 0
 Rf fb inn 10k
 Rg inn 0 10k
 CL fb 0 1p
+* from 1 Hz, so the DC gain is read three decades under the first pole
 .control
 alter @Vinj[acmag] = 1
-ac dec 50 1k 1g
+ac dec 50 1 1g
 alter @Vinj[acmag] = 0
 alter @Iinj[acmag] = 1
-ac dec 50 1k 1g
+ac dec 50 1 1g
 let vid = ac1.v(inn) - ac1.v(vcm)
 wrdata loop.txt ac1.v(out) ac1.v(fb) vid ac2.i(Vinj)
 .endc
