@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Error budget of the readout channel, from the technique's equations.
 
-Run it before sizing: it prints the predicted sensitivity, phase lag,
-parasitic sensitivity change and input-referred noise at each corner, and the
-noise against the charge amplifier's input capacitance.
+The gain and phase at the carrier take each OTA's gain-bandwidth and DC gain
+from the loop benches, so the figures follow the transistors at each corner.
 """
 
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import minimize_scalar
@@ -22,6 +21,8 @@ FULL_SCALE_F = 10e-15
 # charge amplifier
 INTEGRATING_F = 0.5e-12
 DC_RESISTOR_OHM = 2e6
+# The noise terms keep the planned input capacitance. The loop benches see
+# less at 2 MHz (BENCH_CORNERS), and no noise run has been compared with that.
 INPUT_F = 1.5e-12
 INPUT_GM_S = 3e-3
 
@@ -42,24 +43,6 @@ FILTER_CORNER_HZ = 80e3
 
 
 @dataclass(frozen=True)
-class Corner:
-    name: str
-    temp_c: float
-    cap_scale: float        # cap_cmim against typical
-    rhigh_scale: float      # sheet and temperature against typical
-    gbw_scale: float        # gm ~ 1/R of the rppd bias resistor, Cc with the caps
-
-
-# ss_cold: cap wcs +10%, rhigh 1700/1360 and -2300 ppm/K over 67 K;
-# gbw 1/(1.1 * 1.1): rppd wcs and Cc wcs
-CORNERS = (
-    Corner("tt", 27.0, 1.0, 1.0, 1.0),
-    Corner("ss_cold", -40.0, 1.1, 1700 / 1360 * (1 + 2300e-6 * 67), 1 / 1.21),
-    Corner("ff_hot", 85.0, 0.9, 1020 / 1360 * (1 - 2300e-6 * 58), 1 / 0.81),
-)
-
-
-@dataclass(frozen=True)
 class Amplifiers:
     charge_gbw_hz: float = 160e6
     charge_dc_gain: float = 1000.0
@@ -67,6 +50,55 @@ class Amplifiers:
     post_dc_gain: float = 1000.0
     inverter_gbw_hz: float = 120e6
     inverter_dc_gain: float = 1000.0
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    temp_c: float
+    integrating_f: float
+    resistor_ohm: float
+    input_f: float = INPUT_F    # OTA input, with the sense wiring where measured
+
+
+# kit corners: cap_cmim +-10%; rhigh 1700/1360 and -2300 ppm/K over 67 K at
+# ss_cold, 1020/1360 and 58 K at ff_hot
+CORNERS = (
+    Corner("tt", 27.0, INTEGRATING_F, DC_RESISTOR_OHM),
+    Corner("ss_cold", -40.0, 1.1 * INTEGRATING_F, DC_RESISTOR_OHM * 1700 / 1360 * (1 + 2300e-6 * 67)),
+    Corner("ff_hot", 85.0, 0.9 * INTEGRATING_F, DC_RESISTOR_OHM * 1020 / 1360 * (1 - 2300e-6 * 58)),
+)
+
+
+def from_db(gain_db):
+    return 10 ** (gain_db / 20)
+
+
+# OTA gain with its real load, extracted core, 2026-12-23:
+# signoff sim signoff/gyro_readout.toml charge_amp_loop --corner CORNER --samples 0
+# (the charge amplifier's figures at 2 pF) and post_amp_loop at the same corner
+LOOP_BENCH = {
+    "tt": Amplifiers(charge_gbw_hz=365.1e6, charge_dc_gain=from_db(54.26),
+                     post_gbw_hz=352.8e6, post_dc_gain=from_db(59.62),
+                     inverter_gbw_hz=361.0e6, inverter_dc_gain=from_db(55.36)),
+    "ss_cold": Amplifiers(charge_gbw_hz=287.7e6, charge_dc_gain=from_db(55.93),
+                          post_gbw_hz=279.1e6, post_dc_gain=from_db(62.55),
+                          inverter_gbw_hz=314.6e6, inverter_dc_gain=from_db(56.76)),
+    "ff_hot": Amplifiers(charge_gbw_hz=422.9e6, charge_dc_gain=from_db(51.12),
+                         post_gbw_hz=410.8e6, post_dc_gain=from_db(56.01),
+                         inverter_gbw_hz=388.2e6, inverter_dc_gain=from_db(53.93)),
+}
+
+# Summing node at 2 MHz from v(fb)/v(sense) of the same charge_amp_loop runs.
+# That ratio is (Yf + Ynode)/Yf with Yf = jw CI + 1/R, so the step between
+# 0.5 and 2 pF gives CI and R, and the 2 pF run the rest of the node. CI is
+# 9 fF under the cap corner because of the R chain, and the OTA input with
+# the sense wiring comes to under 0.6 pF, not the 1.5 pF that was planned.
+BENCH_CORNERS = (
+    Corner("tt", 27.0, 491.1e-15, 2.070e6, 588.8e-15),
+    Corner("ss_cold", -40.0, 541.1e-15, 3.163e6, 568.2e-15),
+    Corner("ff_hot", 85.0, 441.3e-15, 1.323e6, 581.7e-15),
+)
 
 
 def kelvin(temp_c):
@@ -99,15 +131,14 @@ def channel_response(frequency, parasitic_f, amplifiers, corner):
     The inverting copy carries the signal half of each period, so its error
     enters as the mean of the two paths.
     """
-    integrating = INTEGRATING_F * corner.cap_scale
-    total = summing_node_f(parasitic_f, integrating_f=integrating)
-    charge = loop_response(frequency, amplifiers.charge_gbw_hz * corner.gbw_scale,
-                           amplifiers.charge_dc_gain, integrating / total)
-    resistor = rc_response(frequency, DC_RESISTOR_OHM * corner.rhigh_scale, integrating)
-    post = loop_response(frequency, amplifiers.post_gbw_hz * corner.gbw_scale,
-                         amplifiers.post_dc_gain, 1 / (1 + POST_GAIN))
-    inverter = loop_response(frequency, amplifiers.inverter_gbw_hz * corner.gbw_scale,
-                             amplifiers.inverter_dc_gain, 0.5)
+    integrating = corner.integrating_f
+    total = summing_node_f(parasitic_f, corner.input_f, integrating)
+    charge = loop_response(frequency, amplifiers.charge_gbw_hz, amplifiers.charge_dc_gain,
+                           integrating / total)
+    resistor = rc_response(frequency, corner.resistor_ohm, integrating)
+    post = loop_response(frequency, amplifiers.post_gbw_hz, amplifiers.post_dc_gain,
+                         1 / (1 + POST_GAIN))
+    inverter = loop_response(frequency, amplifiers.inverter_gbw_hz, amplifiers.inverter_dc_gain, 0.5)
     return charge * resistor * post * (1 + inverter) / 2
 
 
@@ -118,7 +149,7 @@ def sensitivity_mv_per_ff(parasitic_f, amplifiers, corner, frequency=CARRIER_HZ)
     cos(phase).
     """
     error = channel_response(frequency, parasitic_f, amplifiers, corner)
-    ideal = CARRIER_PEAK_V / (INTEGRATING_F * corner.cap_scale) * POST_GAIN * 2 / np.pi
+    ideal = CARRIER_PEAK_V / corner.integrating_f * POST_GAIN * 2 / np.pi
     return 1e-12 * ideal * abs(error) * np.cos(np.angle(error))
 
 
@@ -202,13 +233,15 @@ def matched_input_f(parasitic_f=2e-12):
     return result.x * 1e-12
 
 
-def report(amplifiers=Amplifiers()):
-    lines = ["Predicted figures at the carrier (2 pF parasitic unless noted)", ""]
-    lines.append(f"{'corner':8} {'S mV/fF':>8} {'lag deg':>8} {'dS 0.5-2p %':>12} {'GBW scale':>9}")
-    for corner in CORNERS:
-        lines.append(f"{corner.name:8} {sensitivity_mv_per_ff(2e-12, amplifiers, corner):8.3f} "
-                     f"{-phase_error_deg(2e-12, amplifiers, corner):8.2f} "
-                     f"{parasitic_change_pct(amplifiers, corner):12.2f} {corner.gbw_scale:9.2f}")
+def report():
+    lines = ["Predicted figures at the carrier with the loop benches' OTAs (2 pF unless noted)", ""]
+    lines.append(f"{'corner':8} {'node':6} {'S mV/fF':>8} {'lag deg':>8} {'dS 0.5-2p %':>12}")
+    for kit, bench in zip(CORNERS, BENCH_CORNERS):
+        amplifiers = LOOP_BENCH[bench.name]
+        for label, corner in (("kit", kit), ("bench", bench)):
+            lines.append(f"{corner.name:8} {label:6} {sensitivity_mv_per_ff(2e-12, amplifiers, corner):8.3f} "
+                         f"{-phase_error_deg(2e-12, amplifiers, corner):8.2f} "
+                         f"{parasitic_change_pct(amplifiers, corner):12.3f}")
     lines += ["", "Noise at 85 C, 2 pF (aF/rtHz)"]
     for name, value in noise_terms_af().items():
         lines.append(f"  {name:14} {value:.4f}")

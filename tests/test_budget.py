@@ -61,3 +61,19 @@ def test_pbias_filter_lowers_tail_term():
     filtered = budget.noise_terms_af()["tail_current"]
     unfiltered = budget.noise_terms_af(filter_corner_hz=None)["tail_current"]
     assert unfiltered > 4 * filtered
+
+
+def test_from_db():
+    assert budget.from_db(20 * np.log10(2)) == pytest.approx(2.0, rel=1e-12)
+    assert budget.from_db(60) == pytest.approx(1000.0, rel=1e-12)
+
+
+def test_bench_figures_follow_the_transistor_parasitic_change():
+    # sens_change_pct of the parasitic bench, extracted core, 2026-12-23
+    transistors = {"tt": 0.619, "ss_cold": 0.603, "ff_hot": 0.831}
+    assert [corner.name for corner in budget.BENCH_CORNERS] == list(budget.LOOP_BENCH)
+    changes = {corner.name: budget.parasitic_change_pct(budget.LOOP_BENCH[corner.name], corner)
+               for corner in budget.BENCH_CORNERS}
+    for name, change in changes.items():
+        assert change == pytest.approx(transistors[name], rel=0.1)
+    assert max(changes, key=changes.get) == "ff_hot"
