@@ -58,7 +58,7 @@ class Corner:
     temp_c: float
     integrating_f: float
     resistor_ohm: float
-    input_f: float = INPUT_F    # OTA input, with the sense wiring where measured
+    input_f: float = INPUT_F    # OTA input, or the whole rest of the node where measured
 
 
 # kit corners: cap_cmim +-10%; rhigh 1700/1360 and -2300 ppm/K over 67 K at
@@ -92,8 +92,9 @@ LOOP_BENCH = {
 # Summing node at 2 MHz from v(fb)/v(sense) of the same charge_amp_loop runs.
 # That ratio is (Yf + Ynode)/Yf with Yf = jw CI + 1/R, so the step between
 # 0.5 and 2 pF gives CI and R, and the 2 pF run the rest of the node. CI is
-# 9 fF under the cap corner because of the R chain, and the OTA input with
-# the sense wiring comes to under 0.6 pF, not the 1.5 pF that was planned.
+# 9 fF under the cap corner because of the R chain, and the rest (OTA input,
+# sense wiring, part of the R chain) comes to under 0.6 pF, where 1.5 pF was
+# planned for the OTA input alone.
 BENCH_CORNERS = (
     Corner("tt", 27.0, 491.1e-15, 2.070e6, 588.8e-15),
     Corner("ss_cold", -40.0, 541.1e-15, 3.163e6, 568.2e-15),

@@ -150,16 +150,36 @@ The transfer staircase dwells 25 us at each level and averages its last 5 us. At
 
 ## Error budget against the benches
 
-The error budget (`make budget`) was compared by hand with the signoff run of 2026-12-22 on the schematic.
+The error budget (`make budget`) works the carrier gain and phase from one dominant pole per OTA. Each OTA's gain-bandwidth and DC gain come from the loop benches, read from the OTA gain with its real load (double injection, extracted core). They are `signoff sim signoff/gyro_readout.toml charge_amp_loop --corner CORNER --samples 0` and the same for post_amp_loop, run on 2026-12-23. The charge amplifier's gain-bandwidth is the one at 2 pF (it is 1% higher at 0.5 pF), and its DC gain is the same at both.
 
-| Figure | Corner | Budget | Schematic |
+| OTA | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| charge amplifier | gbw_mhz | 365.1 | 287.7 | 422.9 |
+| | dc_gain_db | 54.26 | 55.93 | 51.12 |
+| post-amplifier | gbw_mhz | 352.8 | 279.1 | 410.8 |
+| | dc_gain_db | 59.62 | 62.55 | 56.01 |
+| inverting copy | gbw_mhz | 361.0 | 314.6 | 388.2 |
+| | dc_gain_db | 55.36 | 56.76 | 53.93 |
+| low-pass follower | gbw_mhz | 6.67 | 4.89 | 8.64 |
+| | dc_gain_db | 64.90 | 66.26 | 63.47 |
+
+The budget also takes its summing node from the same charge_amp_loop runs. At the carrier, v(fb)/v(sense) is (Yf + Ynode)/Yf with Yf = jωCI + 1/R, so the step between the 0.5 and 2 pF runs gives CI and R, and the 2 pF run gives what the node holds besides CI, the sense capacitors and Cpar. That rest is the OTA input, the sense wiring and part of the R chain's body capacitance. It comes to 589, 568 and 582 fF at tt, ss_cold and ff_hot, where the budget had planned 1.5 pF for the OTA input alone. CI reads 491, 541 and 441 fF, about 9 fF under its cap corner because of the R chain, and R reads 2.07, 3.16 and 1.32 MOhm (the kit's sheet and temperature figures give 2.00, 2.89 and 1.30).
+
+The transistor figures below are the parasitic bench at each corner, run on 2026-12-23 on the extracted core (its slope at 2 pF and sens_change_pct), except the carrier phase lag. That comes from a scratch .ac run at 2 MHz outside CI (2026-12-23), which places the whole channel with the netlists of the charge_amp_loop runs and a 1 fF imbalance and reads the phase of (pa_out − pa_inv)/2 against the positive carrier. A negative lag is a lead.
+
+| Figure | Corner | Budget | Transistors |
 |---|---|---|---|
-| Sensitivity, 2 pF (mV/fF) | tt | 6.117 | 6.164 |
-| | ss_cold | 5.507 | 5.621 |
-| | ff_hot | 6.813 | 6.710 |
-| Change 0.5 to 2 pF (%) | tt | 0.99 | 0.63 |
-| | ss_cold | 1.31 | 0.63 |
-| | ff_hot | 0.64 | 0.87 |
+| Sensitivity, 2 pF (mV/fF) | tt | 6.278 | 6.271 |
+| | ss_cold | 5.722 | 5.708 |
+| | ff_hot | 6.851 | 6.849 |
+| Carrier phase lag, 2 pF (deg) | tt | 1.44 | 3.01 |
+| | ss_cold | 4.58 | 6.76 |
+| | ff_hot | −2.52 | −1.51 |
+| Change 0.5 to 2 pF (%) | tt | 0.657 | 0.619 |
+| | ss_cold | 0.633 | 0.603 |
+| | ff_hot | 0.886 | 0.831 |
 | Noise, 2 pF, 85 C (aF/rtHz) | tt | 0.0394 | 0.0408 |
 
-Sensitivity agrees within about 2% and noise within 4%. The parasitic change does not follow the budget. The budget takes the loop gain from the GBW alone, so it puts the largest change at ss_cold, while the schematic's largest is at ff_hot, where the OTAs' DC gain is lowest. The budget's loop gain needs the DC gain before it can stand in for that row. This comparison is not repeated by CI.
+The parasitic change now follows the transistors, with the largest change at ff_hot where the DC gains are lowest, and the budget reads 5 to 7% high at every corner. With the kit's CI, R and the planned 1.5 pF input instead of the bench node, the same OTA figures give 0.670, 0.655 and 0.892%, so the DC gain did most of the work. The noise line is the earlier comparison with the signoff run of 2026-12-22 on the schematic, since the noise terms have not changed.
+
+The residual comes from the one-pole model of the OTAs at 2 MHz. The charge amplifier's OTA has a doublet that takes 0.7 dB off its gain between 10 and 100 kHz, and above its main pole its phase falls more slowly than one pole's, so at 2 MHz it reads 212 at −63° where the one-pole model gives 172 at −71° (tt), and 220 at −48° against 182 at −60° at ff_hot. The post-amplifier and the inverting copy each lag 0.9 to 1.7 deg more than their one-pole figures, likely from the pole at each inverting input, and that is most of the lag the budget misses. The summing node also shows a negative conductance at the carrier (−0.84 uS at tt, −1.58 uS at ff_hot). It most likely comes from the OTA input, since a pair whose common source carries capacitance has one, and it lowers the change. These effects partly cancel. In a scratch calculation that puts the charge amplifier's OTA gain at 2 MHz, the two post-amplifier stages' closed-loop responses from the .ac run and that conductance into the same equations, the change comes to 0.635, 0.626 and 0.841% against 0.636, 0.626 and 0.845% from the .ac run itself. The .ac run's linear estimate (2/π times the in-phase part) stays within 0.3% of the parasitic bench's sensitivity and within 0.03 points of its change.
