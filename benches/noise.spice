@@ -66,5 +66,11 @@ wrdata noise_baseband_low.txt onoise_spectrum
 
 tran $step 8u 0 $step
 wrdata noise_tran.txt v(xchip.pa_out) v(delta) v(fc)
+
+* wide spectrum at the post-amplifier output, for the datasheet's curve
+* A sweep of many points leaves its integrated plot current, so step back to the spectrum.
+noise v(xchip.pa_out) Vcarp dec 20 100k 500meg
+setplot previous
+wrdata noise_wide.txt onoise_spectrum
 .endc
 .end
