@@ -1,6 +1,8 @@
 """Plot the typical channel's output for ring motion: python3 -m readout.plot DATA PNG."""
 
+import re
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -11,21 +13,45 @@ import numpy as np  # noqa: E402
 from . import measure  # noqa: E402
 
 
-def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m readout.plot function.txt out.png", file=sys.stderr)
-        return 2
-    time, (v_out,) = measure.read_wrdata(argv[0], 1)
+def view_of(folder):
+    """View of a run folder, read from the cells that signoff wrote for it."""
+    path = Path(folder) / "cells.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise measure.MeasureError(f"{path}: {error.strerror}") from None
+    extracted = re.findall(r"^\* (\w+), extracted", text, re.MULTILINE)
+    if not extracted:
+        return "schematic"
+    return f"extracted layout of {', '.join(extracted)}, other blocks schematic"
+
+
+def function_figure(time, v_out, title):
+    """Output of the function bench against the ideal 6.37 mV/fF of its drive."""
     drive = 10 * np.sin(2 * np.pi * 20e3 * (time - 25e-6)) * (time >= 25e-6)
     figure, axis = plt.subplots(figsize=(7, 3.2), dpi=100)
     axis.plot(1e6 * time, 1e3 * (v_out - 0.45), label="out - vcm (mV)")
     axis.plot(1e6 * time, 6.37 * drive, "--", linewidth=0.8, label="6.37 mV/fF x drive")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("mV")
-    axis.set_title("Channel output, +-10 fF at 20 kHz, tt (schematic)")
+    axis.set_title(title, fontsize=10)
     axis.grid(True, alpha=0.3)
     axis.legend(loc="upper right", fontsize=8)
-    figure.text(0.01, 0.01, "run: signoff sim signoff/gyro_readout.toml function --corner tt",
+    return figure
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m readout.plot function.txt out.png", file=sys.stderr)
+        return 2
+    try:
+        time, (v_out,) = measure.read_wrdata(argv[0], 1)
+        view = view_of(Path(argv[0]).parent)
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    figure = function_figure(time, v_out, "Channel output, +-10 fF at 20 kHz, tt")
+    figure.text(0.01, 0.01, f"view: {view}    run: signoff sim signoff/gyro_readout.toml function --corner tt",
                 fontsize=7, color="0.4")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(argv[1])
