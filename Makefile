@@ -6,7 +6,23 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSS := signoff sim crossings/gyro_readout.toml
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: test pytest signoff budget plot crossings dwell layout pex layout-plot slow_ramp schematic
+.PHONY: help test pytest signoff budget plot crossings dwell layout pex layout-plot slow_ramp schematic datasheet
+
+# A bare make lists the targets, because the first real one would start the whole sign-off.
+help:
+	@echo "make test         pytest, then the layout, its extraction and the whole sign-off (what CI runs)"
+	@echo "make pytest       the pytest cases alone"
+	@echo "make signoff      the extracted core and signoff run on every configuration in signoff/"
+	@echo "make schematic    every row with the charge amplifier as its schematic, into build/schematic"
+	@echo "make datasheet    doc/datasheet.md and its curves from the last signoff and schematic runs"
+	@echo "make plot         the channel at tt with ring motion, into doc/channel_tt.png"
+	@echo "make budget       the error budget's predictions"
+	@echo "make layout       the drawn charge amplifier, into build/gds"
+	@echo "make pex          its extraction with merged fingers, into build/pex"
+	@echo "make layout-plot  the picture of the drawn core, doc/charge_amp_layout.png"
+	@echo "make crossings    the shortest benches at the crossings of the ranges (outside CI)"
+	@echo "make dwell        the transfer staircase at twice its dwell (outside CI)"
+	@echo "make slow_ramp    the start-up bench on a 1 ms supply ramp (outside CI)"
 
 # what CI runs
 test: pytest signoff
@@ -72,3 +88,7 @@ slow_ramp: pex
 schematic:
 	$(SIM) transfer parasitic function offset noise supply startup startup_zero \
 	  charge_amp_loop post_amp_loop lowpass_loop --schematic --out build/schematic
+
+# the datasheet from the runs that make signoff and make schematic leave in build/
+datasheet:
+	$(PYTHON) -m readout.datasheet

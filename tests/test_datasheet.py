@@ -1,0 +1,200 @@
+import shutil
+from pathlib import Path
+
+import matplotlib.image
+import numpy as np
+import pytest
+
+from readout import datasheet, plot
+from readout.datasheet import Figure
+
+CASES = Path(__file__).resolve().parent / "cases" / "model"
+EXTRACTED_CELLS = "* The cells of bench x\n* charge_amp, extracted by the project\n.subckt charge_amp\n.ends\n"
+
+
+def write_values(path, lines):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+
+
+def write_wrdata(path, scale, *vectors):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    columns = []
+    for vector in vectors:
+        columns.append(scale)
+        if np.iscomplexobj(vector):
+            columns += [vector.real, vector.imag]
+        else:
+            columns.append(vector)
+    np.savetxt(path, np.column_stack(columns))
+    (path.parent / "cells.spice").write_text(EXTRACTED_CELLS)
+
+
+# least, typical and greatest
+
+@pytest.mark.parametrize("values", [(5.7, 6.3, 6.8), (6.8, 6.3, 5.7)], ids=["rising", "falling"])
+@pytest.mark.parametrize("reverse", [False, True], ids=["listed", "reversed"])
+def test_extremes_pick_the_right_corners(values, reverse):
+    figures = [Figure(f"{corner} cpar=2p", value, "mV/fF") for corner, value in zip(("ss_cold", "tt", "ff_hot"), values)]
+    if reverse:
+        figures.reverse()
+    least, typical, greatest = datasheet.extremes(figures)
+    low_corner, high_corner = ("ss_cold", "ff_hot") if values[0] < values[2] else ("ff_hot", "ss_cold")
+    assert (least.value, least.corner) == (5.7, low_corner)
+    assert (greatest.value, greatest.corner) == (6.8, high_corner)
+    assert [figure.value for figure in typical] == [6.3]
+    assert datasheet.summary(figures) == f"5.700 ({low_corner}) / 6.300 / 6.800 ({high_corner})"
+
+
+def test_summary_names_the_condition_that_varies():
+    figures = [Figure("tt cpar=0.5p", 69.6, "deg"), Figure("tt cpar=2p", 76.5, "deg"),
+               Figure("ff_hot cpar=0.5p", 67.9, "deg"), Figure("ss_cold cpar=2p", 77.6, "deg")]
+    assert datasheet.summary(figures) == "67.90 (ff_hot cpar=0.5p) / 69.60 to 76.50 / 77.60 (ss_cold cpar=2p)"
+
+
+def test_limits_are_worded_from_the_row():
+    assert datasheet.limit_text({"min": 5.096, "max": 7.644, "unit": "mV/fF"}) == "5.096 to 7.644 mV/fF"
+    assert datasheet.limit_text({"min": -2.0, "max": 2.0, "unit": "fF"}) == "within ±2 fF"
+    assert datasheet.limit_text({"min": 55.0, "unit": "deg"}) == "at least 55 deg"
+    assert datasheet.meets({"max": 0.05}, [Figure("tt", 0.0624, "aF/rtHz")]) is False
+
+
+# values.csv
+
+def test_values_keep_rows_in_file_order(tmp_path):
+    write_values(tmp_path / "values.csv", ["sensitivity,tt cpar=2p,6.27,mV/fF,schematic",
+                                           'offset,"ss_cold, 3sigma of 30 samples",-0.57,fF,schematic'])
+    rows = datasheet.read_values(tmp_path / "values.csv")
+    assert list(rows) == ["sensitivity", "offset"]
+    assert rows["offset"][0].corner == "ss_cold"
+
+
+@pytest.mark.parametrize("line", [
+    "sensitivity,tt cpar=2p,six,mV/fF,schematic",
+    "sensitivity,tt cpar=2p,6.27,mV/fF",
+    "sensitivity,tt cpar=2p,nan,mV/fF,schematic",
+    "sensitivity,fast_hot cpar=2p,6.27,mV/fF,schematic",
+], ids=["not_a_number", "short_line", "nan", "unknown_corner"])
+def test_garbled_values_line_fails(tmp_path, line):
+    write_values(tmp_path / "values.csv", ["sensitivity,ss_cold cpar=2p,5.7,mV/fF,schematic", line])
+    with pytest.raises(datasheet.measure.MeasureError, match="line 3"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_missing_values_file_ends_the_run(tmp_path, capsys):
+    assert datasheet.main(["--extracted", str(tmp_path / "none"), "--out", str(tmp_path / "doc")]) == 1
+    error = capsys.readouterr().err
+    assert "none/values.csv" in error and "error:" in error
+    assert not (tmp_path / "doc" / "datasheet.md").exists()
+
+
+# model logs
+
+def test_model_case_reads_every_name():
+    model = datasheet.read_model(CASES)
+    assert set(model) == {"tt", "ss_cold", "ff_hot"}
+    assert all(set(figures) == set(datasheet.MODEL_NAMES) for figures in model.values())
+    assert model["tt"]["sens_mv_per_ff"] == 6.21
+    assert model["ss_cold"]["offset_ff"] == -0.31
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("snr_db = 88.4\n", ""), "no snr_db"),
+    (lambda text: text.replace("snr_db = 88.4", "snr_db = high"), "not a number"),
+    (lambda text: text + "snr_db = 80.0\n", "twice"),
+], ids=["missing_name", "not_a_number", "two_values"])
+def test_garbled_model_log_fails(tmp_path, change, message):
+    shutil.copytree(CASES, tmp_path / "model")
+    log = tmp_path / "model" / "tt" / "command.log"
+    log.write_text(change(log.read_text()))
+    with pytest.raises(datasheet.measure.MeasureError, match=message):
+        datasheet.read_model(tmp_path / "model")
+
+
+def test_missing_model_log_fails(tmp_path):
+    shutil.copytree(CASES, tmp_path / "model")
+    (tmp_path / "model" / "ff_hot" / "command.log").unlink()
+    with pytest.raises(datasheet.measure.MeasureError, match="ff_hot/command.log"):
+        datasheet.read_model(tmp_path / "model")
+
+
+# a whole run
+
+@pytest.fixture
+def runs(tmp_path):
+    """Small runs of every input, with known curves."""
+    extracted = tmp_path / "extracted"
+    write_values(extracted / "values.csv", [
+        "sensitivity,tt cpar=2p,6.27,mV/fF,schematic",
+        "sensitivity,ss_cold cpar=2p,5.71,mV/fF,schematic",
+        "sensitivity,ff_hot cpar=2p,6.85,mV/fF,schematic",
+        "noise_stretch,tt cpar=2p temp=85,0.0624,aF/rtHz,schematic",
+    ])
+    write_values(tmp_path / "schematic" / "values.csv", ["sensitivity,tt cpar=2p,6.28,mV/fF,schematic"])
+
+    time = np.arange(0, 150e-6, 10e-9)
+    delta = np.interp(time, [0, 25e-6, 25.1e-6, 50e-6, 50.1e-6, 75e-6, 75.1e-6, 100e-6, 100.1e-6, 125e-6,
+                             125.1e-6, 150e-6], [0, 0, -10, -10, -5, -5, 0, 0, 5, 5, 10, 10])
+    write_wrdata(extracted / "transfer" / "tt_cpar_2p" / "transfer.txt", time, 0.45 + 6.27e-3 * delta, delta)
+    write_wrdata(extracted / "function" / "tt" / "function.txt", time,
+                 0.45 + 63.7e-3 * np.sin(2 * np.pi * 20e3 * (time - 25e-6)) * (time >= 25e-6))
+
+    # double injection of T = 1000 / ((1 + jf/10k)(1 + jf/100M)), 84 deg of margin near 10 MHz
+    freq = np.logspace(4, 9.7, 200)
+    gain = 1000 / ((1 + 1j * freq / 1e4) * (1 + 1j * freq / 1e8))
+    either = 2 * gain + 1
+    for corner in datasheet.CORNERS:
+        for cpar in ("0.5p", "2p"):
+            write_wrdata(extracted / "charge_amp_loop" / f"{corner}_cpar_{cpar}" / "loop.txt", freq,
+                         -either, np.ones_like(either), np.ones_like(either), either / (1 + either))
+
+    noise = tmp_path / "noise"
+    wide = np.logspace(5, np.log10(5e8), 60)
+    write_wrdata(noise / "noise_wide.txt", wide, 3e-7 / np.sqrt(1 + (wide / 4e7) ** 2))
+    harmonics = 2e6 * np.arange(1, 100, 2)
+    write_wrdata(noise / "noise_harmonics.txt", harmonics, 3e-7 / np.sqrt(1 + (harmonics / 4e7) ** 2))
+    return tmp_path
+
+
+def test_whole_datasheet_from_small_runs(runs, capsys):
+    out = runs / "doc"
+    argv = ["--extracted", str(runs / "extracted"), "--schematic", str(runs / "schematic"),
+            "--model", str(CASES), "--noise", str(runs / "noise"), "--out", str(out)]
+    assert datasheet.main(argv) == 0, capsys.readouterr().err
+    text = (out / "datasheet.md").read_text()
+    assert text.splitlines()[2].startswith("Generated by `python3 -m readout.datasheet --extracted ")
+    assert "5.710 (ss_cold) / 6.270 / 6.850 (ff_hot)" in text
+    assert "5.640 (ss_cold) / 6.210 / 6.800 (ff_hot)" in text
+    assert "| SNR in the 100 Hz rate band | dB | 88.40 | 89.10 | 87.60 |" in text
+    assert "Input-referred noise at the carrier, stretch in the extracted run" in text
+    assert "model_rate_spectrum.png" in text
+    for name in ("transfer_tt", "charge_amp_loop", "noise_density", "tone_tt"):
+        assert matplotlib.image.imread(out / f"{name}.png").shape[:2] == (320, 700)
+
+
+def test_missing_curve_ends_the_run(runs, capsys):
+    (runs / "noise" / "noise_wide.txt").unlink()
+    argv = ["--extracted", str(runs / "extracted"), "--schematic", str(runs / "schematic"),
+            "--without-model", "--noise", str(runs / "noise"), "--out", str(runs / "doc")]
+    assert datasheet.main(argv) == 1
+    assert "noise_wide.txt" in capsys.readouterr().err
+    assert not (runs / "doc").exists()
+
+
+def test_missing_model_ends_the_run(runs, capsys):
+    argv = ["--extracted", str(runs / "extracted"), "--schematic", str(runs / "schematic"),
+            "--model", str(runs / "no_model"), "--noise", str(runs / "noise"), "--out", str(runs / "doc")]
+    assert datasheet.main(argv) == 1
+    assert "no_model: no model run" in capsys.readouterr().err
+
+
+# the function plot
+
+@pytest.mark.parametrize("content", [None, "time out\n1 2 3\n"], ids=["missing", "garbled"])
+def test_plot_reports_a_bad_file(tmp_path, capsys, content):
+    data = tmp_path / "function.txt"
+    if content is not None:
+        data.write_text(content)
+    assert plot.main([str(data), str(tmp_path / "out.png")]) == 1
+    assert "function.txt" in capsys.readouterr().err
+    assert not (tmp_path / "out.png").exists()
