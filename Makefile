@@ -91,4 +91,4 @@ schematic:
 
 # the datasheet from the runs that make signoff and make schematic leave in build/
 datasheet:
-	$(PYTHON) -m readout.datasheet
+	$(PYTHON) -m readout.datasheet $(DATASHEET_OPTIONS)
