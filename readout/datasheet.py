@@ -367,7 +367,7 @@ def _save(figure, png):
 # document
 
 DIAGRAM = """\
-     outside the IP                  ┌─────────────────────────── gyro_readout ───────────────────────────┐
+     outside the IP                  ┌─────────────────────────── gyro_readout ────────────────────────────┐
                                      │                                                                     │
  carrier+ ─50Ω─┤├ C+ ─┐              │  CI 0.5 pF, R 2 MΩ        gain −10                                  │
                       ├───── sense ──┼─[charge_amp]─ ca_out ─[post_amp]─┬─ pa_out ─┐                       │

@@ -125,7 +125,7 @@ Run the channel at typical with ±10 fF of ring motion at 20 kHz and write a plo
 | cells/ | the five blocks and the top level |
 | layout/ | the layout script of the charge amplifier, its picture script and the finger merge of its extraction |
 | benches/ | ngspice decks, one per bench, and the shared sensor and source include |
-| readout/ | measurement code that turns the decks' wrdata files into figures |
+| readout/ | measurement code that turns the decks' wrdata files into figures, the plots and the datasheet generator |
 | budget/ | the error budget |
 | tests/ | pytest cases, decks they run (tests/cases) and planted faults (tests/faults) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
