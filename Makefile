@@ -15,9 +15,9 @@ help:
 	@echo "make signoff      the extracted core and signoff run on every configuration in signoff/"
 	@echo "make schematic    every row with the charge amplifier as its schematic, into build/schematic"
 	@echo "make datasheet    doc/datasheet.md and its curves from the last signoff and schematic runs"
-	@echo "make plot         the channel at tt with ring motion, into doc/channel_tt.png"
+	@echo "make plot         the channel at tt with ring motion, into build/channel_tt.png"
 	@echo "make budget       the error budget's predictions"
-	@echo "make model        the model bench at every corner and its rate spectrum, doc/model_rate_spectrum.png"
+	@echo "make model        the model bench alone at every corner and its rate spectrum, into build/"
 	@echo "make layout       the drawn charge amplifier, into build/gds"
 	@echo "make pex          its extraction with merged fingers, into build/pex"
 	@echo "make layout-plot  the picture of the drawn core, doc/charge_amp_layout.png"
@@ -42,12 +42,12 @@ budget:
 # the channel at typical, ring motion in and baseband out
 plot: pex
 	$(SIM) function --corner tt
-	$(PYTHON) -m readout.plot build/signoff/gyro_readout.sim.function/spec/function/tt/function.txt doc/channel_tt.png
+	$(PYTHON) -m readout.plot build/signoff/gyro_readout.sim.function/spec/function/tt/function.txt build/channel_tt.png
 
-# the model at every corner, and its rate spectrum at typical
+# the model bench alone at every corner, and its rate spectrum at typical
 model: pex
 	$(SIM) model
-	$(PYTHON) -m model.plot build/signoff/gyro_readout.sim.model/spec/model/tt/command.log doc/model_rate_spectrum.png
+	$(PYTHON) -m model.plot build/signoff/gyro_readout.sim.model/spec/model/tt/command.log build/model_rate_spectrum.png
 
 # shortest benches at the crossings of the specification's ranges, outside CI
 crossings: pex
@@ -97,4 +97,5 @@ schematic:
 
 # the datasheet from the runs that make signoff and make schematic leave in build/
 datasheet:
+	$(PYTHON) -m model.plot build/signoff/gyro_readout/spec/model/tt/command.log doc/model_rate_spectrum.png
 	$(PYTHON) -m readout.datasheet $(DATASHEET_OPTIONS)

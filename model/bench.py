@@ -1,10 +1,4 @@
-"""Model bench: python3 -m model.bench, run by signoff once a corner.
-
-Simulates the block benches at the corner through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, builds the model from their figures, and prints the model's
-figures beside the transistors' as `name = value`. Any failed simulation or
-unreadable result ends it with a non-zero status.
-"""
+"""Model bench, run by signoff once a corner: python3 -m model.bench."""
 
 import os
 import re

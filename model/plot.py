@@ -1,7 +1,4 @@
-"""Rate spectrum of the model: python3 -m model.plot COMMAND_LOG PNG.
-
-COMMAND_LOG is the model bench's log at one corner, whose figures set the model.
-"""
+"""Rate spectrum of the model from a model bench log: python3 -m model.plot COMMAND_LOG PNG."""
 
 import re
 import sys
@@ -13,6 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from readout import plot  # noqa: E402
 from readout.measure import MeasureError  # noqa: E402
 
 from . import rate  # noqa: E402
@@ -78,10 +76,7 @@ def main(argv):
                    f"SNR {figures['snr_db']:.1f} dB in the band")
     axis.grid(True, alpha=0.3)
     axis.legend(loc="upper right", fontsize=8)
-    figure.text(0.01, 0.01, f"model, parameters from the block benches: {argv[0]}",
-                fontsize=7, color="0.4")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(argv[1])
+    plot.save(figure, f"view: model, parameters from the block benches    run: {argv[0]}", argv[1])
     return 0
 
 

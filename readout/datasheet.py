@@ -38,15 +38,13 @@ MODEL_NAMES = (
 )
 
 # rows whose figure the model also gives
+# The model's noise is taken at each corner's own temperature and its offset
+# has no mismatch, so neither stands beside the noise and offset rows.
 MODEL_ROWS = {
     "sensitivity": "sens_mv_per_ff",
     "parasitic_sensitivity_change": "sens_change_pct",
-    "offset": "offset_ff",
-    "noise": "noise_af_rthz",
     "function_typical": "tone_mv",
     "function": "tone_mv",
-    "model_agreement": "sens_error_pct",
-    "noise_stretch": "noise_af_rthz",
 }
 
 RATE_FIGURES = (
@@ -60,12 +58,12 @@ MODEL_FIGURES = (
     ("transistor_sens_mv_per_ff", "Sensitivity, transistors", "mV/fF"),
     ("sens_error_pct", "Model against transistors", "%"),
     ("sens_change_pct", "Sensitivity change, 0.5 to 2 pF", "%"),
-    ("carrier_lag_deg", "Carrier lag at 2 MHz", "deg"),
+    ("carrier_lag_deg", "Carrier lag at 2 MHz behind the commutation instant", "deg"),
     ("lowpass_phase_deg", "Low-pass phase at 20 kHz", "deg"),
     ("tone_mv", "20 kHz tone for ±10 fF", "mV"),
     ("tone_phase_deg", "20 kHz tone phase", "deg"),
-    ("noise_af_rthz", "Input-referred noise", "aF/rtHz"),
-    ("offset_ff", "Input-referred offset", "fF"),
+    ("noise_af_rthz", "Input-referred noise at the corner's temperature (.noise estimate)", "aF/rtHz"),
+    ("offset_ff", "Input-referred offset without mismatch", "fF"),
 )
 
 FIGURE_SIZE = (7, 3.2)
@@ -258,11 +256,11 @@ def meets(spec, figures):
     return all(low <= figure.value <= high for figure in figures)
 
 
-def model_figures(model, row):
+def model_figures(model, row, corners=CORNERS):
     name = MODEL_ROWS.get(row)
     if model is None or name is None:
         return []
-    return [Figure(corner, model[corner][name], "") for corner in CORNERS]
+    return [Figure(corner, model[corner][name], "") for corner in CORNERS if corner in corners]
 
 
 # curves
@@ -422,7 +420,7 @@ def results_table(specs, extracted, schematic, model, limit_name="Specification'
             about += " (stretch)"
         about = about.replace(" (project row)", "")
         cells = [summary(view.get(name, [])) for view in (schematic, extracted)]
-        figures = model_figures(model, name)
+        figures = model_figures(model, name, spec.get("corners", CORNERS))
         if not with_model:
             pass
         elif model is None and name in MODEL_ROWS:
@@ -538,7 +536,12 @@ samples, and the bias state at the end of its start-up runs.
     else:
         parts.append(f"""The model (view: model, run: {describe(arguments.model, True)}) drives the channel with a \
 20 kHz ring motion carrying Coriolis amplitude modulation, with gain, bandwidth, noise, offset and phases taken \
-from the block benches at the same corner, and reports the SNR in a 100 Hz rate band.
+from the block benches at the same corner, and reports the SNR in a 100 Hz rate band. The Coriolis part is \
+in phase with the drive velocity and the quadrature part (5 fF) with the drive displacement. The rate output is \
+the channel's output times twice the drive's reference, and the SNR is that of a full-scale rate tone (10 fF at \
+10 Hz) against the noise in the band, from a 2 s record with a fixed seed. The noise is the demodulated .noise \
+estimate of the noise bench at the corner's own temperature. The quadrature leakage is the quadrature that \
+reads as rate, as a share of its amplitude.
 
 {corner_table(model, RATE_FIGURES)}
 

@@ -40,6 +40,14 @@ def function_figure(time, v_out, title):
     return figure
 
 
+def save(figure, note, png):
+    """Write a figure with its run and view in small text at the bottom."""
+    figure.text(0.01, 0.01, note, fontsize=7, color="0.4")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(png)
+    plt.close(figure)
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: python3 -m readout.plot function.txt out.png", file=sys.stderr)
@@ -51,10 +59,7 @@ def main(argv):
         print(f"error: {error}", file=sys.stderr)
         return 1
     figure = function_figure(time, v_out, "Channel output, +-10 fF at 20 kHz, tt")
-    figure.text(0.01, 0.01, f"view: {view}    run: signoff sim signoff/gyro_readout.toml function --corner tt",
-                fontsize=7, color="0.4")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(argv[1])
+    save(figure, f"view: {view}    run: signoff sim signoff/gyro_readout.toml function --corner tt", argv[1])
     return 0
 
 

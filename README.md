@@ -62,7 +62,7 @@ Magic writes every finger as a device of its own, which makes the channel benche
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every row in both views with its least, typical and greatest figure and the corner of each, and the curves. The table below holds the worst figure over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). The extracted column is one `make signoff` of 2026-12-23, in which signoff/charge_amp.toml ended SIGNOFF PASS and signoff/gyro_readout.toml ended SIGNOFF OPEN with only the model row open. In that run the charge amplifier is its extracted layout with merged fingers and the other four blocks are their schematics. The schematic column is `make schematic` of the same day, every block as its schematic.
+The datasheet (doc/datasheet.md) gives every row in both views with its least, typical and greatest figure and the corner of each, and the curves. The table below holds the worst figure over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). The extracted column is one `make signoff` of 2026-12-23, in which both signoff/charge_amp.toml and signoff/gyro_readout.toml ended SIGNOFF PASS. In that run the charge amplifier is its extracted layout with merged fingers and the other four blocks are their schematics. The schematic column is `make schematic` of the same day, every block as its schematic.
 
 | Row | Specification's limit | Extracted core | Schematic | Where |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ The datasheet (doc/datasheet.md) gives every row in both views with its least, t
 | Inverting copy phase margin | at least 55 deg | 62.1 deg | 62.1 deg | ff_hot |
 | Sallen-Key buffer phase margin | at least 55 deg | 72.8 deg | 72.8 deg | ff_hot |
 | Bias start-up on a 1 us supply ramp | at most 5 us | 1.71 us | 1.71 us | tt |
-| Model sensitivity against the transistors | at most 5% | not measured: no model yet | | |
+| Model sensitivity against the transistors | at most 5% | 0.17% | not run | ss_cold |
 | Stretch: sensitivity with a 5 MHz carrier | 5.096 to 7.644 mV/fF | 5.299 mV/fF | 5.303 mV/fF | ss_cold |
 | Stretch: noise | at most 0.05 aF/rtHz | 0.0624, missed | 0.0637, missed | tt |
 
@@ -89,11 +89,13 @@ The core alone (signoff/charge_amp.toml, Magic's netlist as written, same run) h
 
 The project's own rows, in the extracted run: every loop figure holds at mean less 3 sigma of 30 mismatch samples at every corner (worst 61.5 deg, the post-amplifier at ff_hot, and 266.0 MHz, its gain-bandwidth at ss_cold), the bias starts from its zero-current state within 0.70 us (ff_hot), its core current ends between 6.00 uA (ss_cold) and 13.9 uA, and its start-up gate ends at 0.5% of the supply or less.
 
+The Python model (model/) is built at each corner from the block benches of the same run and meets the transistor sensitivity within 0.17% (ss_cold), where the specification allows 5%. Driven with a 20 kHz ring motion carrying a 10 fF full-scale Coriolis modulation, it gives an SNR of 78.1 to 79.0 dB in a 100 Hz rate band over the corners. With no phase correction of the drive's reference, the low-pass phase at 20 kHz (13.6 to 19.9 deg) costs 2.9 to 6.2% of rate sensitivity and reads 24 to 36% of the quadrature as rate. The datasheet and the design notes give the model's figures at each corner. A planted fault (tests/faults/post_amp_input_resistor_long.patch, the post-amplifier's input resistor drawn twice as long) drops the model's sensitivity to 2.9 to 3.5 mV/fF and is caught by a row of the project's own that holds the model to the specification's sensitivity window.
+
 The noise figure is the demodulated estimate: the post-amplifier's output noise folded from the carrier's odd harmonics (0.060 aF/rtHz of the extracted figure) and the baseband noise of the commutator and low-pass (0.019 aF/rtHz). The density at the carrier alone, over the carrier gain, is 0.040 aF/rtHz (carrier_noise_af_rthz).
 
-![Channel output at typical](doc/channel_tt.png)
+![Channel output at typical](doc/tone_tt.png)
 
-The plot is the function bench at tt (`make plot`, which runs `signoff sim signoff/gyro_readout.toml function --corner tt`), made on the schematic before the core was drawn.
+The plot is the function bench at tt from the extracted run, drawn by `make datasheet`.
 
 ## Sign-off
 
@@ -110,11 +112,9 @@ Write the datasheet, doc/datasheet.md with its curves, from the runs that `make 
     make schematic
     make datasheet
 
-The generator reads build/signoff/gyro_readout/spec (the extracted run), build/schematic/spec and the model bench's logs, and stops with a message naming the file when one is missing or garbled. Until the model bench is built, `make datasheet DATASHEET_OPTIONS=--without-model` writes the datasheet with an empty model column, and `python3 -m readout.datasheet --help` lists the folders that can be given instead of the defaults.
+The generator reads build/signoff/gyro_readout/spec (the extracted run, with the model bench's logs under model/) and build/schematic/spec, and stops with a message naming the file when one is missing or garbled. `python3 -m readout.datasheet --help` lists the folders that can be given instead of the defaults. The model's rate spectrum, doc/model_rate_spectrum.png, is drawn from the extracted run's model log at tt. `make model` runs the model bench alone at every corner.
 
-Run the channel at typical with ±10 fF of ring motion at 20 kHz and write a plot of its output to doc/channel_tt.png:
-
-    make plot
+`make plot` runs the channel at typical with ±10 fF of ring motion at 20 kHz and writes a plot of its output to build/channel_tt.png.
 
 `make layout` draws the core, `make pex` extracts it for the channel, and `make schematic` runs every row with the core as its schematic. `make budget` prints the error budget's predictions, `make crossings` runs the shortest benches at the crossings of the specification's ranges (also at the corners of crossings/gyro_readout.toml, slow transistors with fast passives and the reverse), and `make slow_ramp` runs the start-up bench on a 1 ms supply ramp at ss_cold and ff_hot (all outside CI).
 
@@ -127,6 +127,7 @@ Run the channel at typical with ±10 fF of ring motion at 20 kHz and write a plo
 | benches/ | ngspice decks, one per bench, and the shared sensor and source include |
 | readout/ | measurement code that turns the decks' wrdata files into figures, the plots and the datasheet generator |
 | budget/ | the error budget |
+| model/ | the Python model of the channel, its bench and its rate spectrum plot |
 | tests/ | pytest cases, decks they run (tests/cases) and planted faults (tests/faults) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | a configuration of the project's own with the crossing corners |

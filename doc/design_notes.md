@@ -92,6 +92,18 @@ The zero-state bench holds nbias, rsrc, pcore and pbias at their zero-current va
 
 Settling on the 1 us supply ramp went from 0.96 us to 1.71 us at tt, inside the 5 us of the specification.
 
+### The loop sweeps started on the slope of the OTA gain
+
+The loop benches swept from 10 kHz, which is past the first pole of some OTAs. The charge amplifier's OTA gain falls 0.7 dB between 10 and 100 kHz, the inverting copy's 1 dB, and the low-pass follower's first pole sits near 4 kHz. A DC gain read at 10 kHz would have fed the error budget a low gain without a warning. The DC gain is now read at the first point of the sweep only where the gain moves less than 1% over the first decade, and otherwise the bench fails. The charge-amplifier and post-amplifier sweeps start at 100 Hz and the low-pass sweep at 10 Hz. Phase margins and gain-bandwidths did not move.
+
+### The model's commutator switched on the time grid
+
+The first model took the square wave's sign at each sample. Each edge then fell on the grid, half a sample late on average, which at 64 samples a carrier period is 2.8 deg of extra lag. With 15 deg of carrier lag the model read 1.2% high or low against the closed form (2/pi) cos(lag), depending on the lag's sign. Each sample of the square wave is now its mean over the sample's own step, and the time-domain model agrees with the closed form within 0.1% (pytest).
+
+### The model's baseband low-pass bent the ring frequency
+
+The rate records run at 400 kHz, where the bilinear map of the 100 kHz low-pass puts its corner at about 85 kHz. The quadrature leak then read 29.7% where the analog filter gives 29.5%. The map is now matched at the ring frequency, so the phase at 20 kHz is the analog one.
+
 ## Runs at the crossings (outside CI)
 
 `make crossings` runs the shortest benches where the specification's ranges cross: the headroom and loop benches at ss_cold and at ff_hot with 1.08 V, the demodulator's Ron at ss_cold, the supply current at ff_hot with 1.08 V, and the same headroom, loop and Ron benches at two corners of crossings/gyro_readout.toml that put transistors and passives at opposite ends (ss_cold_bcs: ss, 1.08 V, −40 C, passives bcs; ff_hot_wcs: ff, 1.32 V, 85 C, passives wcs). The figures below are from that target run on 2026-12-23 with the resized bias and the extracted core (merged fingers), unless a line says otherwise. `make dwell` is the transfer check further down.
@@ -165,21 +177,66 @@ The error budget (`make budget`) works the carrier gain and phase from one domin
 
 The budget also takes its summing node from the same charge_amp_loop runs. At the carrier, v(fb)/v(sense) is (Yf + Ynode)/Yf with Yf = jωCI + 1/R, so the step between the 0.5 and 2 pF runs gives CI and R, and the 2 pF run gives what the node holds besides CI, the sense capacitors and Cpar. That rest is the OTA input, the sense wiring and part of the R chain's body capacitance. It comes to 589, 568 and 582 fF at tt, ss_cold and ff_hot, where the budget had planned 1.5 pF for the OTA input alone. CI reads 491, 541 and 441 fF, about 9 fF under its cap corner because of the R chain, and R reads 2.07, 3.16 and 1.32 MOhm (the kit's sheet and temperature figures give 2.00, 2.89 and 1.30).
 
-The transistor figures below are the parasitic bench at each corner, run on 2026-12-23 on the extracted core (its slope at 2 pF and sens_change_pct), except the carrier phase lag. That comes from a scratch .ac run at 2 MHz outside CI (2026-12-23), which places the whole channel with the netlists of the charge_amp_loop runs and a 1 fF imbalance and reads the phase of (pa_out − pa_inv)/2 against the positive carrier. A negative lag is a lead.
+The transistor figures below are the sensitivity row (transfer bench) and the parasitic bench's sens_change_pct at each corner, from `make signoff` on 2026-12-23 with the extracted core, except the carrier phase lag. That comes from a scratch .ac run at 2 MHz outside CI (2026-12-23), which places the whole channel with the netlists of the charge_amp_loop runs and a 1 fF imbalance and reads the phase of (pa_out − pa_inv)/2 against the positive carrier. A negative lag is a lead.
 
-| Figure | Corner | Budget | Transistors |
-|---|---|---|---|
-| Sensitivity, 2 pF (mV/fF) | tt | 6.278 | 6.271 |
-| | ss_cold | 5.722 | 5.708 |
-| | ff_hot | 6.851 | 6.849 |
-| Carrier phase lag, 2 pF (deg) | tt | 1.44 | 3.01 |
-| | ss_cold | 4.58 | 6.76 |
-| | ff_hot | −2.52 | −1.51 |
-| Change 0.5 to 2 pF (%) | tt | 0.657 | 0.619 |
-| | ss_cold | 0.633 | 0.603 |
-| | ff_hot | 0.886 | 0.831 |
-| Noise, 2 pF, 85 C (aF/rtHz) | tt | 0.0394 | 0.0408 |
+| Figure | Corner | Budget | Transistors | Model |
+|---|---|---|---|---|
+| Sensitivity, 2 pF (mV/fF) | tt | 6.278 | 6.271 | 6.274 |
+| | ss_cold | 5.722 | 5.708 | 5.711 |
+| | ff_hot | 6.851 | 6.849 | 6.854 |
+| Carrier phase lag, 2 pF (deg) | tt | 1.44 | 3.01 | 3.01 |
+| | ss_cold | 4.58 | 6.76 | 6.76 |
+| | ff_hot | −2.52 | −1.51 | −1.51 |
+| Change 0.5 to 2 pF (%) | tt | 0.657 | 0.619 | 0.620 |
+| | ss_cold | 0.633 | 0.603 | 0.606 |
+| | ff_hot | 0.886 | 0.831 | 0.829 |
+| Noise, 2 pF, 85 C (aF/rtHz) | tt | 0.0394 | 0.0408 | |
 
 The parasitic change now follows the transistors, with the largest change at ff_hot where the DC gains are lowest, and the budget reads 5 to 7% high at every corner. With the kit's CI, R and the planned 1.5 pF input instead of the bench node, the same OTA figures give 0.670, 0.655 and 0.892%, so the DC gain did most of the work. The noise line is the earlier comparison with the signoff run of 2026-12-22 on the schematic, since the noise terms have not changed.
 
 The residual comes from the one-pole model of the OTAs at 2 MHz. The charge amplifier's OTA has a doublet that takes 0.7 dB off its gain between 10 and 100 kHz, and above its main pole its phase falls more slowly than one pole's, so at 2 MHz it reads 212 at −63° where the one-pole model gives 172 at −71° (tt), and 220 at −48° against 182 at −60° at ff_hot. The post-amplifier and the inverting copy each lag 0.9 to 1.7 deg more than their one-pole figures, likely from the pole at each inverting input, and that is most of the lag the budget misses. The summing node also shows a negative conductance at the carrier (−0.84 uS at tt, −1.58 uS at ff_hot). It most likely comes from the OTA input, since a pair whose common source carries capacitance has one, and it lowers the change. These effects partly cancel. In a scratch calculation that puts the charge amplifier's OTA gain at 2 MHz, the two post-amplifier stages' closed-loop responses from the .ac run and that conductance into the same equations, the change comes to 0.635, 0.626 and 0.841% against 0.636, 0.626 and 0.845% from the .ac run itself. The .ac run's linear estimate (2/π times the in-phase part) stays within 0.3% of the parasitic bench's sensitivity and within 0.03 points of its change.
+
+The model column is the model bench of the same `make signoff` (its section below). Its carrier lag is the phase of (pa_out − pa_inv)/2 formed from the gains that it takes from the carrier bench (ca_phase_deg, post_phase_deg and the inverter's gain), so it repeats the transistor figure by construction. Its sensitivity and parasitic change are the model's own. The model has no noise of its own at 85 C, since it takes the noise bench's figure at each corner's temperature.
+
+## The model against the transistors
+
+The model (model/) builds the channel from the block benches at each corner and runs it in numpy. The charge amplifier is -Vs/CI with the R·CI lead and the loop error T/(1 + T), where T is the loop bench's loop gain at the carrier at each parasitic. CI and R are solved from the carrier gain at ca_out with 2 pF, so the gain with 0.5 pF is a prediction. The post-amplifier and the inverting copy are each their measured carrier gain written as k·T/(1 + T) with their own loop gains. The commutator multiplies by a square wave that switches at the commutation instant, which is the mean delay of the transmission-gate drives behind the clock edges in a short transient of the whole channel. The low-pass is a second-order section whose corner and Q come from its response at 20 kHz behind a closed gate. The model's sensitivity is read from its own settled static levels of −10 and +10 fF, as the transistor runs are, and it is compared with the offset bench's two-level run at the same corner (0 and +10 fF).
+
+Every figure below is from the model bench in `make signoff` of 2026-12-23, with the extracted charge-amplifier core. The function bench's tone phase is from the same run.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| CI solved (fF) | 491.7 | 541.5 | 442.0 |
+| R solved (MOhm) | 2.09 | 3.21 | 1.34 |
+| Charge-amplifier loop gain at 2 MHz, 2 pF (dB) | 30.0 | 28.9 | 29.7 |
+| ca_out at 0.5 pF, model against transistors (%) | 0.008 | 0.006 | 0.011 |
+| Commutation instant after the clock edge (ns) | 0.92 | 1.04 | 0.83 |
+| pa_out lag behind the commutation instant (deg) | 1.40 | 4.78 | −2.85 |
+| Low-pass corner (kHz), Q | 100.4, 0.697 | 83.7, 0.700 | 122.3, 0.695 |
+| Low-pass phase at 20 kHz (deg) | −16.58 | −19.90 | −13.59 |
+| Sensitivity, model (mV/fF) | 6.274 | 5.711 | 6.854 |
+| Sensitivity, transistors, two-level run (mV/fF) | 6.268 | 5.702 | 6.849 |
+| model.sens_error_pct (%) | 0.094 | 0.167 | 0.061 |
+| 20 kHz tone for ±10 fF, model (mV) | 62.50 | 56.77 | 68.38 |
+| 20 kHz tone, function bench (mV) | 62.47 | 56.75 | 68.33 |
+| Tone phase against the ring motion, model (deg) | −16.17 | −19.32 | −13.32 |
+| Tone phase, function bench (deg) | −16.29 | −19.44 | −13.45 |
+
+The sensitivity agrees within 0.17% at every corner, against the specification's 5%, and the parasitic change within 0.003 points. The tone phase is the low-pass phase less a little of the carrier chain, and the model reads 0.12 deg less lag than the function bench at every corner. We have not traced that residue. A likely part is the commutator's own edges, which the model takes as instantaneous.
+
+The rate figures come from a 2 s baseband record. The channel after the commutator is its static sensitivity through the low-pass shape, because the square wave's harmonics fall at twice the carrier and above. The ring motion carries a 10 fF Coriolis amplitude modulated at 10 Hz, in phase with the drive velocity, and 5 fF of quadrature in phase with the drive displacement. The rate output is the channel's output times twice the drive's reference, and the SNR is the rate tone against the noise in 0 to 100 Hz.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Rate sensitivity (mV per fF of Coriolis amplitude) | 6.001 | 5.355 | 6.653 |
+| Loss to the low-pass phase and gain at 20 kHz (%) | 4.34 | 6.24 | 2.93 |
+| Quadrature that reads as rate (%) | 29.8 | 36.2 | 24.2 |
+| Noise, demodulated .noise estimate at the corner's temperature (aF/rtHz) | 0.0559 | 0.0521 | 0.0601 |
+| of which folded from the carrier's harmonics | 0.0533 | 0.0492 | 0.0580 |
+| of which baseband (commutator and low-pass) | 0.0168 | 0.0172 | 0.0159 |
+| SNR in the 100 Hz band (dB) | 78.56 | 78.97 | 78.07 |
+| SNR with the folded part alone (dB) | 78.97 | 79.46 | 78.38 |
+| SNR with the baseband part alone (dB) | 88.98 | 88.61 | 89.63 |
+
+The quadrature leakage is tan of the low-pass phase at 20 kHz. It is large because the drive's reference has no phase correction for the low-pass, and a user of this IP must either shift the reference by the low-pass phase (16.6 deg at tt, 13.6 to 19.9 deg over the corners) or cancel quadrature ahead of the channel. The SNR is set by the noise folded from the carrier's harmonics. The model's offset without mismatch is 0.024, 0.087 and −0.024 fF, and the rate demodulation moves it to 20 kHz, out of the rate band.
+
