@@ -56,6 +56,8 @@ alter Rhold_inv = $&zout
 alter @Vhold[acmag] = 1
 ac lin 1 20k 20k
 wrdata noise_baseband_gain.txt v(bb_out)
+ac lin 1 100 100
+wrdata noise_baseband_dc.txt v(bb_out)
 alter @Vhold[acmag] = 0
 alter Vclk_hold dc = $clk_high
 noise v(bb_out) Vhold lin 1 20k 20k

@@ -14,10 +14,10 @@ from . import rate
 from .channel import (CARRIER_HZ, ChargeAmp, Channel, FeedbackStage, LowPass)
 
 CELLS = ("bias", "charge_amp", "post_amp", "demodulator", "lowpass")
-PARASITICS = ("0.5p", "2p")
 NOMINAL = "2p"
+LOW = "0.5p"
+PARASITICS = (LOW, NOMINAL)
 RING_HZ = rate.RING_HZ
-LOWPASS_DC_HZ = 100.0
 
 # ngspice prints these for a run that did not finish
 FAILED = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|"
@@ -149,17 +149,12 @@ def model_tone(channel):
 def block_figures():
     """Every transistor run the model needs at this corner."""
     figures = {}
-    carrier = {}
-    for parasitic in PARASITICS:
-        folder = simulate(f"carrier_{parasitic}", "benches/model_carrier.spice",
-                          {"cpar": parasitic}, ["carrier.txt", "lowpass.txt", "clock.txt"])
-        _, gains = measure.read_wrdata(folder / "carrier.txt", 3)
-        carrier[parasitic] = [gain[0] for gain in gains]
-    figures["carrier"] = carrier
-
-    frequency, (response,) = measure.read_wrdata(folder / "lowpass.txt", 1)
-    figures["lowpass_dc"] = abs(at_frequency(frequency, response, LOWPASS_DC_HZ))
-    figures["lowpass_ring"] = at_frequency(frequency, response, RING_HZ)
+    folder = simulate("carrier", "benches/model_carrier.spice",
+                      {"cpar": NOMINAL, "cpar_low": LOW}, ["carrier.txt", "carrier_low.txt", "clock.txt"])
+    figures["carrier"] = {}
+    for parasitic, name in ((NOMINAL, "carrier.txt"), (LOW, "carrier_low.txt")):
+        _, gains = measure.read_wrdata(folder / name, 3)
+        figures["carrier"][parasitic] = [gain[0] for gain in gains]
     time, (clk, gate_n, gate_p) = measure.read_wrdata(folder / "clock.txt", 3)
     figures["commutation_s"] = commutation_instant(time, clk, gate_n, gate_p, CARRIER_HZ)
 
@@ -173,8 +168,16 @@ def block_figures():
     figures["post_loop"] = loop_at_carrier(folder / "loop.txt")
     figures["inverter_loop"] = loop_at_carrier(folder / "inverter_loop.txt")
 
-    folder = simulate("noise", "benches/noise.spice", {}, ["noise_tran.txt"])
+    # the noise bench's low-pass behind a closed gate serves the model too
+    folder = simulate("noise", "benches/noise.spice", {}, ["noise_tran.txt", "noise_baseband_dc.txt"])
     figures["noise"] = post.noise_figures(folder)
+    frequency, (ring,) = measure.read_wrdata(folder / "noise_baseband_gain.txt", 1)
+    if not np.isclose(frequency[0], RING_HZ):
+        raise measure.MeasureError(f"low-pass gain taken at {frequency[0]:g} Hz, not at the ring frequency")
+    _, (dc,) = measure.read_wrdata(folder / "noise_baseband_dc.txt", 1)
+    figures["lowpass_dc"] = abs(dc[0])
+    figures["lowpass_ring"] = ring[0]
+
     folder = simulate("offset", "benches/offset.spice", {}, ["offset.txt"])
     figures["offset"] = post.offset_figures(folder)
     return figures
@@ -196,9 +199,9 @@ def report(figures, channel):
     results = {}
     transistor = figures["offset"]["offset_sens_mv_per_ff"]
     sensitivity = model_sensitivity(channel, NOMINAL)
-    low = model_sensitivity(channel, "0.5p")
-    predicted = channel.charge_amp.gain(CARRIER_HZ, channel.charge_loop_gain["0.5p"])
-    measured = figures["carrier"]["0.5p"][0]
+    low = model_sensitivity(channel, LOW)
+    predicted = channel.charge_amp.gain(CARRIER_HZ, channel.charge_loop_gain[LOW])
+    measured = figures["carrier"][LOW][0]
 
     # blocks
     charge = figures["carrier"][NOMINAL][0]

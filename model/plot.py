@@ -1,6 +1,5 @@
 """Rate spectrum of the model from a model bench log: python3 -m model.plot COMMAND_LOG PNG."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -10,39 +9,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from readout import plot  # noqa: E402
-from readout.measure import MeasureError  # noqa: E402
+from readout import measure, plot  # noqa: E402
 
 from . import rate  # noqa: E402
 from .channel import LowPass  # noqa: E402
 
 NEEDED = ("sens_mv_per_ff", "lowpass_dc_gain", "lowpass_corner_khz", "lowpass_q",
           "noise_af_rthz", "snr_db")
-LINE = re.compile(r"^(\w+) = (\S+)$")
-
-
-def read_figures(path):
-    """The bench's `name = value` lines; every needed name must be there as a number."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    figures = {}
-    for line in text.splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            figures[match.group(1)] = match.group(2)
-    values = {}
-    for name in NEEDED:
-        if name not in figures:
-            raise MeasureError(f"{path}: no {name}")
-        try:
-            values[name] = float(figures[name])
-        except ValueError:
-            raise MeasureError(f"{path}: {name} = {figures[name]} is not a number") from None
-        if not np.isfinite(values[name]):
-            raise MeasureError(f"{path}: {name} is not finite")
-    return values
 
 
 def main(argv):
@@ -50,8 +23,8 @@ def main(argv):
         print("usage: python3 -m model.plot command.log out.png", file=sys.stderr)
         return 2
     try:
-        figures = read_figures(argv[0])
-    except MeasureError as error:
+        figures = measure.read_figures(argv[0], NEEDED)
+    except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     lowpass = LowPass(figures["lowpass_dc_gain"], 1e3 * figures["lowpass_corner_khz"],

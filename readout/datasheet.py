@@ -108,13 +108,7 @@ def read_values(path):
         row, where, value, unit, _ = fields
         if not row or not where.strip():
             raise measure.MeasureError(f"{path}, line {number}: no row or no corner")
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise measure.MeasureError(f"{path}, line {number}: value {value!r} is not a number") from None
-        if not math.isfinite(number_value):
-            raise measure.MeasureError(f"{path}, line {number}: value {value!r} is not finite")
-        figure = Figure(where.strip(), number_value, unit)
+        figure = Figure(where.strip(), measure.number(value, f"{path}, line {number}, value"), unit)
         if figure.corner not in CORNERS:
             raise measure.MeasureError(f"{path}, line {number}: unknown corner {figure.corner!r}")
         figures = rows.setdefault(row, [])
@@ -125,32 +119,8 @@ def read_values(path):
 
 
 def read_model_log(path):
-    """The model's figures from one corner's command.log; other lines are passed over."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise measure.MeasureError(f"{path}: {error.strerror}") from None
-
-    found = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(.*?)\s*", line)
-        if not match or match[1] not in MODEL_NAMES:
-            continue
-        name, value = match[1], match[2]
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise measure.MeasureError(f"{path}, line {number}: {name} = {value!r} is not a number") from None
-        if not math.isfinite(number_value):
-            raise measure.MeasureError(f"{path}, line {number}: {name} is not finite")
-        if name in found and found[name] != number_value:
-            raise measure.MeasureError(f"{path}, line {number}: {name} is given twice with two values")
-        found[name] = number_value
-
-    missing = [name for name in MODEL_NAMES if name not in found]
-    if missing:
-        raise measure.MeasureError(f"{path}: no {', '.join(missing)}")
-    return found
+    """The model's figures from one corner's command.log."""
+    return measure.read_figures(path, MODEL_NAMES)
 
 
 def read_model(folder):

@@ -42,6 +42,43 @@ def read_wrdata(path, columns):
     return scale, vectors
 
 
+def number(text, where):
+    """A finite number from its text, or an error naming where it stood."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{where}: {text!r} is not a number") from None
+    if not np.isfinite(value):
+        raise MeasureError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def read_figures(path, names):
+    """Figures a bench printed as `name = number`, for every one of `names`.
+
+    Other lines are passed over. A name that is missing, not a number, or
+    given twice with two values fails.
+    """
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    found = {}
+    for line_number, line in enumerate(text.splitlines(), start=1):
+        words = line.split("=")
+        name = words[0].strip()
+        if len(words) != 2 or name not in names:
+            continue
+        value = number(words[1].strip(), f"{path}, line {line_number}, {name}")
+        if name in found and found[name] != value:
+            raise MeasureError(f"{path}, line {line_number}: {name} is given twice with two values")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
 # loop gain
 
 def loop_gain(v_out, v_fb, i_inj):

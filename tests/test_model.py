@@ -3,6 +3,7 @@ import pytest
 
 from model import bench, measure, rate
 from model.channel import ChargeAmp, Channel, FeedbackStage, LowPass
+from readout import measure as readout_measure
 from readout.measure import MeasureError
 
 RING = 20e3
@@ -226,7 +227,7 @@ def test_plot_reads_the_bench_figures(tmp_path):
     from model import plot
     path = tmp_path / "command.log"
     path.write_text(LOG)
-    figures = plot.read_figures(path)
+    figures = readout_measure.read_figures(path, plot.NEEDED)
     assert figures["sens_mv_per_ff"] == 6.28
     assert figures["lowpass_q"] == 0.697
 
@@ -241,6 +242,6 @@ def test_plot_refuses_a_garbled_log(tmp_path, text):
     path = tmp_path / "command.log"
     path.write_text(text)
     with pytest.raises(MeasureError):
-        plot.read_figures(path)
+        readout_measure.read_figures(path, plot.NEEDED)
     assert plot.main([str(path), str(tmp_path / "out.png")]) == 1
     assert plot.main([str(tmp_path / "missing.log"), str(tmp_path / "out.png")]) == 1

@@ -52,7 +52,7 @@ The ports of the channel are these.
 
 ## Drawn core
 
-layout/charge_amp.py draws the charge amplifier with CI and R from the kit's PCells (`make layout` writes build/gds/charge_amp.gds, which is never committed). The input pair is one row, dummy, XM1A, XM2A, XM2B, XM1B, dummy, in its own n-well on the common source, and the mirror is dummy, XM3, XM4, XM4, XM3, dummy on the same centre line. CI and the R chain sit at the end of the sense wire, with fb about 5 um long. The core is 193.9 um by 88.4 um. Magic's extraction puts 69.8 fF of wiring on sense (46.8 fF of it to the pair's common source and well) and 7.8 fF on fb, and 1043 fF on all nets.
+layout/charge_amp.py draws the charge amplifier with CI and R from the kit's PCells (`make layout` writes build/gds/charge_amp.gds, which is never committed). The input pair is one row, dummy, XM1A, XM2A, XM2B, XM1B, dummy, in its own n-well on the common source, and the mirror is dummy, XM3, XM4, XM4, XM3, dummy on the same centre line. CI and the R chain sit at the end of the sense wire, with fb about 5 um long. The core is 193.9 um by 88.4 um. Magic's extraction (`make pex`, 2026-12-23) puts 69.8 fF of wiring on sense (46.8 fF of it to the pair's common source and well) and 7.8 fF on fb, and 1043 fF on all nets.
 
 ![Drawn charge amplifier](doc/charge_amp_layout.png)
 
@@ -89,7 +89,7 @@ The core alone (signoff/charge_amp.toml, Magic's netlist as written, same run) h
 
 The project's own rows, in the extracted run: every loop figure holds at mean less 3 sigma of 30 mismatch samples at every corner (worst 61.5 deg, the post-amplifier at ff_hot, and 266.0 MHz, its gain-bandwidth at ss_cold), the bias starts from its zero-current state within 0.70 us (ff_hot), its core current ends between 6.00 uA (ss_cold) and 13.9 uA, and its start-up gate ends at 0.5% of the supply or less.
 
-The Python model (model/) is built at each corner from the block benches of the same run and meets the transistor sensitivity within 0.17% (ss_cold), where the specification allows 5%. Driven with a 20 kHz ring motion carrying a 10 fF full-scale Coriolis modulation, it gives an SNR of 78.1 to 79.0 dB in a 100 Hz rate band over the corners. With no phase correction of the drive's reference, the low-pass phase at 20 kHz (13.6 to 19.9 deg) costs 2.9 to 6.2% of rate sensitivity and reads 24 to 36% of the quadrature as rate. The datasheet and the design notes give the model's figures at each corner. A planted fault (tests/faults/post_amp_input_resistor_long.patch, the post-amplifier's input resistor drawn twice as long) drops the model's sensitivity to 2.9 to 3.5 mV/fF and is caught by a row of the project's own that holds the model to the specification's sensitivity window.
+The Python model (model/, view: model) is built at each corner from the block benches of the same `make signoff` and meets the transistor sensitivity within 0.17% (ss_cold), where the specification allows 5%. Driven with a 20 kHz ring motion carrying a 10 fF full-scale Coriolis modulation, it gives an SNR of 78.1 to 79.0 dB in a 100 Hz rate band over the corners. With no phase correction of the drive's reference, the low-pass phase at 20 kHz (13.6 to 19.9 deg) costs 2.9 to 6.2% of rate sensitivity and reads 24 to 36% of the quadrature as rate. The datasheet and the design notes give the model's figures at each corner. A planted fault (tests/faults/post_amp_input_resistor_long.patch, the post-amplifier's input resistor drawn twice as long) drops the model's sensitivity to 2.9 to 3.5 mV/fF and is caught by a row of the project's own that holds the model to the specification's sensitivity window.
 
 The noise figure is the demodulated estimate: the post-amplifier's output noise folded from the carrier's odd harmonics (0.060 aF/rtHz of the extracted figure) and the baseband noise of the commutator and low-pass (0.019 aF/rtHz). The density at the carrier alone, over the carrier gain, is 0.040 aF/rtHz (carrier_noise_af_rthz).
 

@@ -94,15 +94,19 @@ Settling on the 1 us supply ramp went from 0.96 us to 1.71 us at tt, inside the 
 
 ### The loop sweeps started on the slope of the OTA gain
 
-The loop benches swept from 10 kHz, which is past the first pole of some OTAs. The charge amplifier's OTA gain falls 0.7 dB between 10 and 100 kHz, the inverting copy's 1 dB, and the low-pass follower's first pole sits near 4 kHz. A DC gain read at 10 kHz would have fed the error budget a low gain without a warning. The DC gain is now read at the first point of the sweep only where the gain moves less than 1% over the first decade, and otherwise the bench fails. The charge-amplifier and post-amplifier sweeps start at 100 Hz and the low-pass sweep at 10 Hz. Phase margins and gain-bandwidths did not move.
+The loop benches swept from 10 kHz, which is past the first pole of some OTAs (charge_amp_loop, post_amp_loop and lowpass_loop with `signoff sim`, extracted core, 2026-12-23). The charge amplifier's OTA gain falls 0.7 dB between 10 and 100 kHz, the inverting copy's 1 dB, and the low-pass follower's first pole sits near 4 kHz. A DC gain read at 10 kHz would have fed the error budget a low gain without a warning. The DC gain is now read at the first point of the sweep only where the gain moves less than 1% over the first decade, and otherwise the bench fails. The charge-amplifier and post-amplifier sweeps start at 100 Hz and the low-pass sweep at 10 Hz. Phase margins and gain-bandwidths did not move.
 
 ### The model's commutator switched on the time grid
 
-The first model took the square wave's sign at each sample. Each edge then fell on the grid, half a sample late on average, which at 64 samples a carrier period is 2.8 deg of extra lag. With 15 deg of carrier lag the model read 1.2% high or low against the closed form (2/pi) cos(lag), depending on the lag's sign. Each sample of the square wave is now its mean over the sample's own step, and the time-domain model agrees with the closed form within 0.1% (pytest).
+The first model took the square wave's sign at each sample (model view, pytest cases of tests/test_model.py). Each edge then fell on the grid, half a sample late on average, which at 64 samples a carrier period is 2.8 deg of extra lag. With 15 deg of carrier lag the model read 1.2% high or low against the closed form (2/pi) cos(lag), depending on the lag's sign. Each sample of the square wave is now its mean over the sample's own step, and the time-domain model agrees with the closed form within 0.1% (pytest).
 
 ### The model's baseband low-pass bent the ring frequency
 
-The rate records run at 400 kHz, where the bilinear map of the 100 kHz low-pass puts its corner at about 85 kHz. The quadrature leak then read 29.7% where the analog filter gives 29.5%. The map is now matched at the ring frequency, so the phase at 20 kHz is the analog one.
+The rate records run at 400 kHz (model view, the rate-figure case of tests/test_model.py), where the bilinear map of the 100 kHz low-pass puts its corner at about 85 kHz. The quadrature leak then read 29.7% where the analog filter gives 29.5%. The map is now matched at the ring frequency, so the phase at 20 kHz is the analog one.
+
+### The datasheet set the model's noise and offset beside the wrong rows
+
+The first datasheet put the model's noise and offset in the model column of the noise and offset rows. The model's noise is the noise bench's at each corner's own temperature, while the row is taken at 85 C only, and its offset is the nominal one, while the row is three sigma of 30 mismatch samples. Those two figures now stand only in the model's own table, under names that say so.
 
 ## Runs at the crossings (outside CI)
 
@@ -200,7 +204,7 @@ The model column is the model bench of the same `make signoff` (its section belo
 
 ## The model against the transistors
 
-The model (model/) builds the channel from the block benches at each corner and runs it in numpy. The charge amplifier is -Vs/CI with the R·CI lead and the loop error T/(1 + T), where T is the loop bench's loop gain at the carrier at each parasitic. CI and R are solved from the carrier gain at ca_out with 2 pF, so the gain with 0.5 pF is a prediction. The post-amplifier and the inverting copy are each their measured carrier gain written as k·T/(1 + T) with their own loop gains. The commutator multiplies by a square wave that switches at the commutation instant, which is the mean delay of the transmission-gate drives behind the clock edges in a short transient of the whole channel. The low-pass is a second-order section whose corner and Q come from its response at 20 kHz behind a closed gate. The model's sensitivity is read from its own settled static levels of −10 and +10 fF, as the transistor runs are, and it is compared with the offset bench's two-level run at the same corner (0 and +10 fF).
+The model (model/) builds the channel from the block benches at each corner and runs it in numpy. The charge amplifier is -Vs/CI with the R·CI lead and the loop error T/(1 + T), where T is the loop bench's loop gain at the carrier at each parasitic. CI and R are solved from the carrier gain at ca_out with 2 pF, so the gain with 0.5 pF is a prediction. The post-amplifier and the inverting copy are each their measured carrier gain written as k·T/(1 + T) with their own loop gains. The commutator multiplies by a square wave that switches at the commutation instant, which is the mean delay of the transmission-gate drives behind the clock edges in a short transient of the whole channel. The low-pass is a second-order section whose corner and Q come from its gain at 100 Hz and at 20 kHz. The noise bench measures both on its own copy of the commutator and low-pass, with the gate held closed and the post-amplifier's output resistance as the source. The model's sensitivity is read from its own settled static levels of −10 and +10 fF, as the transistor runs are, and it is compared with the offset bench's two-level run at the same corner (0 and +10 fF).
 
 Every figure below is from the model bench in `make signoff` of 2026-12-23, with the extracted charge-amplifier core. The function bench's tone phase is from the same run.
 
