@@ -216,8 +216,8 @@ Every figure below is from the model bench in `make signoff` of 2026-12-23, with
 | ca_out at 0.5 pF, model against transistors (%) | 0.008 | 0.006 | 0.011 |
 | Commutation instant after the clock edge (ns) | 0.92 | 1.04 | 0.83 |
 | pa_out lag behind the commutation instant (deg) | 1.40 | 4.78 | −2.85 |
-| Low-pass corner (kHz), Q | 100.4, 0.697 | 83.7, 0.700 | 122.3, 0.695 |
-| Low-pass phase at 20 kHz (deg) | −16.58 | −19.90 | −13.59 |
+| Low-pass corner (kHz), Q | 100.4, 0.697 | 83.8, 0.700 | 122.3, 0.695 |
+| Low-pass phase at 20 kHz (deg) | −16.57 | −19.90 | −13.59 |
 | Sensitivity, model (mV/fF) | 6.274 | 5.711 | 6.854 |
 | Sensitivity, transistors, two-level run (mV/fF) | 6.268 | 5.702 | 6.849 |
 | model.sens_error_pct (%) | 0.094 | 0.167 | 0.061 |
@@ -226,7 +226,7 @@ Every figure below is from the model bench in `make signoff` of 2026-12-23, with
 | Tone phase against the ring motion, model (deg) | −16.17 | −19.32 | −13.32 |
 | Tone phase, function bench (deg) | −16.29 | −19.44 | −13.45 |
 
-The sensitivity agrees within 0.17% at every corner, against the specification's 5%, and the parasitic change within 0.003 points. The tone phase is the low-pass phase less a little of the carrier chain, and the model reads 0.12 deg less lag than the function bench at every corner. We have not traced that residue. A likely part is the commutator's own edges, which the model takes as instantaneous.
+The sensitivity agrees within 0.17% at every corner, against the specification's 5%, and the parasitic change within 0.003 points. The tone phase is the low-pass phase less a little of the carrier chain, and the model reads 0.12 to 0.13 deg less lag than the function bench at every corner. We have not traced that residue. A likely part is the commutator's own edges, which the model takes as instantaneous.
 
 The rate figures come from a 2 s baseband record. The channel after the commutator is its static sensitivity through the low-pass shape, because the square wave's harmonics fall at twice the carrier and above. The ring motion carries a 10 fF Coriolis amplitude modulated at 10 Hz, in phase with the drive velocity, and 5 fF of quadrature in phase with the drive displacement. The rate output is the channel's output times twice the drive's reference, and the SNR is the rate tone against the noise in 0 to 100 Hz.
 
@@ -239,7 +239,7 @@ The rate figures come from a 2 s baseband record. The channel after the commutat
 | of which folded from the carrier's harmonics | 0.0533 | 0.0492 | 0.0580 |
 | of which baseband (commutator and low-pass) | 0.0168 | 0.0172 | 0.0159 |
 | SNR in the 100 Hz band (dB) | 78.56 | 78.97 | 78.07 |
-| SNR with the folded part alone (dB) | 78.97 | 79.46 | 78.38 |
+| SNR with the folded part alone (dB) | 78.97 | 79.47 | 78.38 |
 | SNR with the baseband part alone (dB) | 88.98 | 88.61 | 89.63 |
 
 The quadrature leakage is tan of the low-pass phase at 20 kHz. It is large because the drive's reference has no phase correction for the low-pass, and a user of this IP must either shift the reference by the low-pass phase (16.6 deg at tt, 13.6 to 19.9 deg over the corners) or cancel quadrature ahead of the channel. The SNR is set by the noise folded from the carrier's harmonics. The model's offset without mismatch is 0.024, 0.087 and −0.024 fF, and the rate demodulation moves it to 20 kHz, out of the rate band.
