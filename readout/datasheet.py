@@ -30,6 +30,7 @@ NOISE = "build/signoff/gyro_readout/spec/noise/tt_cpar_2p_temp_85"
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
 MODEL_NAMES = (
     "sens_mv_per_ff", "transistor_sens_mv_per_ff", "sens_error_pct", "sens_change_pct",
@@ -116,6 +117,27 @@ def read_values(path):
             raise measure.MeasureError(f"{path}, line {number}: row {row} changes its unit to {unit!r}")
         figures.append(figure)
     return rows
+
+
+def read_statuses(path):
+    """Each row's status as signoff wrote it in table.md, by the row's about text.
+
+    The datasheet takes met or missed from here rather than judging the
+    figures against the limits itself.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise measure.MeasureError(f"{path}: {error.strerror}") from None
+    rows = [[field.strip() for field in line.strip().strip("|").split("|")] for line in lines if line.strip()]
+    if len(rows) < 3 or rows[0] != TABLE_HEADER:
+        raise measure.MeasureError(f"{path}: first line is not the table of {', '.join(TABLE_HEADER)}")
+    statuses = {}
+    for number, fields in enumerate(rows[2:], start=3):
+        if len(fields) != len(TABLE_HEADER) or not fields[0] or not fields[-1]:
+            raise measure.MeasureError(f"{path}, line {number}: not a row of {len(TABLE_HEADER)} fields")
+        statuses[fields[0]] = fields[-1]
+    return statuses
 
 
 def read_model_log(path):
@@ -219,11 +241,6 @@ def limit_text(spec):
     else:
         text = f"at most {high:g}"
     return f"{text} {unit}".strip()
-
-
-def meets(spec, figures):
-    low, high = spec.get("min", -math.inf), spec.get("max", math.inf)
-    return all(low <= figure.value <= high for figure in figures)
 
 
 def model_figures(model, row, corners=CORNERS):
@@ -390,12 +407,10 @@ def results_table(specs, extracted, schematic, model, limit_name="Specification'
             about += " (stretch)"
         about = about.replace(" (project row)", "")
         cells = [summary(view.get(name, [])) for view in (schematic, extracted)]
-        figures = model_figures(model, name, spec.get("corners", CORNERS))
-        if not with_model:
-            pass
-        elif model is None and name in MODEL_ROWS:
+        if with_model and model is None and name in MODEL_ROWS:
             cells.append("not run")
-        else:
+        elif with_model:
+            figures = model_figures(model, name, spec.get("corners", CORNERS))
             cells.append(summary(figures) if figures else "")
         limit = limit_text(spec)
         lines.append(f"| {about} | {limit} | {' | '.join(cells)} |")
@@ -403,16 +418,24 @@ def results_table(specs, extracted, schematic, model, limit_name="Specification'
 
 
 def misses(specs, views):
-    """Rows missed in a view, and rows that a view has no figure for."""
+    """Rows that signoff did not find met in a view, and rows that a view has no figure for.
+
+    views holds (name, figures by row, statuses by about text) for each run.
+    """
     missed, absent = [], []
     for spec in specs:
         about = spec.get("about", spec["name"])
-        empty = [name for name, rows in views if not rows.get(spec["name"])]
+        empty = [name for name, rows, _ in views if not rows.get(spec["name"])]
         if empty:
             absent.append(f"{about} ({' and '.join(empty)})")
-        for name, rows in views:
+        for name, rows, statuses in views:
             figures = rows.get(spec["name"], [])
-            if figures and not meets(spec, figures):
+            if not figures:
+                continue
+            status = statuses.get(about)
+            if status is None:
+                raise measure.MeasureError(f"the {name} run's table.md has no row {about!r}")
+            if not status.startswith("met"):
                 missed.append(f"{about} in the {name} run ({summary(figures)} against {limit_text(spec)})")
     return missed, absent
 
@@ -424,14 +447,14 @@ def corner_table(model, figures):
     return "\n".join(lines)
 
 
-def document(arguments, command, specs, project_specs, corners, extracted, schematic, model):
+def document(arguments, command, specs, project_specs, corners, extracted, schematic, model, statuses):
     conditions, corner_rows = conditions_table(corners)
     values_name = "values.csv"
     extracted_csv = Path(arguments.extracted) / values_name
     schematic_csv = Path(arguments.schematic) / values_name
     model_source = ("not run, so the model column is empty" if model is None
                     else describe(Path(arguments.model) / "CORNER" / "command.log", True))
-    views = (("schematic", schematic), ("extracted", extracted))
+    views = (("schematic", schematic, statuses["schematic"]), ("extracted", extracted, statuses["extracted"]))
     missed, absent = misses([spec for spec in specs if not spec.get("stretch")], views)
     stretch_missed, _ = misses([spec for spec in specs if spec.get("stretch")], views)
 
@@ -479,19 +502,21 @@ extreme. Where a row has more than one figure at tt (two parasitics, or the two 
 amplifier is its extracted layout with merged fingers and the other four blocks are their schematics. The model \
 column is the Python model at the same corners, where it gives the row's figure. Noise is an estimate from \
 .noise, because ngspice has no periodic noise analysis: the post-amplifier's output density folded from the \
-carrier's odd harmonics and the commutator and low-pass noise at baseband, referred to ΔC.
+carrier's odd harmonics and the commutator and low-pass noise at baseband, referred to ΔC. \
+Whether a row is met is the status that signoff gives it in each run's table.md.
 
 {results_table(specs, extracted, schematic, model)}
 """]
 
+    # met or not is signoff's word, the status column of each run's table.md
     if missed:
-        parts.append("These binding rows are missed: " + "; ".join(missed) + ".\n")
+        parts.append("These binding rows are not met: " + "; ".join(missed) + ".\n")
     else:
         parts.append("Every binding row that has a figure is met in both transistor views.\n")
     if absent:
         parts.append("These rows have no figure in the runs named: " + "; ".join(absent) + ".\n")
     if stretch_missed:
-        parts.append("Of the stretch rows, which gate nothing, these are missed: " + "; ".join(stretch_missed) + ".\n")
+        parts.append("Of the stretch rows, which gate nothing, these are not met: " + "; ".join(stretch_missed) + ".\n")
 
     parts.append(f"""The project adds rows of its own: the loop figures at mean less 3 sigma of 30 mismatch \
 samples, and the bias state at the end of its start-up runs.
@@ -573,6 +598,8 @@ def main(argv):
         specs, project_specs, corners = read_specs()
         extracted = read_values(Path(arguments.extracted) / "values.csv")
         schematic = read_values(Path(arguments.schematic) / "values.csv")
+        statuses = {"extracted": read_statuses(Path(arguments.extracted) / "table.md"),
+                    "schematic": read_statuses(Path(arguments.schematic) / "table.md")}
         model = None if arguments.without_model else read_model(arguments.model)
         known = {spec["name"] for spec in specs + project_specs}
         for path, rows in ((arguments.extracted, extracted), (arguments.schematic, schematic)):
@@ -587,7 +614,7 @@ def main(argv):
             "noise_density.png": noise_curve(arguments.noise),
             "tone_tt.png": tone_curve(spec_folder / "function" / "tt"),
         }
-        text = document(arguments, command, specs, project_specs, corners, extracted, schematic, model)
+        text = document(arguments, command, specs, project_specs, corners, extracted, schematic, model, statuses)
     except measure.MeasureError as error:
         plt.close("all")
         print(f"error: {error}", file=sys.stderr)

@@ -17,6 +17,17 @@ def write_values(path, lines):
     path.write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
 
 
+TABLE_TOP = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+             "|---|---|---|---|---|---|---|---|\n")
+
+
+def write_table(path, rows):
+    """A table.md as signoff writes it, from (about, status) pairs."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(TABLE_TOP + "".join(f"| {about} | x | 1 | u | tt | 1 | 1 | {status} |\n"
+                                        for about, status in rows))
+
+
 def write_wrdata(path, scale, *vectors):
     path.parent.mkdir(parents=True, exist_ok=True)
     columns = []
@@ -56,7 +67,6 @@ def test_limits_are_worded_from_the_row():
     assert datasheet.limit_text({"min": 5.096, "max": 7.644, "unit": "mV/fF"}) == "5.096 to 7.644 mV/fF"
     assert datasheet.limit_text({"min": -2.0, "max": 2.0, "unit": "fF"}) == "within ±2 fF"
     assert datasheet.limit_text({"min": 55.0, "unit": "deg"}) == "at least 55 deg"
-    assert datasheet.meets({"max": 0.05}, [Figure("tt", 0.0624, "aF/rtHz")]) is False
 
 
 # values.csv
@@ -86,6 +96,48 @@ def test_missing_values_file_ends_the_run(tmp_path, capsys):
     error = capsys.readouterr().err
     assert "none/values.csv" in error and "error:" in error
     assert not (tmp_path / "doc" / "datasheet.md").exists()
+
+
+# signoff's table.md
+
+def test_statuses_by_row(tmp_path):
+    write_table(tmp_path / "table.md", [("Sensitivity, 2 pF", "met on the schematic"),
+                                        ("Noise, stretch", "missed on the schematic (stretch)")])
+    assert datasheet.read_statuses(tmp_path / "table.md") == {
+        "Sensitivity, 2 pF": "met on the schematic", "Noise, stretch": "missed on the schematic (stretch)"}
+
+
+@pytest.mark.parametrize("text", [
+    None,
+    "",
+    "| Row | Limit | Status |\n|---|---|---|\n| a | b | met |\n",
+    TABLE_TOP + "| Sensitivity | x | 1 | u | tt | 1 | met |\n",
+    TABLE_TOP + "| Sensitivity | x | 1 | u | tt | 1 | 1 |  |\n",
+], ids=["missing", "empty", "other_columns", "short_row", "no_status"])
+def test_garbled_table_fails(tmp_path, text):
+    if text is not None:
+        (tmp_path / "table.md").write_text(text)
+    with pytest.raises(datasheet.measure.MeasureError, match="table.md"):
+        datasheet.read_statuses(tmp_path / "table.md")
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["schematic_first", "extracted_first"])
+def test_misses_take_signoffs_status_not_the_limit(order):
+    """A figure inside the limit that signoff calls missed is listed, and one outside it that signoff calls met is not."""
+    spec = {"name": "noise", "about": "Noise", "max": 0.1, "unit": "aF/rtHz"}
+    views = [("schematic", {"noise": [Figure("tt", 0.05, "")]}, {"Noise": "missed on the schematic"}),
+             ("extracted", {"noise": [Figure("tt", 0.2, "")]}, {"Noise": "met on the schematic"})]
+    if order:
+        views.reverse()
+    missed, absent = datasheet.misses([spec], views)
+    assert absent == []
+    assert missed == ["Noise in the schematic run (0.05000 (tt) against at most 0.1 aF/rtHz)"]
+
+
+def test_row_without_status_fails():
+    spec = {"name": "noise", "about": "Noise", "max": 0.1}
+    with pytest.raises(datasheet.measure.MeasureError, match="no row 'Noise'"):
+        datasheet.misses([spec], [("extracted", {"noise": [Figure("tt", 0.05, "")]}, {})])
 
 
 # model logs
@@ -131,6 +183,11 @@ def runs(tmp_path):
         "noise_stretch,tt cpar=2p temp=85,0.0624,aF/rtHz,schematic",
     ])
     write_values(tmp_path / "schematic" / "values.csv", ["sensitivity,tt cpar=2p,6.28,mV/fF,schematic"])
+    sensitivity = "Sensitivity, 6.37 mV/fF within 20%, 2 pF parasitic"
+    write_table(extracted / "table.md", [(sensitivity, "met on the schematic"),
+                                         ("Input-referred noise at the carrier, stretch",
+                                          "missed on the schematic (stretch)")])
+    write_table(tmp_path / "schematic" / "table.md", [(sensitivity, "met on the schematic")])
 
     time = np.arange(0, 150e-6, 10e-9)
     delta = np.interp(time, [0, 25e-6, 25.1e-6, 50e-6, 50.1e-6, 75e-6, 75.1e-6, 100e-6, 100.1e-6, 125e-6,
@@ -167,6 +224,7 @@ def test_whole_datasheet_from_small_runs(runs, capsys):
     assert "5.640 (ss_cold) / 6.210 / 6.800 (ff_hot)" in text
     assert "| SNR in the 100 Hz rate band | dB | 88.40 | 89.10 | 87.60 |" in text
     assert "Input-referred noise at the carrier, stretch in the extracted run" in text
+    assert "Every binding row that has a figure is met in both transistor views." in text
     assert "model_rate_spectrum.png" in text
     for name in ("transfer_tt", "charge_amp_loop", "noise_density", "tone_tt"):
         assert matplotlib.image.imread(out / f"{name}.png").shape[:2] == (320, 700)

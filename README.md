@@ -82,7 +82,7 @@ The datasheet (doc/datasheet.md) gives every row in both views with its least, t
 | Sallen-Key buffer phase margin | at least 55 deg | 72.8 deg | 72.8 deg | ff_hot |
 | Bias start-up on a 1 us supply ramp | at most 5 us | 1.71 us | 1.71 us | tt |
 | Model sensitivity against the transistors | at most 5% | 0.17% | not run | ss_cold |
-| Stretch: sensitivity with a 5 MHz carrier | 5.096 to 7.644 mV/fF | 5.299 mV/fF | 5.303 mV/fF | ss_cold |
+| Stretch: sensitivity with a 5 MHz carrier | 5.096 to 7.644 mV/fF | 5.298 mV/fF | 5.303 mV/fF | ss_cold |
 | Stretch: noise | at most 0.05 aF/rtHz | 0.0624, missed | 0.0637, missed | tt |
 
 The core alone (signoff/charge_amp.toml, Magic's netlist as written, same run) has no DRC error, matches in LVS (24 devices and 7 ports) and keeps at least 67.4 deg of phase margin (ff_hot, 0.5 pF).

@@ -108,6 +108,10 @@ The rate records run at 400 kHz (model view, the rate-figure case of tests/test_
 
 The first datasheet put the model's noise and offset in the model column of the noise and offset rows. The model's noise is the noise bench's at each corner's own temperature, while the row is taken at 85 C only, and its offset is the nominal one, while the row is three sigma of 30 mismatch samples. Those two figures now stand only in the model's own table, under names that say so.
 
+### The datasheet judged the rows itself
+
+The first datasheet generator held each figure of values.csv to the row's min and max to say which rows were met, a second judge beside signoff's own. The generator now takes met or not from the status column of each run's table.md, which signoff writes, and fails when a row with figures has no status there (pytest cases in tests/test_datasheet.py).
+
 ## Runs at the crossings (outside CI)
 
 `make crossings` runs the shortest benches where the specification's ranges cross: the headroom and loop benches at ss_cold and at ff_hot with 1.08 V, the demodulator's Ron at ss_cold, the supply current at ff_hot with 1.08 V, and the same headroom, loop and Ron benches at two corners of crossings/gyro_readout.toml that put transistors and passives at opposite ends (ss_cold_bcs: ss, 1.08 V, −40 C, passives bcs; ff_hot_wcs: ff, 1.32 V, 85 C, passives wcs). The figures below are from that target run on 2026-12-23 with the resized bias and the extracted core (merged fingers), unless a line says otherwise. `make dwell` is the transfer check further down.
