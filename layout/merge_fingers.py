@@ -19,6 +19,7 @@ import sys
 from collections import OrderedDict
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+PASSIVE_MODELS = {"rhigh": 2, "rppd": 2, "cap_cmim": 2}
 SUMMED = ("w", "as", "ad", "ps", "pd")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -56,24 +57,72 @@ def mos(line):
     return fields[0], (drain, gate, source, bulk, model, number(params["l"])), params
 
 
+def passive(line):
+    """Name, model, end nets and size of a resistor or capacitor line; None for any other."""
+    fields = line.split()
+    for index, field in enumerate(fields[:6]):
+        if field in PASSIVE_MODELS and fields[0].upper().startswith("X"):
+            ends = PASSIVE_MODELS[field]
+            params = dict(item.lower().split("=", 1) for item in fields[index + 1:] if "=" in item)
+            try:
+                size = (number(params["w"]), number(params["l"]))
+            except KeyError:
+                raise NetlistError(f"no w or l in {line.strip()!r}") from None
+            return fields[0], field, frozenset(fields[1:1 + ends]), size
+    return None
+
+
 def schematic_names(lines):
-    """First schematic device name for each set of nets, model and length."""
+    """First schematic device name for each set of nets, model and length,
+    and the schematic's resistors and capacitors in their order."""
     names = {}
+    passives = []
     for line in lines:
         found = mos(line)
         if found:
             names.setdefault(found[1], found[0])
+        found = passive(line)
+        if found:
+            passives.append(found)
+    return names, passives
+
+
+def passive_names(lines, passives):
+    """Schematic name of each extracted resistor and capacitor, by its line index.
+
+    A device on the same end nets comes first, then the first one left of
+    the same model and size, which is how the chain segments between
+    unnamed nets are matched.
+    """
+    left = list(passives)
+    found = [(index, passive(line)) for index, line in enumerate(lines)]
+    found = [(index, device) for index, device in found if device]
+    names = {}
+    for same_nets in (True, False):
+        for index, (_, model, ends, size) in found:
+            if index in names:
+                continue
+            for candidate in left:
+                _, other_model, other_ends, other_size = candidate
+                if other_model == model and all(abs(a - b) <= 1e-3 * b for a, b in zip(size, other_size)) \
+                        and (other_ends == ends or not same_nets):
+                    names[index] = candidate[0]
+                    left.remove(candidate)
+                    break
     return names
 
 
-def merge(lines, names=None):
+def merge(lines, names=None, passives=()):
     """Return the netlist lines with parallel fingers merged."""
     names = names or {}
+    renamed = passive_names(lines, passives)
     devices = OrderedDict()
     out = []
-    for line in lines:
+    for index, line in enumerate(lines):
         found = mos(line)
         if found is None:
+            if index in renamed:
+                line = renamed[index] + line[len(line.split()[0]):]
             out.append((None, line))
             continue
         _, nets, params = found
@@ -110,10 +159,10 @@ def main(argv):
         with open(argv[0]) as source:
             lines = source.readlines()
         with open(argv[1]) as source:
-            names = schematic_names(source.readlines())
+            names, passives = schematic_names(source.readlines())
         if not any(line.lower().startswith(".subckt") for line in lines):
             raise NetlistError(f"{argv[0]}: no subcircuit")
-        merged = merge(lines, names)
+        merged = merge(lines, names, passives)
     except (OSError, NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 """Figures of the channel benches, taken from ngspice wrdata files."""
 
+import re
 import warnings
 
 import numpy as np
@@ -40,6 +41,48 @@ def read_wrdata(path, columns):
     if not all(np.all(np.isfinite(vector)) for vector in vectors):
         raise MeasureError(f"{path}: non-finite values")
     return scale, vectors
+
+
+def read_raw(path):
+    """Read an ngspice ASCII raw file of one real plot; returns (names, values).
+
+    values holds one row a point and one column a vector, in the file's
+    order. Names may repeat, as the kit's device models list one noise
+    source twice.
+    """
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    header = {}
+    names = []
+    for index, line in enumerate(lines):
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            count = int(header.get("No. Variables", 0))
+            names = [row.split()[1] for row in lines[index + 1:index + 1 + count] if len(row.split()) >= 2]
+        elif key == "Values":
+            body = lines[index + 1:]
+            break
+        elif value:
+            header[key] = value.strip()
+    else:
+        raise MeasureError(f"{path}: no Values section")
+    if header.get("Flags") != "real":
+        raise MeasureError(f"{path}: flags {header.get('Flags')!r}, expected real")
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no variable or point count") from None
+    if len(names) != count or points < 1:
+        raise MeasureError(f"{path}: {len(names)} names for {count} variables, {points} points")
+    words = " ".join(body).split()
+    if len(words) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(words)} numbers for {points} points of {count} vectors")
+    values = np.array([number(word, path) for word in words]).reshape(points, count + 1)
+    if not np.array_equal(values[:, 0], np.arange(points)):
+        raise MeasureError(f"{path}: points are not numbered in order")
+    return names, values[:, 1:]
 
 
 def number(text, where):
@@ -305,6 +348,39 @@ def demodulated_density(frequency, density, carrier, least_harmonic=15, fall_db=
     last = int(np.argmax(fallen))
     power = np.sum(8 / (np.pi * odd[:last + 1]) ** 2 * density[:last + 1] ** 2)
     return float(np.sqrt(power)), int(odd[last])
+
+
+# parts of a device's noise that ngspice writes beside its total: the kit's
+# PSP transistors, its r3_cmc resistors, and plain resistors
+NOISE_PARTS = ("flicker", "ibd", "ibs", "idid", "ididedge", "igd", "igig", "igs", "rbulk", "rdrain",
+               "rgate", "rjund", "rjuns", "rsource", "rwell", "body", "end", "thermal", "1overf")
+
+
+def noise_sources(names, values, total, tolerance=0.01):
+    """Each device's output density in a written noise run, by instance path.
+
+    ngspice writes a device's total under its own name and the parts of it
+    under that name with a suffix of NOISE_PARTS, which are left out. The
+    path drops the leading model letter and the kit's inner device
+    (xchip.xcharge.xm1a for onoise_n.xchip.xcharge.xm1a.nsg13_lv_pmos). The
+    totals must add up to the run's total, in power, within tolerance, so a
+    part of an unknown name fails rather than counting twice.
+    """
+    part = re.compile(r"_(" + "|".join(NOISE_PARTS) + r")$")
+    power = {}
+    for index, name in enumerate(names):
+        if not name.startswith("onoise_") or name == "onoise_spectrum" or part.search(name):
+            continue
+        path = re.sub(r"^onoise_([a-z]\.)?", "", name)
+        path = re.sub(r"\.(nsg13_lv_[np]mos|nr1|r1)$", "", path)
+        if path in power:
+            raise MeasureError(f"{name}: a second source on {path}")
+        power[path] = values[:, index] ** 2
+    if not power:
+        raise MeasureError("the noise run holds no device")
+    if np.any(np.abs(sum(power.values()) - total ** 2) > tolerance * total ** 2):
+        raise MeasureError("the devices' noise does not add up to the run's total")
+    return {path: np.sqrt(value) for path, value in power.items()}
 
 
 def change_pct(reference, other):

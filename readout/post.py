@@ -7,6 +7,7 @@ or unreadable ends the run with a non-zero status.
 
 import glob
 import os
+import re
 import sys
 
 import numpy as np
@@ -92,21 +93,58 @@ def offset():
         _print(name, value)
 
 
+# device groups of the noise table, in the order tried, by instance path
+# (the extracted core carries the schematic's names, see layout/merge_fingers.py)
+NOISE_GROUPS = (
+    ("input_pair", r"^xchip\.xcharge\.xm[12][ab]?$"),
+    ("mirror", r"^xchip\.xcharge\.xm[34]$"),
+    ("tail", r"^xchip\.xcharge\.(xm7|x[rc](tail|load)_filter)$"),
+    ("second_stage", r"^xchip\.xcharge\.(xm5|xm6|xrz|xcc)$"),
+    ("r_chain", r"^xchip\.xcharge\.xr\d$"),
+    ("post_resistors", r"^xchip\.xpost\.xr[12]"),
+    ("inverting_copy", r"^xchip\.xpost\.(\w+_inv|xrin\w*|xrfb\w*)$"),
+    ("post_ota", r"^xchip\.xpost\."),
+    ("commutator", r"^(xchip\.xdemod|xdemod_bb)\."),
+    ("lowpass_resistors", r"^(xchip\.xfilter|xfilter_bb)\.xr[12]"),
+    ("lowpass_follower", r"^(xchip\.xfilter|xfilter_bb)\."),
+    ("bias", r"^(xchip\.xbias|xbias_bb)\."),
+    ("sources", r"^r(vcm|carp|carn|clk)$"),
+)
+
+
+def noise_group(path):
+    for name, pattern in NOISE_GROUPS:
+        if re.search(pattern, path):
+            return name
+    return "other"
+
+
+def _noise_run(folder, name):
+    """Frequencies, total density and each device's density of a written noise run."""
+    names, values = measure.read_raw(_path(name, folder))
+    if names[0] != "frequency" or "onoise_spectrum" not in names:
+        raise measure.MeasureError(f"{name}: no frequency or onoise_spectrum")
+    total = values[:, names.index("onoise_spectrum")]
+    return values[:, 0], total, measure.noise_sources(names, values, total)
+
+
 def noise_figures(folder=None):
     """Input-referred noise of the channel, in aF/rtHz, from .noise.
 
-    The carrier figure is the density at the post-amplifier output at the
-    carrier over the gain per fF there. The demodulated figure adds what the
-    commutator folds from the odd harmonics (measure.demodulated_density)
-    and what the commutator and low-pass add at baseband themselves, both
-    referred through the demodulated gain (2/pi) G.
+    The commutator output is sq (pa_out - pa_inv)/2 + (pa_out + pa_inv)/2.
+    The chopped half difference folds from the odd harmonics of the carrier
+    (measure.demodulated_density), the half sum reaches baseband as it is,
+    and the commutator and low-pass add their own noise after both. Each
+    part is taken at 20 kHz where it is not folded, and referred through the
+    demodulated gain (2/pi) G of the half difference. The same weights split
+    the total among the device groups of NOISE_GROUPS.
     """
     _, (gain,) = measure.read_wrdata(_path("noise_ac.txt", folder), 1)
-    harmonics, (density,) = measure.read_wrdata(_path("noise_harmonics.txt", folder), 1)
+    harmonics, density, chopped_sources = _noise_run(folder, "noise_chopped.raw")
+    _, straight, straight_sources = _noise_run(folder, "noise_straight.raw")
     _, (baseband_gain,) = measure.read_wrdata(_path("noise_baseband_gain.txt", folder), 1)
-    _, (baseband_high,) = measure.read_wrdata(_path("noise_baseband_high.txt", folder), 1)
-    _, (baseband_low,) = measure.read_wrdata(_path("noise_baseband_low.txt", folder), 1)
-    time, (v_pa, delta, carrier) = measure.read_wrdata(_path("noise_tran.txt", folder), 3)
+    held = [_noise_run(folder, name) for name in ("noise_baseband_high.raw", "noise_baseband_low.raw")]
+    time, (v_chopped, delta, carrier) = measure.read_wrdata(_path("noise_tran.txt", folder), 3)
     frequency = carrier[0]
     ac_gain = abs(gain[0])
     if not np.allclose(delta, delta[0]) or delta[0] == 0:
@@ -115,23 +153,37 @@ def noise_figures(folder=None):
         raise measure.MeasureError("zero gain, the noise cannot be referred to the input")
     periods = 10
     start = time[-1] - periods / frequency
-    tran_gain = measure.tone_amplitude(time, v_pa, frequency, start, periods) / abs(delta[0])
+    tran_gain = measure.tone_amplitude(time, v_chopped, frequency, start, periods) / abs(delta[0])
 
-    demodulated_gain = 2 / np.pi * ac_gain
     folded, last = measure.demodulated_density(harmonics, density, frequency)
-    baseband = np.sqrt((baseband_high[0] ** 2 + baseband_low[0] ** 2) / 2) / abs(baseband_gain[0])
-    chopped_af = 1e3 * folded / demodulated_gain
-    baseband_af = 1e3 * baseband / demodulated_gain
+    odd = np.arange(1, 2 * harmonics.size, 2)
+    weights = np.where(odd <= last, 8 / (np.pi * odd) ** 2, 0.0)
+    to_af = 1e3 / (2 / np.pi * ac_gain)
+    baseband_power = 1 / abs(baseband_gain[0]) ** 2 / 2
 
-    return {"ac_gain_mv_per_ff": 1e3 * ac_gain,
-            "tran_gain_mv_per_ff": 1e3 * tran_gain,
-            "gain_agreement_pct": measure.change_pct(tran_gain, ac_gain),
-            "output_noise_nv_rthz": 1e9 * density[0],
-            "carrier_noise_af_rthz": 1e3 * density[0] / ac_gain,
-            "harmonics_summed": last,
-            "chopped_noise_af_rthz": chopped_af,
-            "baseband_noise_af_rthz": baseband_af,
-            "noise_af_rthz": np.hypot(chopped_af, baseband_af)}
+    groups = {}
+    for sources, scale in ((chopped_sources, weights), (straight_sources, 1.0)):
+        for path, source in sources.items():
+            groups[noise_group(path)] = groups.get(noise_group(path), 0.0) + np.sum(scale * source ** 2)
+    for _, _, sources in held:
+        for path, source in sources.items():
+            groups[noise_group(path)] = groups.get(noise_group(path), 0.0) + baseband_power * source[0] ** 2
+    baseband = np.sqrt(baseband_power * sum(run[1][0] ** 2 for run in held))
+
+    parts = {"chopped_noise_af_rthz": to_af * folded,
+             "straight_noise_af_rthz": to_af * straight[0],
+             "baseband_noise_af_rthz": to_af * baseband}
+    figures = {"ac_gain_mv_per_ff": 1e3 * ac_gain,
+               "tran_gain_mv_per_ff": 1e3 * tran_gain,
+               "gain_agreement_pct": measure.change_pct(tran_gain, ac_gain),
+               "output_noise_nv_rthz": 1e9 * density[0],
+               "carrier_noise_af_rthz": 1e3 * density[0] / ac_gain,
+               "harmonics_summed": last,
+               **parts,
+               "noise_af_rthz": np.sqrt(sum(value ** 2 for value in parts.values()))}
+    for name, power in sorted(groups.items(), key=lambda item: -item[1]):
+        figures[f"noise_{name}_af_rthz"] = to_af * np.sqrt(power)
+    return figures
 
 
 def noise():

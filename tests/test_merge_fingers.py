@@ -77,3 +77,37 @@ def test_a_missing_file_fails(tmp_path):
     (tmp_path / "schematic.spice").write_text(SCHEMATIC)
     assert merge_fingers.main([str(tmp_path / "none.spice"), str(tmp_path / "schematic.spice"),
                                str(tmp_path / "out.spice")]) == 1
+
+
+CHAIN = """.subckt chain a b c vss
+X7 n1 b vss rhigh l=77.13u w=0.5u b=0
+X3 a n1 vss rhigh l=77.13u w=0.5u b=0
+X9 a c vss rhigh l=84u w=0.5u b=0
+X5 b a cap_cmim l=18.2u w=18.2u
+.ends chain
+"""
+
+CHAIN_SCHEMATIC = """.subckt chain a b c vss
+XR0 a r1 vss rhigh w=0.5u l=77.13u
+XR1 r1 b vss rhigh w=0.5u l=77.13u
+XRfilter a c vss rhigh w=0.5u l=84u
+XCI a b cap_cmim w=18.2u l=18.2u
+.ends chain
+"""
+
+
+def test_passives_take_schematic_names(tmp_path):
+    status, text = merged(tmp_path, CHAIN, CHAIN_SCHEMATIC)
+    assert status == 0
+    names = {tuple(line.split()[1:3]): line.split()[0] for line in text.splitlines() if line.startswith("X")}
+    # same size and nets first, whichever way round the ends are written
+    assert names[("a", "c")] == "XRfilter"
+    assert names[("b", "a")] == "XCI"
+    # chain segments between unnamed nets take the names left, one each
+    assert sorted([names[("n1", "b")], names[("a", "n1")]]) == ["XR0", "XR1"]
+
+
+def test_a_passive_without_its_size_fails(tmp_path):
+    status, _ = merged(tmp_path, CHAIN.replace("X9 a c vss rhigh l=84u w=0.5u", "X9 a c vss rhigh l=84u"),
+                       CHAIN_SCHEMATIC)
+    assert status == 1

@@ -185,33 +185,92 @@ def test_ngspice_sensor_gives_one_millivolt_per_femtofarad(ngspice, monkeypatch,
     assert tran == pytest.approx(abs(ac[0]), rel=0.01)
 
 
-def write_noise_run(folder, gain=9.8e-3, carrier_density=4e-7, baseband_density=1.2e-7, baseband_gain=0.95 - 0.29j):
-    """Files of a noise run with a flat post-amplifier spectrum to 31 fc."""
+def write_raw(path, frequency, sources):
+    """An ngspice ASCII raw file of a noise run: each device's total density,
+    one part of it, and the run's total."""
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    vectors = [("frequency", frequency)]
+    total = np.zeros_like(frequency)
+    for name, density in sources.items():
+        density = np.broadcast_to(np.asarray(density, dtype=float), frequency.shape)
+        vectors += [(name, density), (name + "_thermal", density / 2)]
+        total = total + density ** 2
+    vectors += [("onoise_spectrum", np.sqrt(total))]
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(vectors)}", f"No. Points: {frequency.size}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, (name, _) in enumerate(vectors)]
+    lines.append("Values:")
+    for point in range(frequency.size):
+        lines.append(f" {point}\t{vectors[0][1][point]:.15e}")
+        lines += [f"\t{vector[point]:.15e}" for _, vector in vectors[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+PAIR = "onoise_n.xchip.xcharge.xm1a.nsg13_lv_pmos"
+VCM = "onoise_rvcm"
+INVERTER = "onoise_n.xchip.xpost.xmpos_inv.nsg13_lv_pmos"
+FILTER = "onoise_n.xfilter_bb.xr1a.nr1"
+
+
+def write_noise_run(folder, gain=9.8e-3, carrier_density=4e-7, straight_density=2e-8, baseband_density=1.2e-7,
+                    baseband_gain=0.95 - 0.29j):
+    """Files of a noise run with a flat chopped spectrum to 31 fc, three
+    quarters of it from the pair and a quarter from the vcm source."""
     carrier = 2e6
     np.savetxt(folder / "noise_ac.txt", [[carrier, gain, 0.0]])
     harmonics = carrier * np.arange(1, 100, 2)
-    write(folder / "noise_harmonics.txt", harmonics, np.where(harmonics < 32 * carrier, carrier_density, 1e-9))
+    flat = np.where(harmonics < 32 * carrier, carrier_density, 1e-9)
+    write_raw(folder / "noise_chopped.raw", harmonics, {PAIR: flat * np.sqrt(0.75), VCM: flat * 0.5})
+    write_raw(folder / "noise_straight.raw", 20e3, {INVERTER: straight_density})
     np.savetxt(folder / "noise_baseband_gain.txt", [[20e3, baseband_gain.real, baseband_gain.imag]])
-    write(folder / "noise_baseband_high.txt", np.array([20e3]), np.array([baseband_density]))
-    write(folder / "noise_baseband_low.txt", np.array([20e3]), np.array([baseband_density]))
+    write_raw(folder / "noise_baseband_high.raw", 20e3, {FILTER: baseband_density})
+    write_raw(folder / "noise_baseband_low.raw", 20e3, {FILTER: baseband_density})
     time = np.arange(0, 8e-6, 5e-9)
-    write(folder / "noise_tran.txt", time, 0.45 + gain * np.sin(2 * np.pi * carrier * time),
+    write(folder / "noise_tran.txt", time, gain * np.sin(2 * np.pi * carrier * time),
           np.ones_like(time), np.full_like(time, carrier))
 
 
-def test_noise_refers_folded_and_baseband_parts_to_the_input(run_folder, capsys):
+def test_noise_refers_each_part_to_the_input(run_folder, capsys):
     write_noise_run(run_folder)
     assert post.main(["noise"]) == 0
     result = figures(capsys)
     assert result["carrier_noise_af_rthz"] == pytest.approx(1e3 * 4e-7 / 9.8e-3, rel=1e-5)
     assert result["harmonics_summed"] == 33
-    folded = 4e-7 * np.sqrt(np.sum(8 / (np.pi * np.arange(1, 32, 2)) ** 2))
-    chopped = 1e3 * folded / (2 / np.pi * 9.8e-3)
-    baseband = 1e3 * 1.2e-7 / abs(0.95 - 0.29j) / (2 / np.pi * 9.8e-3)
+    to_af = 1e3 / (2 / np.pi * 9.8e-3)
+    chopped = to_af * 4e-7 * np.sqrt(np.sum(8 / (np.pi * np.arange(1, 32, 2)) ** 2))
+    straight = to_af * 2e-8
+    baseband = to_af * 1.2e-7 / abs(0.95 - 0.29j)
     assert result["chopped_noise_af_rthz"] == pytest.approx(chopped, rel=1e-5)
+    assert result["straight_noise_af_rthz"] == pytest.approx(straight, rel=1e-5)
     assert result["baseband_noise_af_rthz"] == pytest.approx(baseband, rel=1e-5)
-    assert result["noise_af_rthz"] == pytest.approx(np.hypot(chopped, baseband), rel=1e-5)
+    total = np.sqrt(chopped ** 2 + straight ** 2 + baseband ** 2)
+    assert result["noise_af_rthz"] == pytest.approx(total, rel=1e-5)
     assert result["gain_agreement_pct"] < 0.1
+
+
+def test_noise_splits_the_total_among_the_groups(run_folder, capsys):
+    write_noise_run(run_folder)
+    assert post.main(["noise"]) == 0
+    result = figures(capsys)
+    total = result["noise_af_rthz"]
+    chopped = result["chopped_noise_af_rthz"]
+    assert result["noise_input_pair_af_rthz"] == pytest.approx(chopped * np.sqrt(0.75), rel=1e-5)
+    assert result["noise_sources_af_rthz"] == pytest.approx(chopped * 0.5, rel=1e-5)
+    assert result["noise_inverting_copy_af_rthz"] == pytest.approx(result["straight_noise_af_rthz"], rel=1e-5)
+    assert result["noise_lowpass_resistors_af_rthz"] == pytest.approx(result["baseband_noise_af_rthz"], rel=1e-5)
+    groups = [value for name, value in result.items() if name.startswith("noise_") and name != "noise_af_rthz"]
+    assert np.sqrt(np.sum(np.square(groups))) == pytest.approx(total, rel=1e-5)
+
+
+def test_noise_groups_follow_the_cells_names():
+    cases = {"xchip.xcharge.xm1a": "input_pair", "xchip.xcharge.xm2b": "input_pair",
+             "xchip.xcharge.xm3": "mirror", "xchip.xcharge.xrtail_filter": "tail",
+             "xchip.xcharge.xr5": "r_chain", "xchip.xcharge.xcc": "second_stage",
+             "xchip.xpost.xr2_3": "post_resistors", "xchip.xpost.xrfb_1": "inverting_copy",
+             "xchip.xpost.xmdrive_inv": "inverting_copy", "xchip.xpost.xmdrive": "post_ota",
+             "xdemod_bb.xmn_a": "commutator", "xfilter_bb.xr2c": "lowpass_resistors",
+             "xchip.xfilter.xm1": "lowpass_follower", "rvcm": "sources", "xchip.xcharge.rfloat0": "other"}
+    assert {path: post.noise_group(path) for path in cases} == cases
 
 
 def test_noise_doubles_with_half_the_gain(run_folder, capsys):
@@ -225,5 +284,35 @@ def test_noise_doubles_with_half_the_gain(run_folder, capsys):
 
 def test_noise_refuses_a_missing_baseband_run(run_folder):
     write_noise_run(run_folder)
-    (run_folder / "noise_baseband_low.txt").unlink()
+    (run_folder / "noise_baseband_low.raw").unlink()
     assert post.main(["noise"]) == 1
+
+
+def test_noise_refuses_devices_that_miss_the_total(run_folder):
+    write_noise_run(run_folder)
+    path = run_folder / "noise_straight.raw"
+    lines = path.read_text().splitlines()
+    # the last value is the total; a total twice the device's own is not a split
+    lines[-1] = f"\t{4e-8:.15e}"
+    path.write_text("\n".join(lines) + "\n")
+    assert post.main(["noise"]) == 1
+
+
+def test_noise_refuses_a_truncated_raw_file(run_folder):
+    write_noise_run(run_folder)
+    path = run_folder / "noise_chopped.raw"
+    path.write_text("\n".join(path.read_text().splitlines()[:-3]) + "\n")
+    assert post.main(["noise"]) == 1
+
+
+def test_ngspice_divider_splits_as_its_resistors(ngspice):
+    from readout import measure
+    folder = ngspice("noise_split.spice")
+    names, values = measure.read_raw(folder / "noise_split.raw")
+    total = values[:, names.index("onoise_spectrum")]
+    sources = measure.noise_sources(names, values, total)
+    assert set(sources) == {"rvcm", "rcarp"}
+    # each resistor's 4kTR through the divider of the other: power 3 to 1
+    assert (sources["rcarp"][0] / sources["rvcm"][0]) ** 2 == pytest.approx(1 / 3, rel=1e-3)
+    parallel = 1e3 * 3e3 / 4e3
+    assert total[0] == pytest.approx(np.sqrt(4 * 1.380649e-23 * 300.15 * parallel), rel=1e-3)
