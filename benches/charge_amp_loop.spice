@@ -33,5 +33,6 @@ alter @Iinj[acmag] = 1
 ac dec 50 100 5g
 let vid = ac1.v(sense) - ac1.v(vcm)
 wrdata loop.txt ac1.v(ca_out) ac1.v(ca_fb) vid ac2.i(Vinj)
+wrdata node.txt ac1.v(sense) ac1.v(ca_fb)
 .endc
 .end

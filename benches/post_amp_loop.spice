@@ -21,10 +21,14 @@ Iinj 0 pa_fb dc 0 ac 0
 Vinj_inv pa_inv_fb pa_inv dc 0 ac 0
 Iinj_inv 0 pa_inv_fb dc 0 ac 0
 
+* current into the gain stage's input, which drives its summing node from
+* the input side for the model's network ratio
+Iin 0 ca_out dc 0 ac 0
+
 * The sweep starts at 100 Hz because the inverter's OTA gain falls 1 dB
 * between 10 and 100 kHz, and dc_gain_db needs a flat first decade.
 .control
-save pa_out pa_fb pa_inv pa_inv_fb vcm xdut.sum xdut.sum_inv Vinj#branch Vinj_inv#branch
+save ca_out pa_out pa_fb pa_inv pa_inv_fb vcm xdut.sum xdut.sum_inv Vinj#branch Vinj_inv#branch
 alter @Vinj[acmag] = 1
 ac dec 50 100 5g
 alter @Vinj[acmag] = 0
@@ -36,10 +40,17 @@ ac dec 50 100 5g
 alter @Vinj_inv[acmag] = 0
 alter @Iinj_inv[acmag] = 1
 ac dec 50 100 5g
+alter @Iinj_inv[acmag] = 0
+alter @Iin[acmag] = 1
+ac dec 50 100 5g
 
 let vid = ac1.v(xdut.sum) - ac1.v(vcm)
 wrdata loop.txt ac1.v(pa_out) ac1.v(pa_fb) vid ac2.i(Vinj)
 let vid_inv = ac3.v(xdut.sum_inv) - ac3.v(vcm)
 wrdata inverter_loop.txt ac3.v(pa_inv) ac3.v(pa_inv_fb) vid_inv ac4.i(Vinj_inv)
+
+* each summing node driven from its feedback side, then from its input side
+wrdata network.txt ac1.v(ca_out) ac1.v(xdut.sum) ac1.v(pa_fb) ac5.v(ca_out) ac5.v(xdut.sum) ac5.v(pa_fb)
+wrdata inverter_network.txt ac3.v(pa_fb) ac3.v(xdut.sum_inv) ac3.v(pa_inv_fb) ac2.v(pa_fb) ac2.v(xdut.sum_inv) ac2.v(pa_inv_fb)
 .endc
 .end

@@ -89,9 +89,26 @@ def at_frequency(frequency, response, target):
     return magnitude * np.exp(1j * phase)
 
 
+def farads(text):
+    """A parasitic as the benches are given it ("0.5p") in F."""
+    if not text.endswith("p"):
+        raise ValueError(f"parasitic {text!r} is not in pF")
+    return float(text[:-1]) * 1e-12
+
+
 def loop_at_carrier(path):
-    frequency, (v_out, v_fb, _, i_inj) = measure.read_wrdata(path, 4)
-    return at_frequency(frequency, measure.loop_gain(v_out, v_fb, i_inj), CARRIER_HZ)
+    """Loop gain T and OTA gain A at the carrier, from a loop bench's file."""
+    frequency, (v_out, v_fb, v_diff, i_inj) = measure.read_wrdata(path, 4)
+    gain = measure.loop_gain(v_out, v_fb, i_inj)
+    ota = measure.ota_gain(gain, v_fb, v_diff)
+    return at_frequency(frequency, gain, CARRIER_HZ), at_frequency(frequency, ota, CARRIER_HZ)
+
+
+def node_runs(path):
+    """(v_in, v_node, v_fb) of an inverting stage's summing node at the carrier, for each run in the file."""
+    frequency, vectors = measure.read_wrdata(path, 6)
+    return [tuple(at_frequency(frequency, vector, CARRIER_HZ) for vector in vectors[index:index + 3])
+            for index in (0, 3)]
 
 
 def commutation_instant(time, clk, gate_n, gate_p, carrier_hz):
@@ -142,31 +159,30 @@ def model_tone(channel):
     start = 25e-6
     time = channel.time_grid(start + 2 / RING_HZ)
     motion = 10 * np.sin(2 * np.pi * RING_HZ * (time - start)) * (time >= start)
-    output = channel.output(time, motion, NOMINAL)
+    output = channel.output(time, motion, farads(NOMINAL))
     return measure.tone_phasor(time, output, RING_HZ, start, 2)
 
 
 def block_figures():
     """Every transistor run the model needs at this corner."""
     figures = {}
-    folder = simulate("carrier", "benches/model_carrier.spice",
-                      {"cpar": NOMINAL, "cpar_low": LOW}, ["carrier.txt", "carrier_low.txt", "clock.txt"])
-    figures["carrier"] = {}
-    for parasitic, name in ((NOMINAL, "carrier.txt"), (LOW, "carrier_low.txt")):
-        _, gains = measure.read_wrdata(folder / name, 3)
-        figures["carrier"][parasitic] = [gain[0] for gain in gains]
-    time, (clk, gate_n, gate_p) = measure.read_wrdata(folder / "clock.txt", 3)
-    figures["commutation_s"] = commutation_instant(time, clk, gate_n, gate_p, CARRIER_HZ)
 
-    figures["charge_loop"] = {}
+    # block parameters
+    figures["charge_loop"], figures["charge_ota"], figures["charge_node"] = {}, {}, {}
     for parasitic in PARASITICS:
         folder = simulate(f"charge_amp_loop_{parasitic}", "benches/charge_amp_loop.spice",
-                          {"cpar": parasitic}, ["loop.txt"])
-        figures["charge_loop"][parasitic] = loop_at_carrier(folder / "loop.txt")
+                          {"cpar": parasitic}, ["loop.txt", "node.txt"])
+        loop, ota = loop_at_carrier(folder / "loop.txt")
+        frequency, (sense, fb) = measure.read_wrdata(folder / "node.txt", 2)
+        figures["charge_loop"][parasitic] = loop
+        figures["charge_ota"][parasitic] = ota
+        figures["charge_node"][parasitic] = at_frequency(frequency, fb / sense, CARRIER_HZ)
     folder = simulate("post_amp_loop", "benches/post_amp_loop.spice", {},
-                      ["loop.txt", "inverter_loop.txt"])
-    figures["post_loop"] = loop_at_carrier(folder / "loop.txt")
-    figures["inverter_loop"] = loop_at_carrier(folder / "inverter_loop.txt")
+                      ["loop.txt", "inverter_loop.txt", "network.txt", "inverter_network.txt"])
+    figures["post_loop"], figures["post_ota"] = loop_at_carrier(folder / "loop.txt")
+    figures["inverter_loop"], figures["inverter_ota"] = loop_at_carrier(folder / "inverter_loop.txt")
+    figures["post_node"] = node_runs(folder / "network.txt")
+    figures["inverter_node"] = node_runs(folder / "inverter_network.txt")
 
     # the noise bench's low-pass behind a closed gate serves the model too
     folder = simulate("noise", "benches/noise.spice", {},
@@ -179,56 +195,87 @@ def block_figures():
     figures["lowpass_dc"] = abs(dc[0])
     figures["lowpass_ring"] = ring[0]
 
+    # the clock buffers, and the channel's carrier gains, which the model
+    # predicts and is checked against but never takes
+    folder = simulate("carrier", "benches/model_carrier.spice",
+                      {"cpar": NOMINAL, "cpar_low": LOW}, ["carrier.txt", "carrier_low.txt", "clock.txt"])
+    figures["carrier"] = {}
+    for parasitic, name in ((NOMINAL, "carrier.txt"), (LOW, "carrier_low.txt")):
+        _, gains = measure.read_wrdata(folder / name, 3)
+        figures["carrier"][parasitic] = [gain[0] for gain in gains]
+    time, (clk, gate_n, gate_p) = measure.read_wrdata(folder / "clock.txt", 3)
+    figures["commutation_s"] = commutation_instant(time, clk, gate_n, gate_p, CARRIER_HZ)
+
+    # the transistor reference and the offset
     folder = simulate("offset", "benches/offset.spice", {}, ["offset.txt"])
     figures["offset"] = post.offset_figures(folder)
     return figures
 
 
 def build(figures):
-    """The model's parameters from the block figures."""
-    charge, direct, inverted = figures["carrier"][NOMINAL]
-    charge_amp = ChargeAmp.from_carrier(CARRIER_HZ, charge, figures["charge_loop"][NOMINAL])
-    post_amp = FeedbackStage.from_carrier(direct / charge, figures["post_loop"])
-    inverter = FeedbackStage.from_carrier(inverted / direct, figures["inverter_loop"])
+    """The model from block parameters alone: no closed-loop gain of the channel goes in."""
+    ratios = {farads(parasitic): figures["charge_node"][parasitic] for parasitic in PARASITICS}
+    charge_amp = ChargeAmp.from_node(ratios, figures["charge_ota"][NOMINAL])
+    post_amp = FeedbackStage.from_node(figures["post_node"], figures["post_ota"])
+    inverter = FeedbackStage.from_node(figures["inverter_node"], figures["inverter_ota"])
     lowpass = LowPass.from_response(figures["lowpass_dc"], RING_HZ, figures["lowpass_ring"])
     offset_v = 1e-3 * figures["offset"]["offset_mv"]
-    return Channel(charge_amp, figures["charge_loop"], post_amp, inverter,
-                   figures["commutation_s"], lowpass, offset_v)
+    return Channel(charge_amp, post_amp, inverter, figures["commutation_s"], lowpass, offset_v)
+
+
+def prediction_error_pct(predicted, measured):
+    """Size of the complex error of a predicted gain, in percent of the measured one."""
+    return float(100 * abs(predicted / measured - 1))
 
 
 def report(figures, channel):
     results = {}
     transistor = figures["offset"]["offset_sens_mv_per_ff"]
-    sensitivity = model_sensitivity(channel, NOMINAL)
-    low = model_sensitivity(channel, LOW)
-    predicted = channel.charge_amp.gain(CARRIER_HZ, channel.charge_loop_gain[LOW])
-    measured = figures["carrier"][LOW][0]
+    nominal, low = farads(NOMINAL), farads(LOW)
+    sensitivity = model_sensitivity(channel, nominal)
+    low_sensitivity = model_sensitivity(channel, low)
 
-    # blocks
-    charge = figures["carrier"][NOMINAL][0]
-    results["ci_pf"] = 1e12 * channel.charge_amp.integrating_f
-    results["r_mohm"] = 1e-6 * channel.charge_amp.resistor_ohm
-    results["ca_gain_mv_per_ff"] = 1e3 * abs(charge)
-    results["ca_phase_deg"] = np.degrees(np.angle(charge))
-    results["ca_loop_gain_db"] = 20 * np.log10(abs(channel.charge_loop_gain[NOMINAL]))
-    results["ca_prediction_error_pct"] = 100 * abs(predicted / measured - 1)
-    results["post_gain"] = abs(channel.post_amp.gain)
-    results["post_phase_deg"] = np.degrees(np.angle(channel.post_amp.gain))
-    results["inverter_gain"] = abs(channel.inverter.gain)
-    results["inverter_phase_deg"] = np.degrees(np.angle(channel.inverter.gain))
+    # block parameters
+    charge_amp = channel.charge_amp
+    results["ci_pf"] = 1e12 * charge_amp.integrating_f
+    results["r_mohm"] = 1e-6 * charge_amp.resistor_ohm
+    results["node_rest_pf"] = 1e12 * charge_amp.rest_s.imag / (2 * np.pi * CARRIER_HZ)
+    results["node_rest_us"] = 1e6 * charge_amp.rest_s.real
+    results["ca_ota_gain_db"] = 20 * np.log10(abs(charge_amp.ota))
+    results["ca_ota_phase_deg"] = np.degrees(np.angle(charge_amp.ota))
+    results["ca_loop_gain_db"] = 20 * np.log10(abs(charge_amp.loop_gain(nominal)))
+    results["post_ideal_gain"] = abs(channel.post_amp.ideal)
+    results["post_ideal_phase_deg"] = np.degrees(np.angle(-channel.post_amp.ideal))
+    results["post_loop_gain_db"] = 20 * np.log10(abs(channel.post_amp.loop_gain))
+    results["inverter_ideal_gain"] = abs(channel.inverter.ideal)
+    results["inverter_loop_gain_db"] = 20 * np.log10(abs(channel.inverter.loop_gain))
     results["commutation_ns"] = 1e9 * channel.commutation_s
-    results["carrier_lag_deg"] = channel.carrier_lag_deg(NOMINAL)
     results["lowpass_dc_gain"] = channel.lowpass.dc_gain
     results["lowpass_corner_khz"] = 1e-3 * channel.lowpass.corner_hz
     results["lowpass_q"] = channel.lowpass.quality
     results["lowpass_phase_deg"] = np.degrees(np.angle(figures["lowpass_ring"]))
 
+    # predictions of what the model never takes: the loop gains of the
+    # loop benches and the channel's carrier gains
+    results["ca_loop_error_pct"] = max(prediction_error_pct(charge_amp.loop_gain(farads(parasitic)),
+                                                            figures["charge_loop"][parasitic])
+                                       for parasitic in PARASITICS)
+    results["post_loop_error_pct"] = prediction_error_pct(channel.post_amp.loop_gain, figures["post_loop"])
+    results["inverter_loop_error_pct"] = prediction_error_pct(channel.inverter.loop_gain, figures["inverter_loop"])
+    for parasitic, label in ((NOMINAL, ""), (LOW, "_low")):
+        charge, direct, inverted = figures["carrier"][parasitic]
+        direct_model, inverted_model = channel.carrier_gains(farads(parasitic))
+        results[f"ca_gain_error{label}_pct"] = prediction_error_pct(charge_amp.gain(farads(parasitic)), charge)
+        results[f"pa_gain_error{label}_pct"] = prediction_error_pct(direct_model, direct)
+        results[f"inv_gain_error{label}_pct"] = prediction_error_pct(inverted_model, inverted)
+    results["carrier_lag_deg"] = channel.carrier_lag_deg(nominal)
+
     # sensitivity against the transistors
     results["transistor_sens_mv_per_ff"] = transistor
     results["sens_mv_per_ff"] = sensitivity
-    results["sens_formula_mv_per_ff"] = 1e3 * channel.demodulated_gain(NOMINAL)
+    results["sens_formula_mv_per_ff"] = 1e3 * channel.demodulated_gain(nominal)
     results["sens_error_pct"] = measure.change_pct(transistor, sensitivity)
-    results["sens_change_pct"] = measure.change_pct(low, sensitivity)
+    results["sens_change_pct"] = measure.change_pct(low_sensitivity, sensitivity)
     tone = model_tone(channel)
     results["tone_mv"] = 1e3 * abs(tone)
     results["tone_phase_deg"] = np.degrees(np.angle(tone))
@@ -237,11 +284,11 @@ def report(figures, channel):
     # rate channel
     noise = figures["noise"]
     results["noise_af_rthz"] = noise["noise_af_rthz"]
-    results["chopped_noise_af_rthz"] = noise["chopped_noise_af_rthz"]
-    results["baseband_noise_af_rthz"] = noise["baseband_noise_af_rthz"]
+    for part in ("chopped", "straight", "baseband"):
+        results[f"{part}_noise_af_rthz"] = noise[f"{part}_noise_af_rthz"]
     baseband = rate.Baseband(1e-3 * sensitivity, channel.lowpass, noise["noise_af_rthz"])
     results.update(rate.rate_figures(baseband))
-    for part in ("chopped", "baseband"):
+    for part in ("chopped", "straight", "baseband"):
         alone = rate.Baseband(1e-3 * sensitivity, channel.lowpass,
                               noise[f"{part}_noise_af_rthz"])
         results[f"snr_{part}_db"] = rate.snr_db(alone)

@@ -18,54 +18,97 @@ def closed_loop(ideal, loop_gain):
 
 @dataclass(frozen=True)
 class ChargeAmp:
-    """CI with R across it, on a summing node that the loop gain holds down.
+    """CI with R across it, on a summing node that the OTA's loop gain holds down.
 
     An imbalance dC puts dC * Vs of charge into the node each half period, and
     CI turns it into -dC * Vs / CI. R sets the DC level and leads the carrier by
-    atan(1 / (w R CI)). Ctot (CI, the sense pair, the parasitic and the OTA's
-    input) enters through the feedback factor CI / Ctot of the loop gain, which
-    the loop bench measures with the real parasitic in place.
+    atan(1 / (w R CI)). The OTA's gain A closes the loop through the feedback
+    factor Yf / (Yf + Yrest + jw Cpar), where Yf = jw CI + 1/R and Yrest holds
+    the sense pair, the OTA's input and the wiring. A and Yrest are taken at
+    the carrier, so the model holds there and at the ring's sidebands.
     """
     integrating_f: float
     resistor_ohm: float
+    rest_s: complex                 # summing node less CI, R and the parasitic, at the carrier
+    ota: complex                    # OTA gain at the carrier with its real load
+    carrier_hz: float = CARRIER_HZ
 
-    def gain(self, frequency, loop_gain):
+    @property
+    def feedback_s(self):
+        return 2j * np.pi * self.carrier_hz * self.integrating_f + 1 / self.resistor_ohm
+
+    def loop_gain(self, parasitic_f):
+        node = self.rest_s + 2j * np.pi * self.carrier_hz * parasitic_f
+        return self.ota * self.feedback_s / (self.feedback_s + node)
+
+    def gain(self, parasitic_f):
         """Output per fF of imbalance at the carrier, in V."""
-        x = 2j * np.pi * frequency * self.resistor_ohm * self.integrating_f
-        ideal = -CARRIER_PEAK_V * FEMTO / self.integrating_f * x / (1 + x)
-        return closed_loop(ideal, loop_gain)
+        ideal = -2j * np.pi * self.carrier_hz * CARRIER_PEAK_V * FEMTO / self.feedback_s
+        return closed_loop(ideal, self.loop_gain(parasitic_f))
 
     @classmethod
-    def from_carrier(cls, frequency, gain, loop_gain):
-        """CI and R from one carrier gain (V per fF) and the loop gain there.
+    def from_node(cls, ratios, ota, carrier_hz=CARRIER_HZ):
+        """CI, R and the rest of the node from v(fb) / v(sense) at two parasitics.
 
-        With the loop error taken out, 1/X = CI - j / (w R), so the real part
-        gives CI and the imaginary part gives R.
+        With the loop opened at the OTA output, that ratio is (Yf + Ynode) / Yf,
+        so the step between two parasitics is jw dCpar / Yf. ratios maps each
+        parasitic in F to its ratio at the carrier; the largest parasitic gives
+        the rest of the node.
         """
-        ideal = gain * (1 + loop_gain) / loop_gain
-        inverse = -CARRIER_PEAK_V * FEMTO / ideal
-        if inverse.real <= 0 or inverse.imag >= 0:
-            raise ValueError(f"carrier gain {gain} is no inverting integrator with a DC resistor")
-        return cls(inverse.real, -1 / (2 * np.pi * frequency * inverse.imag))
+        if len(ratios) != 2:
+            raise ValueError("the summing node needs the loop bench at two parasitics")
+        (low, low_ratio), (high, high_ratio) = sorted(ratios.items())
+        omega = 2 * np.pi * carrier_hz
+        feedback = 1j * omega * (high - low) / (high_ratio - low_ratio)
+        if feedback.real <= 0 or feedback.imag <= 0:
+            raise ValueError(f"node ratios {low_ratio} and {high_ratio} give no capacitor with a resistor across it")
+        rest = (high_ratio - 1) * feedback - 1j * omega * high
+        return cls(feedback.imag / omega, 1 / feedback.real, rest, ota, carrier_hz)
 
 
 @dataclass(frozen=True)
 class FeedbackStage:
-    """An inverting stage (post-amplifier or its copy) as k T / (1 + T).
+    """An inverting stage (post-amplifier or its copy): -Y1/Y2 with the loop error.
 
-    k is the resistor ratio with its lead capacitor, taken from the measured
-    gain and the loop gain at the carrier.
+    Y1 is the input network and Y2 the feedback network (its lead capacitor
+    included) at the carrier, and the OTA closes the loop through
+    T = A Y2 / (Y1 + Y2 + Ys), with Ys what else hangs on the summing node.
     """
-    ideal: complex
-    loop_gain: complex
+    input_ratio: complex            # Y1 / Y2
+    node_ratio: complex             # Ys / Y2
+    ota: complex                    # OTA gain at the carrier with its real load
+
+    @property
+    def ideal(self):
+        return -self.input_ratio
+
+    @property
+    def loop_gain(self):
+        return self.ota / (self.input_ratio + 1 + self.node_ratio)
 
     @property
     def gain(self):
         return closed_loop(self.ideal, self.loop_gain)
 
     @classmethod
-    def from_carrier(cls, gain, loop_gain):
-        return cls(gain * (1 + loop_gain) / loop_gain, loop_gain)
+    def from_node(cls, runs, ota):
+        """Y1/Y2 and Ys/Y2 from the summing node's voltages in two runs.
+
+        In every run (v_in - v_node) Y1 + (v_fb - v_node) Y2 = v_node Ys, so two
+        runs that drive the node from either side (the input, then the
+        feedback network) give both ratios. runs holds (v_in, v_node, v_fb)
+        at the carrier for each.
+        """
+        if len(runs) != 2:
+            raise ValueError("the summing node needs two runs")
+        matrix = np.array([[v_in - v_node, -v_node] for v_in, v_node, _ in runs])
+        right = np.array([v_node - v_fb for _, v_node, v_fb in runs])
+        if abs(np.linalg.det(matrix)) < 1e-9 * np.max(np.abs(matrix)) ** 2:
+            raise ValueError("the two runs drive the summing node alike")
+        input_ratio, node_ratio = np.linalg.solve(matrix, right)
+        if input_ratio.real <= 0:
+            raise ValueError(f"input network ratio {input_ratio} is not a resistor ratio")
+        return cls(complex(input_ratio), complex(node_ratio), ota)
 
 
 @dataclass(frozen=True)
@@ -133,7 +176,6 @@ class Channel:
     of the carrier and the chain's group delay is tens of ns.
     """
     charge_amp: ChargeAmp
-    charge_loop_gain: dict          # by parasitic, at the carrier
     post_amp: FeedbackStage
     inverter: FeedbackStage
     commutation_s: float            # clock edge at the gates, after the carrier's zero
@@ -142,8 +184,8 @@ class Channel:
     carrier_hz: float = CARRIER_HZ
 
     def carrier_gains(self, parasitic):
-        """pa_out and pa_inv per fF of imbalance at the carrier, in V."""
-        charge = self.charge_amp.gain(self.carrier_hz, self.charge_loop_gain[parasitic])
+        """pa_out and pa_inv per fF of imbalance at the carrier, in V, for a parasitic in F."""
+        charge = self.charge_amp.gain(parasitic)
         direct = charge * self.post_amp.gain
         return direct, direct * self.inverter.gain
 

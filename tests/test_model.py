@@ -83,20 +83,57 @@ def test_snr_refuses_a_record_it_cannot_resolve():
 
 # channel equations
 
-def test_charge_amp_parameters_come_back_from_its_carrier_gain():
-    loop = 30 * np.exp(-1j * np.radians(80))
-    amplifier = ChargeAmp(0.5e-12, 2e6)
-    found = ChargeAmp.from_carrier(2e6, amplifier.gain(2e6, loop), loop)
-    assert found.integrating_f == pytest.approx(0.5e-12, rel=1e-9)
-    assert found.resistor_ohm == pytest.approx(2e6, rel=1e-9)
-    # 1 mV/fF for 0.5 V on 0.5 pF, less the R lead and the loop error
-    ideal = ChargeAmp(0.5e-12, 1e12).gain(2e6, 1e9)
+CARRIER = 2e6
+OMEGA = 2 * np.pi * CARRIER
+
+
+def node_ratios(integrating_f, resistor_ohm, rest_s, parasitics=(0.5e-12, 2e-12)):
+    """v(fb) / v(sense) of the opened charge-amplifier loop at each parasitic."""
+    feedback = 1j * OMEGA * integrating_f + 1 / resistor_ohm
+    return {p: (feedback + rest_s + 1j * OMEGA * p) / feedback for p in parasitics}
+
+
+def test_charge_amp_parameters_come_back_from_its_node():
+    rest = -0.8e-6 + 1j * OMEGA * 0.79e-12
+    found = ChargeAmp.from_node(node_ratios(0.49e-12, 2.1e6, rest), 180 * np.exp(-1j * np.radians(63)))
+    assert found.integrating_f == pytest.approx(0.49e-12, rel=1e-9)
+    assert found.resistor_ohm == pytest.approx(2.1e6, rel=1e-9)
+    assert found.rest_s == pytest.approx(rest, rel=1e-9)
+    # the loop closes through CI / Ctot: 0.5 / (0.5 + 0.79 + 2) of the OTA gain with R out of the way
+    wide = ChargeAmp(0.5e-12, 1e15, 1j * OMEGA * 0.79e-12, 1000.0)
+    assert abs(wide.loop_gain(2e-12)) == pytest.approx(1000 * 0.5 / 3.29, rel=1e-6)
+    # 1 mV/fF for 0.5 V on 0.5 pF, less the loop error
+    ideal = ChargeAmp(0.5e-12, 1e15, 0j, 1e12).gain(2e-12)
     assert ideal == pytest.approx(-1e-3, rel=1e-6)
 
 
-def test_charge_amp_refuses_a_gain_of_the_wrong_sign():
+def test_charge_amp_refuses_a_node_without_its_resistor():
+    ratios = node_ratios(0.49e-12, 2.1e6, 0j)
+    ratios[2e-12] = 2 * ratios[2e-12].real - ratios[2e-12]
     with pytest.raises(ValueError):
-        ChargeAmp.from_carrier(2e6, 1e-3 + 0j, 1e6)
+        ChargeAmp.from_node(ratios, 100.0)
+    with pytest.raises(ValueError):
+        ChargeAmp.from_node({2e-12: 7.0}, 100.0)
+
+
+def summing_node(input_s, feedback_s, node_s, v_in, v_fb):
+    return (input_s * v_in + feedback_s * v_fb) / (input_s + feedback_s + node_s)
+
+
+def test_feedback_stage_ratios_come_back_from_two_runs():
+    # 2.5k in, 25k with 140 fF back, 0.3 pF on the node
+    input_s, feedback_s = 1 / 2.5e3, 1 / 25e3 + 1j * OMEGA * 140e-15
+    node_s = 1j * OMEGA * 0.3e-12
+    runs = [(v_in, summing_node(input_s, feedback_s, node_s, v_in, v_fb), v_fb)
+            for v_in, v_fb in ((1e-4 + 2e-5j, 0.06 + 0.02j), (42.0 + 12j, -420 + 60j))]
+    stage = FeedbackStage.from_node(runs, 180 * np.exp(-1j * np.radians(73)))
+    assert stage.input_ratio == pytest.approx(input_s / feedback_s, rel=1e-9)
+    assert stage.node_ratio == pytest.approx(node_s / feedback_s, rel=1e-9)
+    assert stage.loop_gain == pytest.approx(stage.ota * feedback_s / (input_s + feedback_s + node_s), rel=1e-9)
+    with pytest.raises(ValueError):
+        FeedbackStage.from_node([runs[0], runs[0]], 180.0)
+    with pytest.raises(ValueError):
+        FeedbackStage.from_node(runs[:1], 180.0)
 
 
 def test_lowpass_comes_back_from_one_point():
@@ -108,29 +145,50 @@ def test_lowpass_comes_back_from_one_point():
         LowPass.from_response(1.0, 20e3, 1.2 + 0.1j)
 
 
-def simple_channel(lag_deg, commutation_s=0.0):
+def ideal_stage(gain):
+    """A stage of exactly `gain`: its ratio with a loop gain too large to matter."""
+    return FeedbackStage(-gain, 0j, 1e15)
+
+
+def simple_channel(lag_deg, commutation_s=0.0, charge_ota=1e12):
     """A channel whose pa_out is 10 mV/fF lagging by lag_deg, with an exact inverter."""
-    charge_amp = ChargeAmp(0.5e-12, 1e15)
-    loop = {"2p": 1e12}
-    turn = np.exp(-1j * np.radians(lag_deg))
-    post = FeedbackStage.from_carrier(-10 * turn, 1e12)
-    inverter = FeedbackStage.from_carrier(-1.0 + 0j, 1e12)
-    return Channel(charge_amp, loop, post, inverter, commutation_s, LowPass(1.0, 100e3, 0.707))
+    charge_amp = ChargeAmp(0.5e-12, 1e15, 0j, charge_ota)
+    post = ideal_stage(-10 * np.exp(-1j * np.radians(lag_deg)))
+    return Channel(charge_amp, post, ideal_stage(-1.0 + 0j), commutation_s, LowPass(1.0, 100e3, 0.707))
 
 
 @pytest.mark.parametrize("lag_deg", [0.0, 15.0, -15.0])
 def test_square_wave_product_keeps_two_over_pi_cos_of_the_lag(lag_deg):
     channel = simple_channel(lag_deg)
     expected = 10 * 2 / np.pi * np.cos(np.radians(lag_deg))
-    assert 1e3 * channel.demodulated_gain("2p") == pytest.approx(expected, rel=1e-9)
-    assert bench.model_sensitivity(channel, "2p") == pytest.approx(expected, rel=3e-3)
+    assert 1e3 * channel.demodulated_gain(2e-12) == pytest.approx(expected, rel=1e-9)
+    assert bench.model_sensitivity(channel, 2e-12) == pytest.approx(expected, rel=3e-3)
 
 
 def test_clock_delay_takes_back_carrier_lag():
     # 10 deg of lag at 2 MHz is 13.9 ns; a clock that late sees none of it
     channel = simple_channel(10.0, commutation_s=10 / 360 / 2e6)
-    assert channel.carrier_lag_deg("2p") == pytest.approx(0.0, abs=1e-6)
-    assert 1e3 * channel.demodulated_gain("2p") == pytest.approx(20 / np.pi, rel=1e-9)
+    assert channel.carrier_lag_deg(2e-12) == pytest.approx(0.0, abs=1e-6)
+    assert 1e3 * channel.demodulated_gain(2e-12) == pytest.approx(20 / np.pi, rel=1e-9)
+
+
+@pytest.mark.parametrize("ota", [200 * np.exp(-1j * np.radians(65)), 120 * np.exp(-1j * np.radians(80))])
+def test_halved_ota_gain_moves_the_sensitivity_as_the_loop_error_says(ota):
+    # one OTA gain-bandwidth halved is half its gain at the carrier, far above its first pole
+    full = simple_channel(0.0, charge_ota=ota)
+    half = simple_channel(0.0, charge_ota=ota / 2)
+    beta = 0.5 / (0.5 + 2.0)
+
+    def in_phase(gain):
+        loop = gain * beta
+        return (loop / (1 + loop)).real
+
+    expected = in_phase(ota / 2) / in_phase(ota)
+    assert half.demodulated_gain(2e-12) / full.demodulated_gain(2e-12) == pytest.approx(expected, rel=1e-6)
+    assert bench.model_sensitivity(half, 2e-12) / bench.model_sensitivity(full, 2e-12) == \
+        pytest.approx(expected, rel=1e-3)
+    # about 1% here, ten times the tolerance above, so a factor of 2 shows
+    assert expected < 0.99
 
 
 def test_rate_figures_follow_the_lowpass_phase():
