@@ -16,7 +16,7 @@ Xdut vdd 0 sense vcm ca_out ca_fb pbias charge_amp
 Xpost vdd 0 ca_fb vcm pa_out pa_out pa_inv pa_inv pbias post_amp
 Xdemod vdd 0 pa_out pa_inv clk dm_out demodulator
 Xfilter vdd 0 dm_out out out pbias lowpass
-Xwires 0 pbias ca_fb pa_out pa_inv dm_out vcm channel_wires
+Xwires 0 pbias ca_fb pa_out pa_inv dm_out vcm clk sense channel_wires
 
 * injection between out and fb
 Vinj ca_fb ca_out dc 0 ac 0

@@ -11,7 +11,7 @@ Xcharge vdd 0 sense vcm ca_out ca_out pbias charge_amp
 Xpost vdd 0 ca_out vcm pa_out pa_out pa_inv pa_inv pbias post_amp
 Xdemod vdd 0 pa_out pa_inv clk dm_out demodulator
 Xdut vdd 0 dm_out out lp_fb pbias lowpass
-Xwires 0 pbias ca_out pa_out pa_inv dm_out vcm channel_wires
+Xwires 0 pbias ca_out pa_out pa_inv dm_out vcm clk sense channel_wires
 
 * injection pair
 Vinj lp_fb out dc 0 ac 0

@@ -13,7 +13,7 @@ Xcharge vdd 0 sense vcm ca_out ca_out pbias charge_amp
 Xdut vdd 0 ca_out vcm pa_out pa_fb pa_inv pa_inv_fb pbias post_amp
 Xdemod vdd 0 pa_fb pa_inv_fb clk dm_out demodulator
 Xfilter vdd 0 dm_out out out pbias lowpass
-Xwires 0 pbias ca_out pa_fb pa_inv_fb dm_out vcm channel_wires
+Xwires 0 pbias ca_out pa_fb pa_inv_fb dm_out vcm clk sense channel_wires
 
 * injection pairs
 Vinj pa_fb pa_out dc 0 ac 0

@@ -6,17 +6,24 @@ Xcharge vdd vss sense vcm ca_out ca_out pbias charge_amp
 Xpost vdd vss ca_out vcm pa_out pa_out pa_inv pa_inv pbias post_amp
 Xdemod vdd vss pa_out pa_inv clk dm_out demodulator
 Xfilter vdd vss dm_out out out pbias lowpass
-Xwires vss pbias ca_out pa_out pa_inv dm_out vcm channel_wires
+Xwires vss pbias ca_out pa_out pa_inv dm_out vcm clk sense channel_wires
 .ends gyro_readout
 
 * inter-block wire loads
 * A subcircuit of its own, so the loop benches that rebuild the channel
 * around an opened loop load it exactly as here.
-.subckt channel_wires vss pbias ca_out pa_out pa_inv dm_out vcm
+.subckt channel_wires vss pbias ca_out pa_out pa_inv dm_out vcm clk sense
 Xwire_pbias pbias vss cparasitic c=60f
 Xwire_ca ca_out vss cparasitic c=20f
 Xwire_pa pa_out vss cparasitic c=20f
 Xwire_inv pa_inv vss cparasitic c=20f
 Xwire_dm dm_out vss cparasitic c=20f
 Xwire_vcm vcm vss cparasitic c=60f
+
+* clock into the summing node
+* The commutator rectifies what clk couples into sense, about 1.9 fF of
+* offset per fF, always of one sign. clk comes in beside the demodulator,
+* never along sense, and crosses it once over a vss shield, so only fringe
+* coupling is left. 0.05 fF is that fringe with a margin of about three.
+Xwire_clk_sense clk sense cparasitic c=0.05f
 .ends channel_wires
