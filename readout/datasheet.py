@@ -315,13 +315,16 @@ def loop_curves(loop_folder):
 def noise_curve(folder):
     folder = Path(folder)
     freq, (density,) = measure.read_wrdata(folder / "noise_wide.txt", 1)
-    harmonics, (harmonic_density,) = measure.read_wrdata(folder / "noise_harmonics.txt", 1)
+    names, values = measure.read_raw(folder / "noise_chopped.raw")
+    if names[0] != "frequency" or "onoise_spectrum" not in names:
+        raise measure.MeasureError(f"{folder / 'noise_chopped.raw'}: no frequency or onoise_spectrum")
+    harmonics, harmonic_density = values[:, 0], values[:, names.index("onoise_spectrum")]
     carrier = harmonics[0]
 
     figure, axis = plt.subplots(figsize=FIGURE_SIZE, dpi=100)
     axis.loglog(freq, 1e9 * np.abs(density), linewidth=0.9, label=".noise at pa_out")
     axis.loglog(harmonics, 1e9 * np.abs(harmonic_density), "o", markersize=2.5, color="C3",
-                label="odd harmonics of the carrier")
+                label="(pa_out − pa_inv)/2 at the odd harmonics")
     for k in (1, 3, 5, 7):
         axis.axvline(k * carrier, color="C3", linewidth=0.5, alpha=0.5)
         axis.annotate(f"{k}fc", (k * carrier, 1), xycoords=("data", "axes fraction"), xytext=(2, -10),

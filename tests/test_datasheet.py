@@ -5,6 +5,7 @@ import matplotlib.image
 import numpy as np
 import pytest
 
+from conftest import write_raw
 from readout import datasheet, plot
 from readout.datasheet import Figure
 
@@ -209,7 +210,8 @@ def runs(tmp_path):
     wide = np.logspace(5, np.log10(5e8), 60)
     write_wrdata(noise / "noise_wide.txt", wide, 3e-7 / np.sqrt(1 + (wide / 4e7) ** 2))
     harmonics = 2e6 * np.arange(1, 100, 2)
-    write_wrdata(noise / "noise_harmonics.txt", harmonics, 3e-7 / np.sqrt(1 + (harmonics / 4e7) ** 2))
+    write_raw(noise / "noise_chopped.raw", harmonics,
+              {"onoise_rvcm": 3e-7 / np.sqrt(1 + (harmonics / 4e7) ** 2)})
     return tmp_path
 
 

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from conftest import write_raw
 from readout import post
 
 
@@ -183,27 +184,6 @@ def test_ngspice_sensor_gives_one_millivolt_per_femtofarad(ngspice, monkeypatch,
     assert abs(ac[0]) == pytest.approx(1e-3, rel=0.01)
     tran = measure.tone_amplitude(time, out, carrier[0], time[-1] - 4 / carrier[0], 4) / delta[0]
     assert tran == pytest.approx(abs(ac[0]), rel=0.01)
-
-
-def write_raw(path, frequency, sources):
-    """An ngspice ASCII raw file of a noise run: each device's total density,
-    one part of it, and the run's total."""
-    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
-    vectors = [("frequency", frequency)]
-    total = np.zeros_like(frequency)
-    for name, density in sources.items():
-        density = np.broadcast_to(np.asarray(density, dtype=float), frequency.shape)
-        vectors += [(name, density), (name + "_thermal", density / 2)]
-        total = total + density ** 2
-    vectors += [("onoise_spectrum", np.sqrt(total))]
-    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
-             f"No. Variables: {len(vectors)}", f"No. Points: {frequency.size}", "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage-density" for index, (name, _) in enumerate(vectors)]
-    lines.append("Values:")
-    for point in range(frequency.size):
-        lines.append(f" {point}\t{vectors[0][1][point]:.15e}")
-        lines += [f"\t{vector[point]:.15e}" for _, vector in vectors[1:]]
-    path.write_text("\n".join(lines) + "\n")
 
 
 PAIR = "onoise_n.xchip.xcharge.xm1a.nsg13_lv_pmos"
