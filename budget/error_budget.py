@@ -234,6 +234,158 @@ def matched_input_f(parasitic_f=2e-12):
     return result.x * 1e-12
 
 
+# demodulated noise by device group, as the noise bench splits it
+
+# kit noise at 85 C, from .noise of single sg13_lv devices at gm/Id of 12 to
+# 15 (design notes): drain thermal noise 4kT gamma gm, and flicker noise
+# referred to the gate as K / (W L f)
+GAMMA_PMOS = 1.06
+GAMMA_NMOS = 0.62
+FLICKER_PMOS = 6.9e-22
+FLICKER_NMOS = 2.9e-22
+
+RING_HZ = 20e3
+HARMONICS = np.arange(1, 51, 2)
+
+
+@dataclass(frozen=True)
+class Pair:
+    """A differential pair with its mirror: gm and gate area of one device each."""
+    gm: float
+    area: float
+    mirror_gm: float
+    mirror_area: float
+
+    def density(self, frequency, temp_c):
+        """Input-referred density of the pair and mirror, V/rtHz."""
+        kt4 = 4 * BOLTZMANN * kelvin(temp_c)
+        pair = kt4 * GAMMA_PMOS / self.gm + FLICKER_PMOS / (self.area * frequency)
+        mirror = (kt4 * GAMMA_NMOS * self.mirror_gm
+                  + self.mirror_gm ** 2 * FLICKER_NMOS / (self.mirror_area * frequency)) / self.gm ** 2
+        return np.sqrt(2 * (pair + mirror))
+
+    def pair_density(self, frequency, temp_c):
+        return Pair(self.gm, self.area, 1e-30, 1.0).density(frequency, temp_c)
+
+
+@dataclass(frozen=True)
+class NoiseDesign:
+    """What the noise depends on, read from the cells and their operating point at 85 C."""
+    charge: Pair
+    tail_coupling_f: float          # charge into sense per volt on the common source
+    node_rest_f: float              # OTA input and wiring on the summing node
+    tail_gm: float
+    tail_filter_ohm: float
+    tail_filter_f: float
+    second_gm: float
+    first_stage_gain: float
+    resistor_ohm: float             # R chain at 85 C
+    post: Pair
+    post_input_ohm: float
+    post_feedback_ohm: float
+    post_bandwidth_hz: float        # closed-loop bandwidth that shapes the folded noise
+    inverter: Pair
+    inverter_ohm: float             # each of its two resistors
+    follower: Pair
+    lowpass_ohm: float              # each of the two Sallen-Key resistors
+    switch_ohm: float
+
+
+def fold(shape):
+    """What the commutator folds from the odd harmonics, against the carrier density.
+
+    shape(k) is the density at k times the carrier over the density at the
+    carrier, and the result is referred through the demodulated gain, so a
+    spectrum flat to every harmonic gives pi/2.
+    """
+    weights = 8 / (np.pi * HARMONICS) ** 2
+    return float(np.sqrt(np.sum(weights * np.array([shape(k) for k in HARMONICS]) ** 2)) * np.pi / 2)
+
+
+def demodulated_noise_af(design, parasitic_f=2e-12, temp_c=85.0, frequency=CARRIER_HZ,
+                         carrier_gain=9.8e-3):
+    """Each device group's part of the demodulated noise, in aF/rtHz.
+
+    A density e at the charge amplifier's output at the carrier is e CI / Vs
+    of imbalance; the chopped part then folds by fold() of its shape, and the
+    parts after the commutator are referred through the demodulated gain
+    (2/pi) G at 20 kHz. carrier_gain is G at the post-amplifier output, per fF.
+    """
+    kt4 = 4 * BOLTZMANN * kelvin(temp_c)
+    to_af = 1e18 / CARRIER_PEAK_V
+    total = INTEGRATING_F + 2 * SENSE_F + parasitic_f + design.node_rest_f
+    rolloff = lambda k: 1 / abs(1 + 1j * k * frequency / design.post_bandwidth_hz)
+    flat = fold(rolloff)
+    flicker = fold(lambda k: rolloff(k) / np.sqrt(k))
+    baseband = 1e18 / (2 / np.pi * carrier_gain * 1e15)
+
+    def chopped(thermal, flicker_part, node_gain):
+        return np.hypot(thermal * flat, flicker_part * flicker) * node_gain * to_af
+
+    charge = design.charge
+    pair_thermal = np.sqrt(2 * kt4 * GAMMA_PMOS / charge.gm)
+    pair_flicker = np.sqrt(2 * FLICKER_PMOS / (charge.area * frequency))
+    mirror_thermal = np.sqrt(2 * kt4 * GAMMA_NMOS * charge.mirror_gm) / charge.gm
+    mirror_flicker = np.sqrt(2 * FLICKER_NMOS / (charge.mirror_area * frequency)) * charge.mirror_gm / charge.gm
+
+    # tail: its own noise and its filter resistor's, through the filter,
+    # move the common source, and the loop carries the charge that this puts
+    # on sense
+    filter_gain = 1 / abs(1 + 2j * np.pi * frequency * design.tail_filter_ohm * design.tail_filter_f)
+    tail_current = np.sqrt(kt4 * GAMMA_PMOS * design.tail_gm
+                           + (design.tail_gm * filter_gain) ** 2 * kt4 * design.tail_filter_ohm)
+    tail = tail_current / (2 * charge.gm) * design.tail_coupling_f * to_af * flat
+
+    second = np.sqrt(kt4 * GAMMA_NMOS / design.second_gm) / design.first_stage_gain
+
+    r1, r2 = design.post_input_ohm, design.post_feedback_ohm
+    post_resistors = np.sqrt(kt4 * (r1 + r1 ** 2 / r2))
+    post_ota = design.post.density(frequency, temp_c) * (1 + r1 / r2)
+
+    # the inverting copy: its own output noise e reaches the commutator as
+    # e/2 straight and e/2 chopped
+    def inverter_output(f):
+        return np.hypot(np.sqrt(2 * kt4 * design.inverter_ohm), 2 * design.inverter.density(f, temp_c))
+
+    inverter = np.hypot(inverter_output(RING_HZ) / 2 * baseband,
+                        inverter_output(frequency) / 2 / carrier_gain * 1e3 * flat)
+
+    return {
+        "input_pair": chopped(pair_thermal, pair_flicker, total),
+        "mirror": chopped(mirror_thermal, mirror_flicker, total),
+        "tail": tail,
+        "second_stage": second * total * to_af * flat,
+        "r_chain": np.sqrt(kt4 / design.resistor_ohm) / (2 * np.pi * frequency) * to_af
+        * fold(lambda k: rolloff(k) / k),
+        "post_resistors": post_resistors * INTEGRATING_F * to_af * flat,
+        "post_ota": post_ota * INTEGRATING_F * to_af * flat,
+        "inverting_copy": inverter,
+        "commutator": np.sqrt(kt4 * design.switch_ohm) * baseband,
+        "lowpass_resistors": np.sqrt(2 * kt4 * design.lowpass_ohm) * baseband,
+        "lowpass_follower": design.follower.density(RING_HZ, temp_c) * baseband,
+        "sources": np.sqrt(kt4 * VCM_SOURCE_OHM) * total * to_af * flat,
+    }
+
+
+# the channel before the noise redesign: sizes of the cells, gm and gate
+# capacitance from their operating point at tt, 85 C (extracted core)
+FIRST_CHANNEL = NoiseDesign(
+    charge=Pair(gm=3.77e-3, area=400e-6 * 0.3e-6, mirror_gm=1.15e-3, mirror_area=20e-6 * 1.5e-6),
+    # An .ac current into the common source puts three times the charge on
+    # sense that the input device's gate (0.44 pF) would, so the tail
+    # coupling is that run's figure.
+    tail_coupling_f=1.29e-12, node_rest_f=0.59e-12,
+    tail_gm=5.43e-3, tail_filter_ohm=199e3, tail_filter_f=5.8e-12,
+    second_gm=3.49e-3, first_stage_gain=40.0, resistor_ohm=1.75e6,
+    post=Pair(gm=2.87e-3, area=210e-6 * 0.4e-6, mirror_gm=1.19e-3, mirror_area=20e-6 * 1e-6),
+    post_input_ohm=10.1e3, post_feedback_ohm=101e3, post_bandwidth_hz=32e6,
+    inverter=Pair(gm=0.78e-3, area=80e-6 * 0.5e-6, mirror_gm=0.45e-3, mirror_area=10e-6 * 1e-6),
+    inverter_ohm=20.2e3,
+    follower=Pair(gm=0.116e-3, area=80e-6 * 1e-6, mirror_gm=0.046e-3, mirror_area=36e-6 * 1e-6),
+    lowpass_ohm=286e3, switch_ohm=600.0,
+)
+
+
 def report():
     lines = ["Predicted figures at the carrier with the loop benches' OTAs (2 pF unless noted)", ""]
     lines.append(f"{'corner':8} {'node':6} {'S mV/fF':>8} {'lag deg':>8} {'dS 0.5-2p %':>12}")
@@ -249,6 +401,12 @@ def report():
     lines.append(f"  {'total':14} {total_noise_af():.4f}")
     unfiltered = total_noise_af(filter_corner_hz=None)
     lines.append(f"  {'unfiltered tail':14} {unfiltered:.4f} (pbias without its RC filter)")
+    lines += ["", "Demodulated noise by device group, 85 C, 2 pF (aF/rtHz)"]
+    for label, design in (("first channel", FIRST_CHANNEL),):
+        terms = demodulated_noise_af(design)
+        lines.append(f"  {label}: total {np.sqrt(sum(v ** 2 for v in terms.values())):.4f}")
+        for name, value in terms.items():
+            lines.append(f"    {name:18} {value:.4f}")
     lines += ["", "Charge-amplifier OTA term against input capacitance (85 C, 2 pF)"]
     optimum = matched_input_f()
     best = input_noise_af(optimum)

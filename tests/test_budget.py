@@ -77,3 +77,32 @@ def test_bench_figures_follow_the_transistor_parasitic_change():
     for name, change in changes.items():
         assert change == pytest.approx(transistors[name], rel=0.1)
     assert max(changes, key=changes.get) == "ff_hot"
+
+
+def test_fold_of_a_flat_spectrum_is_pi_over_two():
+    # 8/(pi^2 k^2) over every odd k sums to 1, and past k = 49 lies about 0.8% of it
+    assert budget.fold(lambda k: 1.0) == pytest.approx(np.pi / 2 * np.sqrt(1 - 8 / np.pi ** 2 / 100), rel=2e-3)
+    assert budget.fold(lambda k: 1.0 / k) < budget.fold(lambda k: 1.0)
+
+
+def test_r_chain_term_against_hand_value():
+    # 1.75 MOhm at 85 C: sqrt(4kT/R) / (w Vs) = 0.0169 aF/rtHz at the carrier, folded as 1/k
+    terms = budget.demodulated_noise_af(budget.FIRST_CHANNEL)
+    design = budget.FIRST_CHANNEL
+    shape = lambda k: 1 / k / abs(1 + 1j * k * 2e6 / design.post_bandwidth_hz)
+    assert terms["r_chain"] == pytest.approx(0.0169 * budget.fold(shape), rel=0.01)
+
+
+def test_pair_gm_and_resistors_move_their_terms_as_sqrt():
+    import dataclasses
+    design = budget.FIRST_CHANNEL
+    no_flicker = dataclasses.replace(design, charge=dataclasses.replace(design.charge, area=1.0))
+    doubled = dataclasses.replace(no_flicker, charge=dataclasses.replace(no_flicker.charge, gm=2 * design.charge.gm))
+    quarter = dataclasses.replace(design, post_input_ohm=design.post_input_ohm / 4,
+                                  post_feedback_ohm=design.post_feedback_ohm / 4)
+    base, twice, low = (budget.demodulated_noise_af(d) for d in (no_flicker, doubled, quarter))
+    assert twice["input_pair"] == pytest.approx(base["input_pair"] / np.sqrt(2), rel=1e-9)
+    assert low["post_resistors"] == pytest.approx(base["post_resistors"] / 2, rel=1e-9)
+    # the first channel's figure, against 0.0631 aF/rtHz from the noise bench
+    total = np.sqrt(sum(value ** 2 for value in budget.demodulated_noise_af(design).values()))
+    assert total == pytest.approx(0.0631, rel=0.05)
