@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSS := signoff sim crossings/gyro_readout.toml
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: help test pytest signoff budget plot model crossings dwell layout pex layout-plot slow_ramp schematic datasheet
+.PHONY: help test pytest signoff budget device_noise plot model crossings dwell layout pex layout-plot slow_ramp schematic datasheet
 
 # A bare make lists the targets, because the first real one would start the whole sign-off.
 help:
@@ -17,6 +17,7 @@ help:
 	@echo "make datasheet    doc/datasheet.md and its curves from the last signoff and schematic runs"
 	@echo "make plot         the channel at tt with ring motion, into build/channel_tt.png"
 	@echo "make budget       the error budget's predictions"
+	@echo "make device_noise the kit's single-device noise that the budget takes"
 	@echo "make model        the model bench alone at every corner and its rate spectrum, into build/"
 	@echo "make layout       the drawn charge amplifier, into build/gds"
 	@echo "make pex          its extraction with merged fingers, into build/pex"
@@ -38,6 +39,9 @@ signoff: pex
 
 budget:
 	$(PYTHON) budget/error_budget.py
+
+device_noise: pex
+	$(SIM) device_noise --corner tt --at temp=85
 
 # the channel at typical, ring motion in and baseband out
 plot: pex

@@ -236,13 +236,13 @@ def matched_input_f(parasitic_f=2e-12):
 
 # demodulated noise by device group, as the noise bench splits it
 
-# kit noise at 85 C, from .noise of single sg13_lv devices at gm/Id of 12 to
-# 15 (design notes): drain thermal noise 4kT gamma gm, and flicker noise
-# referred to the gate as K / (W L f)
-GAMMA_PMOS = 1.06
-GAMMA_NMOS = 0.62
-FLICKER_PMOS = 6.9e-22
-FLICKER_NMOS = 2.9e-22
+# kit noise at 85 C: drain thermal noise 4kT gamma gm, and flicker noise
+# referred to the gate as K / (W L f), from the device_noise bench
+# (make device_noise) at tt
+GAMMA_PMOS = 1.05
+GAMMA_NMOS = 0.61
+FLICKER_PMOS = 6.7e-22
+FLICKER_NMOS = 2.7e-22
 
 RING_HZ = 20e3
 HARMONICS = np.arange(1, 51, 2)
