@@ -112,6 +112,26 @@ The first datasheet put the model's noise and offset in the model column of the 
 
 The first datasheet generator held each figure of values.csv to the row's min and max to say which rows were met, a second judge beside signoff's own. The generator now takes met or not from the status column of each run's table.md, which signoff writes, and fails when a row with figures has no status there (pytest cases in tests/test_datasheet.py).
 
+### The noise figure left out the inverting copy
+
+The demodulated figure took the post-amplifier's output alone, but the commutator output is sq (pa_out − pa_inv)/2 + (pa_out + pa_inv)/2 for a square wave sq of ±1. The half sum reaches baseband as it is, and it holds the inverting copy's own noise at half weight, most of it 1/f noise of its pair and mirror at 20 kHz. The noise bench now takes .noise of both halves through noiseless B sources: the half difference at the carrier's odd harmonics, folded as before, and the half sum at 20 kHz. In `signoff sim signoff/gyro_readout.toml noise --corner tt --at temp=85` on the extracted core before the redesign, the half sum gave 0.0088 aF/rtHz and the figure rose from 0.0624 to 0.0631 aF/rtHz.
+
+### A model fed with the channel's own carrier gains
+
+The first model solved CI and R from the charge amplifier's carrier gain in the channel and took the post-amplifier's and the inverter's closed-loop gains from the same run, so its sensitivity repeated the channel's own .ac gain (design review, D1). It now takes block parameters only. CI, R and the rest of the summing node come from v(fb)/v(sense) of the charge-amplifier loop bench at 0.5 and 2 pF, which is (Yf + Ynode)/Yf with the loop opened, and each OTA's gain at the carrier comes from its loop bench as the loop gain over the network's share of v(fb). The post-amplifier and the inverter's network ratios Y1/Y2 come from their summing nodes, driven once from the feedback side (the loop bench's voltage injection) and once from the input side (a current into the stage's input), because each run gives one equation in Y1/Y2 and Ys/Y2. The channel's carrier gains are still simulated, and the model is only compared with them. In the model bench at tt before the redesign (`signoff sim signoff/gyro_readout.toml model --corner tt`), the model read 0.57% under the transistors, where the echoing model had read 0.09%.
+
+### The inverter's loop gain does not follow from its own network
+
+In the same model run the inverter's predicted loop gain, its OTA gain times Y2/(Y1 + Y2 + Ys), came out 35% under the loop bench's, while the gain stage's agreed within 2%. With the inverter's loop opened, its 1 V of injection reached the gain stage's output as 10 mV at 2 MHz, half the voltage on the inverter's own feedback side. The two OTAs share the filtered pbias nodes of the cell, and the swing of the inverter's output couples into them through the gate-drain capacitance of its load device. The OTA gain that the model takes is the loop gain over the network's share, which counts that second path as the OTA's own. The inverter's closed-loop gain still agrees within 0.3%, because its loop gain is about 35 dB. The coupling is real and belongs to the cell, so the model keeps it in the loop bench's figure rather than in its own equations.
+
+### The budget's tail term read a third of the bench
+
+The first budget of the demodulated noise took the tail path as the charge of the input device's gate (0.44 pF) times the swing of the common source. It gave 0.0046 aF/rtHz where the noise bench's tail group read 0.0132. An .ac current into the common source (tail) of the extracted core at tt, 85 C, put 331 V per A on ca_out with 126 V per A on the tail, which is the charge of 1.29 pF on sense per volt of the common source, three times the gate. The budget now takes that run's figure as the tail coupling and gives 0.0136 aF/rtHz. We have not traced the rest of the path. The pair's drain junctions sit in its own n-well on the common source and are a likely part.
+
+### Single-device noise in a control block
+
+The first device_noise bench indexed the noise vectors of a one-point sweep, which ngspice keeps as scalars, and stopped with "indexing a scalar". The vectors are used whole now.
+
 ## Runs at the crossings (outside CI)
 
 `make crossings` runs the shortest benches where the specification's ranges cross: the headroom and loop benches at ss_cold and at ff_hot with 1.08 V, the demodulator's Ron at ss_cold, the supply current at ff_hot with 1.08 V, and the same headroom, loop and Ron benches at two corners of crossings/gyro_readout.toml that put transistors and passives at opposite ends (ss_cold_bcs: ss, 1.08 V, −40 C, passives bcs; ff_hot_wcs: ff, 1.32 V, 85 C, passives wcs). The figures below are from that target run on 2026-12-23 with the resized bias and the extracted core (merged fingers), unless a line says otherwise. `make dwell` is the transfer check further down.
