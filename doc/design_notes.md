@@ -122,7 +122,7 @@ The first model solved CI and R from the charge amplifier's carrier gain in the 
 
 ### The inverter's loop gain does not follow from its own network
 
-In the same model run the inverter's predicted loop gain, its OTA gain times Y2/(Y1 + Y2 + Ys), came out 35% under the loop bench's, while the gain stage's agreed within 2%. With the inverter's loop opened, its 1 V of injection reached the gain stage's output as 10 mV at 2 MHz, half the voltage on the inverter's own feedback side. The two OTAs share the filtered pbias nodes of the cell, and the swing of the inverter's output couples into them through the gate-drain capacitance of its load device. The OTA gain that the model takes is the loop gain over the network's share, which counts that second path as the OTA's own. The inverter's closed-loop gain still agrees within 0.3%, because its loop gain is about 35 dB. The coupling is real and belongs to the cell, so the model keeps it in the loop bench's figure rather than in its own equations.
+In the same model run the inverter's predicted loop gain, its OTA gain times Y2/(Y1 + Y2 + Ys), came out 35% under the loop bench's, while the gain stage's agreed within 2%. With the inverter's loop opened, its 1 V of injection reached the gain stage's output as 10 mV at 2 MHz, half the voltage on the inverter's own feedback side. The two OTAs share the filtered gate of their output current sources (bias_load), and the swing of the inverter's output couples into it through the gate-drain capacitance of its load device. In an .ac run of the same loop bench with only the inverter's injection, bias_load moved 22 mV per volt at pa_inv. The OTA gain that the model takes is the loop gain over the network's share, which counts that second path as the OTA's own. The inverter's closed-loop gain still agrees within 0.3%, because its loop gain is about 35 dB. The coupling is real and belongs to the cell, so the model keeps it in the loop bench's figure rather than in its own equations.
 
 ### The budget's tail term read a third of the bench
 
