@@ -14,8 +14,8 @@ dc Vin 0.3 0.6 0.05
 let ron = (v(out) - v(in)) / 1u
 let ron_max = vecmax(ron)
 
-* the Sallen-Key input resistor, 283k at tt
-let ron_ratio = 100 * ron_max / 283e3
+* the Sallen-Key input resistor, 96.4k at tt
+let ron_ratio = 100 * ron_max / 96.4e3
 echo "ron_max_ohm = $&ron_max"
 echo "ron_ratio_pct = $&ron_ratio"
 .endc
