@@ -32,8 +32,8 @@ wrdata carrier_low.txt v(xchip.ca_out) v(xchip.pa_out) v(xchip.pa_inv)
 alter Cpar = $parasitic
 
 * three carrier periods are enough for the clock buffers
-save v(clk) v(xchip.xdemod.clkd) v(xchip.xdemod.clkb)
+save v(clk) v(xchip.xdemod.gate_n_in) v(xchip.xdemod.gate_p_in) v(xchip.xdemod.gate_n_inv) v(xchip.xdemod.gate_p_inv)
 tran $step $stop 0 $step
-wrdata clock.txt v(clk) v(xchip.xdemod.clkd) v(xchip.xdemod.clkb)
+wrdata clock.txt v(clk) v(xchip.xdemod.gate_n_in) v(xchip.xdemod.gate_p_in) v(xchip.xdemod.gate_n_inv) v(xchip.xdemod.gate_p_inv)
 .endc
 .end

@@ -111,18 +111,19 @@ def node_runs(path):
             for index in (0, 3)]
 
 
-def commutation_instant(time, clk, gate_n, gate_p, carrier_hz):
+def commutation_instant(time, clk, drives, carrier_hz):
     """Mean delay of the gate drives' mid-swing crossings after each clock edge.
 
-    Both edges of both drives count: the N gate rises and the P gate falls as
-    clk rises at t = k T, and the reverse at (k + 1/2) T. The first period is
-    left out while the buffers leave their operating point.
+    Every edge of every drive counts: on each clock edge one gate's drives
+    break and the other's make, so their mean falls between the break and
+    the make. The first period is left out while the buffers leave their
+    operating point.
     """
     time = np.asarray(time, dtype=float)
     half = 0.5 / carrier_hz
     level = 0.5 * (np.max(clk) + np.min(clk))
     delays = []
-    for drive in (gate_n, gate_p):
+    for drive in drives:
         drive = np.asarray(drive, dtype=float)
         above = drive > level
         for k in np.nonzero(above[1:] != above[:-1])[0]:
@@ -131,7 +132,7 @@ def commutation_instant(time, clk, gate_n, gate_p, carrier_hz):
                 continue
             edge = np.floor(t / half) * half
             delays.append(t - edge)
-    if len(delays) < 4:
+    if len(delays) < 2 * len(drives):
         raise measure.MeasureError("too few gate-drive edges in the clock run")
     delays = np.array(delays)
     if np.ptp(delays) > 0.25 * half:
@@ -203,8 +204,8 @@ def block_figures():
     for parasitic, name in ((NOMINAL, "carrier.txt"), (LOW, "carrier_low.txt")):
         _, gains = measure.read_wrdata(folder / name, 3)
         figures["carrier"][parasitic] = [gain[0] for gain in gains]
-    time, (clk, gate_n, gate_p) = measure.read_wrdata(folder / "clock.txt", 3)
-    figures["commutation_s"] = commutation_instant(time, clk, gate_n, gate_p, CARRIER_HZ)
+    time, (clk, *drives) = measure.read_wrdata(folder / "clock.txt", 5)
+    figures["commutation_s"] = commutation_instant(time, clk, drives, CARRIER_HZ)
 
     # the transistor reference and the offset
     folder = simulate("offset", "benches/offset.spice", {}, ["offset.txt"])

@@ -245,13 +245,16 @@ def test_commutation_instant_of_known_buffer_delays():
         high = np.sin(2 * np.pi * carrier * (time - delay)) >= 0
         return (~high if inverted else high).astype(float)
 
-    # N gate 0.8 ns and P gate 1.0 ns after the clock: 0.9 ns
-    instant = bench.commutation_instant(time, clk, drive(0.8e-9, False), drive(1.0e-9, True), carrier)
-    assert instant == pytest.approx(0.9e-9, abs=0.02e-9)
-    swapped = bench.commutation_instant(time, clk, drive(1.0e-9, False), drive(0.8e-9, True), carrier)
+    # the in gate's drives at 0.8 and 1.0 ns after the clock, the in_inv gate's at 0.5 and 0.7 ns: 0.75 ns
+    drives = [drive(0.8e-9, False), drive(1.0e-9, True), drive(0.5e-9, True), drive(0.7e-9, False)]
+    instant = bench.commutation_instant(time, clk, drives, carrier)
+    assert instant == pytest.approx(0.75e-9, abs=0.02e-9)
+    swapped = bench.commutation_instant(time, clk, drives[::-1], carrier)
     assert swapped == pytest.approx(instant, abs=0.02e-9)
+    later = bench.commutation_instant(time, clk, [drive(1.6e-9, False)] + drives[1:], carrier)
+    assert later == pytest.approx(0.95e-9, abs=0.02e-9)
     with pytest.raises(MeasureError):
-        bench.commutation_instant(time, clk, np.zeros(time.size), np.zeros(time.size), carrier)
+        bench.commutation_instant(time, clk, [np.zeros(time.size)] * 4, carrier)
 
 
 def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
