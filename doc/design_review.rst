@@ -235,3 +235,118 @@ the first channel.
      - The top-level wire loads are a subcircuit of their own, which
        gyro_readout and every loop bench instantiate.
      - loop rows and their mismatch rows
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+The channel with the extracted core, the model and the datasheet was read
+with its netlists, layout script, benches, measurement code and model, and
+the noise and the charge-amplifier loop were rerun on the extracted core. No
+serious fault was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 27 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The model echoed the channel. It solved CI and R from the charge
+       amplifier's carrier gain in the channel and took the post-amplifier's
+       and the inverter's closed-loop gains from the same run, so its
+       sensitivity was the channel's own .ac gain times 2/pi and the
+       low-pass. A wrong CI, ratio or loop gain moved both sides alike.
+     - medium
+     - The model takes block parameters only: each OTA's gain at the
+       carrier from its loop bench, CI, R and the rest of the summing node
+       from the charge-amplifier loop at two parasitics, each inverting
+       stage's network ratio from its summing node in two runs, the
+       low-pass from its own copy behind a held gate, and the commutation
+       instant from the four gate drives. The channel's carrier gains are
+       only compared with its predictions.
+     - model_agreement and model_sensitivity rows; pytest of a halved OTA
+       gain against the loop-error equation; the planted post-amplifier
+       resistor fault
+   * - D2
+     - The inverting copy's own noise was left out of the noise figure. The
+       commutator output is s pa_out + (1 - s) pa_inv, so the inverter's
+       noise reaches baseband at half weight, unchopped, and through the odd
+       harmonics. The README said that offset and 1/f noise are chopped
+       away, which holds for the charge amplifier and the post-amplifier's
+       gain stage only.
+     - low
+     - The noise bench takes the half difference of the post-amplifier's
+       outputs at the odd harmonics and their half sum at 20 kHz, which
+       holds the inverter's noise. README and datasheet say which blocks
+       are chopped.
+     - noise and noise_stretch rows; pytest of the three parts and the
+       group split on known spectra
+   * - D3
+     - The finger merge drops the outer fringe capacitance of all but the
+       end fingers, so the channel's loop figures read about 1 deg and 6% of
+       gain-bandwidth above Magic's per-finger netlist.
+     - none
+     - No change. The merged device has the PCell's own ng, which is how
+       the kit models a multi-finger device. The core's own configuration
+       runs Magic's netlist as written and holds the phase margin there.
+     - charge_amp configuration
+   * - D4
+     - The commutator made before it broke on the falling clock edge, so
+       pa_out and pa_inv were shorted through about 2.2 kOhm for one
+       inverter delay at ss_cold. Harmless while the carrier crosses zero at
+       the edge, but not for a clock moved in phase.
+     - low
+     - Gate drives from a clock buffer and a delay chain, each gate's enable
+       a NAND of an early and a late tap, so each gate breaks on the early
+       tap and the other makes three inverter delays later, on both edges.
+     - demodulator_break_before_make row of the project's own at every
+       corner (demodulator_overlap bench); pytest of the gap measurement
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan to bring the noise under the stretch row and to draw the other four
+blocks was read with the specification and the landed design, by reading and
+by numpy on the stored bench outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 27 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A first-order pole before the commutator, planned to trim the odd
+       harmonics from 1.51 to 1.45, must sit near 6 MHz. At ss_cold that
+       takes the sensitivity to 4.69 mV/fF, the lag to 20 to 29 deg and the
+       5 MHz stretch row to about 3 mV/fF.
+     - high
+     - No pole. The noise comes down in the charge amplifier's OTA, the
+       post-amplifier's resistors, the low-pass and the inverting copy.
+     - sensitivity at ss_cold, sensitivity_5mhz and noise_stretch rows
+   * - E2
+     - The inverting copy's noise was in no term of the plan's estimate.
+       With its 1/f noise at 20 kHz the planned sum reached 0.050 to 0.052
+       aF/rtHz.
+     - medium-high
+     - The noise bench counts the inverter (D2), and the inverter is sized
+       for its share, with its phase margin rerun.
+     - noise, noise_stretch and inverter_phase_margin rows
+   * - E3
+     - No view carried clock coupling into the summing node. The commutator
+       rectifies what clk couples into sense, about 1.9 fF of offset per fF
+       of coupling, always of one sign, so 0.7 fF takes the offset at
+       ss_cold to its limit.
+     - medium
+     - The floorplan brings clk in beside the demodulator, never along
+       sense, and crosses sense once over a vss shield. channel_wires
+       carries 0.05 fF from clk to sense until a top level is drawn, and
+       the datasheet says that its offset leaves out what a drawn top level
+       adds.
+     - offset row with the coupling in channel_wires
