@@ -21,8 +21,8 @@ Xwire_dm dm_out vss cparasitic c=20f
 Xwire_vcm vcm vss cparasitic c=60f
 
 * clock into the summing node
-* The commutator rectifies what clk couples into sense, about 1.9 fF of
-* offset per fF, always of one sign. clk comes in beside the demodulator,
+* The commutator rectifies what clk couples into sense, 1.75 fF of offset
+* per fF at tt, always of one sign. clk comes in beside the demodulator,
 * never along sense, and crosses it once over a vss shield, so only fringe
 * coupling is left. 0.05 fF is that fringe with a margin of about three.
 Xwire_clk_sense clk sense cparasitic c=0.05f
