@@ -77,8 +77,13 @@ alter Vclk_hold dc = 0
 noise v(bb_out) Vhold lin 1 20k 20k 1
 write noise_baseband_low.raw
 
+* The clock's coupling into sense makes a carrier tone of its own, so the
+* transient gain is taken against a run without the imbalance.
 tran $step 8u 0 $step
 wrdata noise_tran.txt v(chopped) v(delta) v(fc)
+alter Vdelta dc = 0
+tran $step 8u 0 $step
+wrdata noise_tran_zero.txt v(chopped) v(delta) v(fc)
 
 * wide spectrum at the post-amplifier output, for the datasheet's curve
 * A sweep of many points leaves its integrated plot current, so step back to the spectrum.

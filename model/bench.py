@@ -187,7 +187,7 @@ def block_figures():
 
     # the noise bench's low-pass behind a closed gate serves the model too
     folder = simulate("noise", "benches/noise.spice", {},
-                      ["noise_tran.txt", "noise_baseband_dc.txt", "noise_baseband_gain.txt"])
+                      ["noise_tran.txt", "noise_tran_zero.txt", "noise_baseband_dc.txt", "noise_baseband_gain.txt"])
     figures["noise"] = post.noise_figures(folder)
     frequency, (ring,) = measure.read_wrdata(folder / "noise_baseband_gain.txt", 1)
     if not np.isclose(frequency[0], RING_HZ):

@@ -145,15 +145,20 @@ def noise_figures(folder=None):
     _, (baseband_gain,) = measure.read_wrdata(_path("noise_baseband_gain.txt", folder), 1)
     held = [_noise_run(folder, name) for name in ("noise_baseband_high.raw", "noise_baseband_low.raw")]
     time, (v_chopped, delta, carrier) = measure.read_wrdata(_path("noise_tran.txt", folder), 3)
+    zero_time, (v_zero, zero_delta, _) = measure.read_wrdata(_path("noise_tran_zero.txt", folder), 3)
     frequency = carrier[0]
     ac_gain = abs(gain[0])
     if not np.allclose(delta, delta[0]) or delta[0] == 0:
         raise measure.MeasureError("transient run needs one constant nonzero imbalance")
+    if np.any(zero_delta != 0):
+        raise measure.MeasureError("the transient run without imbalance has one")
     if ac_gain == 0 or abs(baseband_gain[0]) == 0:
         raise measure.MeasureError("zero gain, the noise cannot be referred to the input")
     periods = 10
-    start = time[-1] - periods / frequency
-    tran_gain = measure.tone_amplitude(time, v_chopped, frequency, start, periods) / abs(delta[0])
+    start = min(time[-1], zero_time[-1]) - periods / frequency
+    tone = (measure.tone_phasor(time, v_chopped, frequency, start, periods)
+            - measure.tone_phasor(zero_time, v_zero, frequency, start, periods))
+    tran_gain = abs(tone) / abs(delta[0])
 
     folded, last = measure.demodulated_density(harmonics, density, frequency)
     odd = np.arange(1, 2 * harmonics.size, 2)

@@ -3,6 +3,7 @@ import pytest
 from scipy.optimize import brentq
 
 from conftest import write_raw
+from readout import measure as readout_measure
 from readout import post
 
 
@@ -206,8 +207,11 @@ def write_noise_run(folder, gain=9.8e-3, carrier_density=4e-7, straight_density=
     write_raw(folder / "noise_baseband_high.raw", 20e3, {FILTER: baseband_density})
     write_raw(folder / "noise_baseband_low.raw", 20e3, {FILTER: baseband_density})
     time = np.arange(0, 8e-6, 5e-9)
-    write(folder / "noise_tran.txt", time, gain * np.sin(2 * np.pi * carrier * time),
+    # a clock tone of 8% of the signal in both runs, which the difference takes out
+    clock = 0.08 * gain * np.cos(2 * np.pi * carrier * time)
+    write(folder / "noise_tran.txt", time, gain * np.sin(2 * np.pi * carrier * time) + clock,
           np.ones_like(time), np.full_like(time, carrier))
+    write(folder / "noise_tran_zero.txt", time, clock, np.zeros_like(time), np.full_like(time, carrier))
 
 
 def test_noise_refers_each_part_to_the_input(run_folder, capsys):
@@ -260,6 +264,13 @@ def test_noise_doubles_with_half_the_gain(run_folder, capsys):
     write_noise_run(run_folder, gain=4.9e-3)
     assert post.main(["noise"]) == 0
     assert figures(capsys)["noise_af_rthz"] == pytest.approx(2 * full, rel=1e-5)
+
+
+def test_noise_refuses_a_zero_run_with_an_imbalance(run_folder):
+    write_noise_run(run_folder)
+    time, (value, delta, carrier) = readout_measure.read_wrdata(run_folder / "noise_tran_zero.txt", 3)
+    write(run_folder / "noise_tran_zero.txt", time, value, delta + 1, carrier)
+    assert post.main(["noise"]) == 1
 
 
 def test_noise_refuses_a_missing_baseband_run(run_folder):
