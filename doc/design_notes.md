@@ -136,6 +136,10 @@ The first device_noise bench indexed the noise vectors of a one-point sweep, whi
 
 channel_wires now carries 0.05 fF from clk to sense, a floorplan estimate until the top level is drawn (clk comes in beside the demodulator and crosses sense once over a vss shield). To see its weight, one offset sample at tt was rerun by hand with 1.05 fF in its place: the offset went from 0.0001 fF to 1.754 fF at the same sensitivity, so each fF of coupling reads as 1.75 fF of offset, always of one sign. The 0.05 fF of the estimate therefore adds about 0.09 fF.
 
+### The clock coupling read as gain in the noise bench's transient
+
+With the clk-to-sense coupling in channel_wires, the noise bench's transient gain came out 6.8% above its .ac gain (`signoff sim signoff/gyro_readout.toml noise --corner tt --at temp=85`, with the redrawn charge amplifier). A transient without the imbalance showed why: 76 uV at the carrier on ca_out, which is the clock's 0.76 V fundamental through 0.05 fF onto CI, and 0.74 mV on the half difference. The .ac gain does not see it, because the clock is no .ac source. The transient gain is now the carrier tone with the 1 fF imbalance less the tone without it, and the two agree within 0.04%.
+
 ## Runs at the crossings (outside CI)
 
 `make crossings` runs the shortest benches where the specification's ranges cross: the headroom and loop benches at ss_cold and at ff_hot with 1.08 V, the demodulator's Ron at ss_cold, the supply current at ff_hot with 1.08 V, and the same headroom, loop and Ron benches at two corners of crossings/gyro_readout.toml that put transistors and passives at opposite ends (ss_cold_bcs: ss, 1.08 V, −40 C, passives bcs; ff_hot_wcs: ff, 1.32 V, 85 C, passives wcs). The figures below are from that target run on 2026-12-23 with the resized bias and the extracted core (merged fingers), unless a line says otherwise. `make dwell` is the transfer check further down.
