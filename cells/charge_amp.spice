@@ -2,42 +2,53 @@
 .subckt charge_amp vdd vss sense vcm out fb pbias
 
 * input pair, placed XM1A XM2A XM2B XM1B
-* gm/Id near 20 and the n-well on the common source hold |Vgs| at 0.46 V at
-* ss_cold. L=0.3u keeps the gate near 0.5 pF a side. PMOS fingers stay at
-* 10u or less, because the model's threshold climbs on wider fingers.
-XM1A mirror sense tail tail sg13_lv_pmos w=200u l=0.3u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
-XM2A stage1 vcm tail tail sg13_lv_pmos w=200u l=0.3u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
-XM2B stage1 vcm tail tail sg13_lv_pmos w=200u l=0.3u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
-XM1B mirror sense tail tail sg13_lv_pmos w=200u l=0.3u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
+* About 2.4 times the first pair's current at gm/Id near 19. Noise in the
+* summing node goes as (C0 + Cin)/sqrt(gm), and flicker takes a third of the
+* pair's noise at 2 MHz, so L=0.25u is the best trade: 0.2u lowers the noise
+* a little more but its gds costs the DC gain that the parasitic row needs
+* at ff_hot. |Vgs| stays at 0.48 V at ss_cold. PMOS fingers stay at 10u or
+* less, because the model's threshold climbs on wider fingers.
+XM1A mirror sense tail tail sg13_lv_pmos w=340u l=0.25u ng=68 as=66.1p ad=64.6p ps=376.4u pd=365.8u
+XM2A stage1 vcm tail tail sg13_lv_pmos w=340u l=0.25u ng=68 as=66.1p ad=64.6p ps=376.4u pd=365.8u
+XM2B stage1 vcm tail tail sg13_lv_pmos w=340u l=0.25u ng=68 as=66.1p ad=64.6p ps=376.4u pd=365.8u
+XM1B mirror sense tail tail sg13_lv_pmos w=340u l=0.25u ng=68 as=66.1p ad=64.6p ps=376.4u pd=365.8u
 
 * mirror load
-* gm/Id near 7 keeps its noise under the pair's, and Vgs of 0.56 V at
-* ff_hot still leaves the pair 0.2 V
-XM3 mirror mirror vss vss sg13_lv_nmos w=20u l=1.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XM4 stage1 mirror vss vss sg13_lv_nmos w=20u l=1.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* gm/Id near 6 at tt. A lower gm/Id pushes the pair's drain up until it
+* leaves saturation at ff_hot, where its margin is 0.09 V. L=3u cuts the
+* mirror's flicker noise and raises its output resistance.
+XM3 mirror mirror vss vss sg13_lv_nmos w=80u l=3u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+XM4 stage1 mirror vss vss sg13_lv_nmos w=80u l=3u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 
-* tail, 40x the reference
-XM7 tail tail_gate vdd vdd sg13_lv_pmos w=400u l=0.5u ng=80 as=77.5p ad=76p ps=441u pd=430.4u
+* tail, about 100x the reference
+* L=1u against its flicker noise. Its gm/Id follows the pbias diode, so only
+* the pair's coupling (Cgs of XM1 over gm) keeps its noise down.
+XM7 tail tail_gate vdd vdd sg13_lv_pmos w=1860u l=1u ng=186 as=356.4p ad=353.4p ps=1951u pd=1931u
 
-* pbias filters, about 80 kHz
+* pbias filters, about 16 kHz on the tail and 100 kHz on the load
 * Tail noise reaches sense through the pair, and pbias itself carries about
-* 40 nV/rtHz at the carrier, so both mirror gates are filtered. The load gate
-* gets its own filter with a large capacitor, because the output couples into
-* it through Cgd of XM6 and must not reach the tail.
-XRtail_filter pbias tail_gate vss rhigh w=0.5u l=84u
-XCtail_filter vdd tail_gate vdd vdd sg13_lv_pmos w=120u l=5u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
+* 40 nV/rtHz at the carrier, so both mirror gates are filtered. The tail
+* gate carries XM7's own 12 pF beside XCtail_filter. A MOS capacitor adds
+* the thermal noise of its channel, so XCtail_filter uses short fingers.
+* The load gate gets its own filter with a large capacitor, because the
+* output couples into it through Cgd of XM6 and must not reach the tail.
+* Gate leakage through XRtail_filter lowers the tail current by about 2%.
+XRtail_filter pbias tail_gate vss rhigh w=0.5u l=168u
+XCtail_filter vdd tail_gate vdd vdd sg13_lv_pmos w=960u l=1u ng=96 as=185.4p ad=182.4p ps=1017u pd=996.5u
 XRload_filter pbias load_gate vss rhigh w=0.5u l=22u
 XCload_filter vdd load_gate vdd vdd sg13_lv_pmos w=240u l=10u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
 
 * second stage
-* XM5 at gm/Id near 8 for the output pole, XM6 50x the reference
-XM5 out stage1 vss vss sg13_lv_nmos w=50u l=1u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
+* XM5 at gm/Id near 8.5, XM6 50x the reference. The 2.5 kOhm post-amplifier
+* input sets most of the output conductance, so gm5 sets the DC gain.
+XM5 out stage1 vss vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
 XM6 out load_gate vdd vdd sg13_lv_pmos w=500u l=0.5u ng=100 as=96.5p ad=95p ps=548.6u pd=538u
 
 * Miller compensation
-* Rz of 550 ohm puts the zero near the output pole
+* 2.5 pF follows the pair's gm, for about 430 MHz of gain-bandwidth at tt.
+* Rz of 550 ohm puts the zero near the output pole.
 XRz stage1 comp vss rppd w=2u l=4u
-XCc comp out cap_cmim w=25.8u l=25.8u
+XCc comp out cap_cmim w=40.8u l=40.8u
 
 * feedback network, CI bottom plate on fb
 XCI sense fb cap_cmim w=18.2u l=18.2u

@@ -36,11 +36,11 @@ def rect(name, x1, y1, x2, y2):
     top.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
-def place(device, x, y, flip=False, **params):
+def place(device, x, y, flip=False, rotation=0, **params):
     key = (device, tuple(sorted(params.items())))
     if key not in pcells:
         pcells[key] = layout.create_cell(device, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DTrans(0, flip, pya.DVector(x, y))))
+    top.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DTrans(rotation, flip, pya.DVector(x, y))))
     return pcells[key]
 
 
@@ -116,60 +116,72 @@ def mos(device, x, y, w, l, ng, flip=False, tie=""):
     return bars
 
 
-def resistor(device, x, y, w, l):
-    """A straight poly resistor; returns its bottom and top contact heads."""
-    cell = place(device, x, y, w=f"{w:g}u", l=f"{l:g}u", b="0")
-    heads = sorted((shape.dbbox().moved(pya.DVector(x, y)) for shape in cell.shapes(layer("Metal1")).each()),
-                   key=lambda box: box.bottom)
+def resistor(device, x, y, w, l, rotation=0):
+    """A straight poly resistor; returns its contact heads, bottom then top, or left then right
+    when it is turned (rotation 1 turns it by 90 degrees about its origin)."""
+    cell = place(device, x, y, rotation=rotation, w=f"{w:g}u", l=f"{l:g}u", b="0")
+    transform = pya.DTrans(rotation, False, pya.DVector(x, y))
+    heads = [shape.dbbox().transformed(transform) for shape in cell.shapes(layer("Metal1")).each()]
+    heads.sort(key=lambda box: (box.left, box.bottom) if rotation else (box.bottom, box.left))
     return heads[0], heads[-1]
 
 
 # ---------------------------------------------------------------- devices
 
 # input pair, ABBA with dummies, gates down toward the summing node
+PAIR_PITCH = 0.25 + 0.38
 pair = {}
 x = 3.0
-for name, ng in [("dummy_left", 2), ("XM1A", 40), ("XM2A", 40), ("XM2B", 40), ("XM1B", 40), ("dummy_right", 2)]:
-    pair[name] = mos("pmos", x, 6.0, 5.0 * ng, 0.3, ng, flip=True, tie="all" if name.startswith("dummy") else "")
-    x += ng * 0.68 + 1.3
+for name, ng in [("dummy_left", 2), ("XM1A", 68), ("XM2A", 68), ("XM2B", 68), ("XM1B", 68), ("dummy_right", 2)]:
+    pair[name] = mos("pmos", x, 6.0, 5.0 * ng, 0.25, ng, flip=True, tie="all" if name.startswith("dummy") else "")
+    x += ng * PAIR_PITCH + 1.3
+PAIR_END = x - 1.0
 CENTER = (pair["XM2A"]["source"].right + pair["XM2B"]["source"].left) / 2
 
 # mirror load on the same centre line, drains down toward the pair
 mirror = {}
-x = CENTER - 14.68
-for name in ["dummy_left", "XM3_1", "XM4_1", "XM4_2", "XM3_2", "dummy_right"]:
-    mirror[name] = mos("nmos", x, 17.0, 10.0, 1.5, 2, tie="all" if name.startswith("dummy") else "")
-    x += 5.06
+MIRROR_LEFT = CENTER - (2 * 7.06 + 4 * 13.82 + 5 * 1.0) / 2
+x = MIRROR_LEFT
+for name, ng in [("dummy_left", 2), ("XM3_1", 4), ("XM4_1", 4), ("XM4_2", 4), ("XM3_2", 4), ("dummy_right", 2)]:
+    mirror[name] = mos("nmos", x, 17.0, 10.0 * ng, 3.0, ng, tie="all" if name.startswith("dummy") else "")
+    x += ng * 3.38 + 0.3 + 1.0
+MIRROR_RIGHT = x - 1.0
 
-# second stage NMOS, drains up toward XM6
-m5 = mos("nmos", 80.0, 17.0, 50.0, 1.0, 10, flip=True)
+# second stage NMOS left of the mirror, drains up toward XM6
+M5_X = MIRROR_LEFT - 20.0
+m5 = mos("nmos", M5_X, 17.0, 60.0, 1.0, 12, flip=True)
 
-# vdd well: XM6, then XM7 beside the tail filter capacitor, then the load filter capacitor
-m6 = [mos("pmos", 3.0 + i * 45.3, 30.5, 250.0, 0.5, 50) for i in range(2)]
-m7 = [mos("pmos", 3.0 + i * 36.5, 39.5, 200.0, 0.5, 40) for i in range(2)]
-ctail = [mos("pmos", 77.0 + i * 33.6, 39.5, 60.0, 5.0, 6, tie="source") for i in range(2)]
-cload = [mos("pmos", 3.0 + i * 63.6, 54.5, 60.0, 10.0, 6, tie="source") for i in range(2)]
-cload += [mos("pmos", 3.0 + i * 63.6, 68.3, 60.0, 10.0, 6, flip=True, tie="source") for i in range(2)]
+# vdd well, five rows: XM6; XM7; XM7 beside Ctail; Ctail beside Cload; Cload
+# A tap strip between the third and fourth rows keeps every PMOS within 20 um of a well tie.
+m6 = [mos("pmos", 3.0 + i * 45.6, 35.5, 250.0, 0.5, 50) for i in range(2)]
+m7 = [mos("pmos", 3.0 + i * 87.16, 44.0, 620.0, 1.0, 62) for i in range(2)]
+ctail = [mos("pmos", 3.0, 58.0, 480.0, 1.0, 48, tie="source")]
+m7.append(mos("pmos", 70.84, 58.0, 620.0, 1.0, 62))
+ctail.append(mos("pmos", 3.0, 74.0, 480.0, 1.0, 48, tie="source"))
+cload = [mos("pmos", 70.84, 74.0, 80.0, 10.0, 8, tie="source")]
+cload += [mos("pmos", 3.0 + i * 84.64, 88.0, 80.0, 10.0, 8, tie="source") for i in range(2)]
+WELL_RIGHT = 179.0
 
-# resistors
-rtail = resistor("rhigh", 150.0, 3.0, 0.5, 84.0)
-rload = resistor("rhigh", 151.5, 6.0, 0.5, 22.0)
-chain = [resistor("rhigh", 153.0 + 1.5 * i, 6.0, 0.5, 77.13) for i in range(8)]
-rz = resistor("rppd", 100.0, 17.0, 2.0, 4.0)
+# resistors: the chain and Rload beside the summing node, Rtail turned along the top edge
+CHAIN_X = 190.0
+chain = [resistor("rhigh", CHAIN_X + 1.5 * i, 6.0, 0.5, 77.13) for i in range(8)]
+rload = resistor("rhigh", 186.0, 77.4, 0.5, 22.0)
+rtail = resistor("rhigh", 178.5, 103.5, 0.5, 168.0, rotation=1)
+rz = resistor("rppd", MIRROR_RIGHT + 3.0, 17.0, 2.0, 4.0)
 
 # capacitors
-CI_X, CI_Y = 168.0, 6.0
+CI_X, CI_Y = chain[7][0].left + 4.5, 6.0
 place("cmim", CI_X, CI_Y, w="18.2u", l="18.2u")
-CC_X, CC_Y = 168.0, 32.0
-place("cmim", CC_X, CC_Y, w="25.8u", l="25.8u")
+CC_X, CC_Y = CI_X, 32.0
+place("cmim", CC_X, CC_Y, w="40.8u", l="40.8u")
 
 # taps and wells
-place("ntap1", 1.0, 1.0, w="122.8u", l="1u")
-place("ptap1", 43.0, 25.0, w="61u", l="1u")
-for y in (27.5, 52.5, 79.5):
-    place("ntap1", 1.0, y, w="144.6u", l="1u")
-rect("NWell", 0.5, 0.5, 124.3, 13.2)
-rect("NWell", 0.5, 27.0, 146.1, 81.0)
+place("ntap1", 1.0, 1.0, w=f"{PAIR_END:.2f}u", l="1u")
+place("ptap1", M5_X - 3.5, 30.0, w=f"{MIRROR_RIGHT - M5_X + 6.0:.2f}u", l="1u")
+for y in (32.5, 70.6, 100.6):
+    place("ntap1", 1.0, y, w=f"{WELL_RIGHT - 1.5:.2f}u", l="1u")
+rect("NWell", 0.5, 0.5, PAIR_END + 1.5, 13.2)
+rect("NWell", 0.5, 32.0, WELL_RIGHT, 102.1)
 
 # ---------------------------------------------------------------- wiring
 
@@ -185,21 +197,24 @@ def fill(box, metal="Metal1"):
 
 # tail: pair sources and the pair's well tap, XM7 drains
 rail = pair["XM1A"]["source"]
-rect("Metal1", 1.1, rail.bottom, 123.7, rail.top)
+rect("Metal1", 1.1, rail.bottom, PAIR_END + 0.9, rail.top)
 rect("Metal1", 1.1, 1.1, 2.1, rail.top)
-rect("Metal1", 122.7, 1.1, 123.7, rail.top)
-fill(span(m7, "drain"))
-rect("Metal4", CENTER - 0.4, rail.bottom, CENTER + 0.4, 39.25)
+rect("Metal1", PAIR_END - 0.1, 1.1, PAIR_END + 0.9, rail.top)
+fill(span(m7[:2], "drain"))
+tail_top = m7[2]["drain"]
+rect("Metal4", CENTER - 0.4, rail.bottom, CENTER + 0.4, tail_top.top)
 via(CENTER - 0.4, rail.bottom, CENTER + 0.4, rail.top, "Metal1", "Metal4")
-via(CENTER - 0.4, 38.65, CENTER + 0.4, 39.25, "Metal1", "Metal4")
+for bar in (m7[0]["drain"], tail_top):
+    via(CENTER - 0.4, bar.bottom, CENTER + 0.4, bar.top, "Metal1", "Metal4")
 
 # sense: outer gates of the pair, on to R0 and CI
 gate = pair["XM1A"]["gate"]
-rect("Metal2", gate.left, gate.bottom, 165.6, gate.top)
+SENSE_RIGHT = chain[7][0].left + 2.1
+rect("Metal2", gate.left, gate.bottom, SENSE_RIGHT, gate.top)
 for name in ("XM1A", "XM1B"):
     bar = pair[name]["gate"]
     via(bar.left, bar.bottom, bar.right, bar.top, "Metal1", "Metal2")
-label("sense", "Metal2", 140.0, gate.center().y)
+label("sense", "Metal2", PAIR_END + 2.0, gate.center().y)
 
 # vcm: inner gates, down to the lower edge
 fill(span([pair["XM2A"], pair["XM2B"]], "gate"))
@@ -214,95 +229,97 @@ rect("Metal2", drain.left, drain.bottom, pair["XM1B"]["drain"].right, drain.top)
 for name in ("XM1A", "XM1B"):
     bar = pair[name]["drain"]
     via(bar.left, bar.bottom, bar.right, bar.top, "Metal1", "Metal2")
-fill(span([mirror["XM3_1"], mirror["XM4_1"], mirror["XM4_2"], mirror["XM3_2"]], "gate"))
+mirror_gate = span([mirror["XM3_1"], mirror["XM4_1"], mirror["XM4_2"], mirror["XM3_2"]], "gate")
+fill(mirror_gate)
 for name in ("XM3_1", "XM3_2"):
-    x = mirror[name]["drain"].center().x
+    bar = mirror[name]["drain"]
+    x = bar.center().x
     via(x - 0.5, drain.bottom, x + 0.5, drain.top, "Metal2", "Metal3")
-    rect("Metal3", x - 0.5, drain.bottom, x + 0.5, 23.75)
-    via(x - 0.5, 16.15, x + 0.5, 16.75, "Metal1", "Metal3")
-    via(x - 0.5, 23.15, x + 0.5, 23.75, "Metal1", "Metal3")
+    rect("Metal3", x - 0.5, drain.bottom, x + 0.5, mirror_gate.top)
+    via(x - 0.5, bar.bottom, x + 0.5, bar.top, "Metal1", "Metal3")
+    via(x - 0.5, mirror_gate.bottom, x + 0.5, mirror_gate.top, "Metal1", "Metal3")
 
 # stage1: inner drains of the pair, XM4 drains, XM5 gate and Rz
 fill(span([pair["XM2A"], pair["XM2B"]], "drain"))
-fill(span([mirror["XM4_1"], mirror["XM4_2"]], "drain"))
-rect("Metal2", CENTER - 0.5, 12.5, 101.5, 13.3)
-via(CENTER - 0.5, 12.5, CENTER + 0.5, 13.3, "Metal2", "Metal3")
-rect("Metal3", CENTER - 0.5, 12.5, CENTER + 0.5, 16.75)
-via(CENTER - 0.5, 16.15, CENTER + 0.5, 16.75, "Metal1", "Metal3")
-rect("Metal1", 84.5, drain.top, 85.9, 13.4)
-via(84.5, 12.5, 85.9, 13.4, "Metal1", "Metal3")
-rect("Metal3", 84.5, 12.5, 85.9, 15.85)
-via(84.5, 15.25, 85.9, 15.85, "Metal1", "Metal3")
-rect("Metal1", 100.5, 12.5, 101.5, rz[0].top)
-via(100.5, 12.5, 101.5, 13.3, "Metal1", "Metal2")
+stage1_drain = span([mirror["XM4_1"], mirror["XM4_2"]], "drain")
+fill(stage1_drain)
+rect("Metal1", CENTER - 0.5, drain.top, CENTER + 0.5, 13.4)
+via(CENTER - 0.5, 12.5, CENTER + 0.5, 13.4, "Metal1", "Metal3")
+rect("Metal3", CENTER - 0.5, 12.5, CENTER + 0.5, stage1_drain.top)
+via(CENTER - 0.5, stage1_drain.bottom, CENTER + 0.5, stage1_drain.top, "Metal1", "Metal3")
+rz_x = rz[0].left
+rect("Metal2", M5_X + 7.0, 12.5, rz_x + 1.0, 13.3)
+m5_gate = m5["gate"]
+via(M5_X + 7.0, 12.5, M5_X + 8.4, 13.3, "Metal2", "Metal3")
+rect("Metal3", M5_X + 7.0, 12.5, M5_X + 8.4, m5_gate.top)
+via(M5_X + 7.0, m5_gate.bottom, M5_X + 8.4, m5_gate.top, "Metal1", "Metal3")
+rect("Metal1", rz_x, 12.5, rz_x + 1.0, rz[0].top)
+via(rz_x, 12.5, rz_x + 1.0, 13.3, "Metal1", "Metal2")
 
 # vss: NMOS sources to the substrate tap
-rect("Metal1", 44.5, 22.25, 78.0, 22.85)
-rect("Metal1", 44.5, 22.25, 45.5, 25.5)
-rect("Metal1", 77.0, 22.25, 78.0, 25.5)
-rect("Metal1", 80.07, 16.15, 96.0, 16.75)
-rect("Metal1", 95.0, 16.15, 96.0, 25.5)
-label("vss", "Metal1", 95.5, 20.0)
+source = span(list(mirror.values()), "source")
+rect("Metal1", MIRROR_LEFT - 1.5, source.bottom, MIRROR_RIGHT + 1.5, source.top)
+rect("Metal1", MIRROR_LEFT - 1.5, source.bottom, MIRROR_LEFT - 0.5, 30.5)
+rect("Metal1", MIRROR_RIGHT + 0.5, source.bottom, MIRROR_RIGHT + 1.5, 30.5)
+m5_source = m5["source"]
+rect("Metal1", M5_X - 3.0, m5_source.bottom, m5_source.right, m5_source.top)
+rect("Metal1", M5_X - 3.0, m5_source.bottom, M5_X - 2.0, 30.5)
+label("vss", "Metal1", CENTER, 30.5)
 
 # vdd: source rails to the tap strips at both ends of the well
-rect("Metal1", 1.1, 27.6, 2.1, 80.4)
-rect("Metal1", 144.6, 27.6, 145.6, 80.4)
-for y1, y2, x1, x2 in [(35.75, 36.35, 1.1, 145.6), (44.75, 45.35, 1.1, 74.93), (49.75, 50.35, 77.07, 145.6),
-                       (64.75, 65.35, 1.1, 145.6), (67.45, 68.05, 1.1, 145.6)]:
-    rect("Metal1", x1, y1, x2, y2)
-label("vdd", "Metal1", 1.6, 60.0)
+rect("Metal1", 1.1, 32.6, 2.1, 101.5)
+rect("Metal1", WELL_RIGHT - 1.7, 32.6, WELL_RIGHT - 0.7, 101.5)
+for row in (m6[0], m7[0], m7[2], ctail[1], cload[1]):
+    bar = row["source"]
+    rect("Metal1", 1.1, bar.bottom, WELL_RIGHT - 0.7, bar.top)
+label("vdd", "Metal1", 1.6, 66.0)
 
 # out: XM5 and XM6 drains, the bottom plate of Cc and the port
-fill(span(m6, "drain"))
-rect("Metal4", 81.0, 28.6, 182.0, 29.6)
-for x in (81.0, 85.0, 89.0):
-    rect("Metal3", x, 22.25, x + 1.2, 30.25)
-    via(x, 22.25, x + 1.2, 22.85, "Metal1", "Metal3")
-    via(x, 29.65, x + 1.2, 30.25, "Metal1", "Metal3")
-    via(x, 28.6, x + 1.2, 29.6, "Metal3", "Metal4")
-via(180.0, 28.6, 182.0, 29.6, "Metal4", "Metal5")
-rect("Metal5", 180.0, 28.6, 182.0, CC_Y)
-label("out", "Metal4", 181.0, 29.1)
+out_drain = span(m6, "drain")
+fill(out_drain)
+m5_drain = m5["drain"]
+for x in (M5_X + 2.0, M5_X + 6.5, M5_X + 11.0):
+    rect("Metal3", x, m5_drain.bottom, x + 1.2, out_drain.top)
+    via(x, m5_drain.bottom, x + 1.2, m5_drain.top, "Metal1", "Metal3")
+    via(x, out_drain.bottom, x + 1.2, out_drain.top, "Metal1", "Metal3")
+via(M5_X + 15.0, out_drain.bottom, M5_X + 16.2, out_drain.top, "Metal1", "Metal5")
+rect("Metal5", M5_X + 15.0, 34.45, CC_X + 1.0, 35.45)
+label("out", "Metal5", CHAIN_X - 5.0, 34.95)
 
 # comp: Rz to the top plate of Cc, entering clear of the MIM corner
-rect("Metal1", 100.5, rz[1].bottom, 101.5, 22.0)
-via(100.5, 21.2, 101.5, 22.0, "Metal1", "Metal4")
-rect("Metal4", 100.5, 21.2, 101.5, 27.2)
-rect("Metal4", 100.5, 26.2, 171.64, 27.2)
-via(170.0, 26.2, 171.64, 27.84, "Metal4", "TopMetal1")
-rect("TopMetal1", 170.0, 26.2, 171.64, CC_Y + 0.5)
+rect("Metal1", rz_x, rz[1].bottom, rz_x + 1.0, 22.0)
+via(rz_x, 21.2, rz_x + 1.0, 22.0, "Metal1", "Metal4")
+rect("Metal4", rz_x, 21.2, rz_x + 1.0, 27.2)
+rect("Metal4", rz_x, 26.2, CC_X + 3.64, 27.2)
+via(CC_X + 2.0, 26.2, CC_X + 3.64, 27.84, "Metal4", "TopMetal1")
+rect("TopMetal1", CC_X + 2.0, 26.2, CC_X + 3.64, CC_Y + 0.5)
 
-# tail_gate: XM7 gates, Ctail gates and Rtail
-fill(span(m7, "gate"))
-fill(span(ctail, "gate"))
-rect("Metal1", 74.0, 45.65, 76.2, 46.25)
-rect("Metal1", 75.6, 45.65, 76.2, 51.25)
-rect("Metal1", 75.6, 50.65, 77.6, 51.25)
-via(141.5, 50.65, 142.8, 51.25, "Metal1", "Metal2")
-rect("Metal2", 141.5, 50.65, 149.6, 51.25)
-via(148.6, 50.65, 149.6, 51.25, "Metal2", "Metal3")
-rect("Metal3", 148.6, 50.65, 149.6, 88.4)
-rect("Metal1", rtail[1].left, rtail[1].bottom, rtail[1].right, 88.4)
-via(149.8, 87.6, 150.7, 88.4, "Metal1", "Metal3")
-rect("Metal3", 148.6, 87.6, 150.7, 88.4)
+# tail_gate: XM7 gates, Ctail gates and Rtail at the left end
+fill(span(m7[:2], "gate"))
+fill(span([ctail[0], m7[2]], "gate"))
+TAIL_GATE_X = 8.6
+rect("Metal3", TAIL_GATE_X, m7[0]["gate"].bottom, TAIL_GATE_X + 1.0, 104.2)
+for bar in (m7[0]["gate"], ctail[0]["gate"], ctail[1]["gate"]):
+    via(TAIL_GATE_X, bar.bottom, TAIL_GATE_X + 1.0, bar.top, "Metal1", "Metal3")
+rect("Metal1", TAIL_GATE_X, 103.3, rtail[0].right, 104.2)
+via(TAIL_GATE_X, 103.3, TAIL_GATE_X + 1.0, 104.2, "Metal1", "Metal3")
 
-# load_gate: XM6 gates, Cload gates and Rload
+# load_gate: XM6 gates, Cload gates and Rload at its lower end
 fill(span(m6, "gate"))
-rect("Metal1", 3.34, 65.65, 128.84, 67.15)
-via(89.5, 36.65, 90.7, 37.25, "Metal1", "Metal3")
-rect("Metal3", 89.5, 36.65, 90.7, 67.15)
-via(89.5, 65.65, 90.7, 67.15, "Metal1", "Metal3")
-via(127.5, 65.65, 128.8, 67.15, "Metal1", "Metal3")
-rect("Metal3", 127.5, 65.9, 148.2, 66.9)
-rect("Metal3", 147.2, 28.6, 148.2, 66.9)
-rect("Metal1", rload[1].left, rload[1].bottom, rload[1].right, 29.4)
-via(151.3, 28.6, 152.2, 29.4, "Metal1", "Metal3")
-rect("Metal3", 147.2, 28.6, 152.2, 29.4)
+fill(span(cload[1:], "gate"))
+LOAD_GATE_X = 80.0
+rect("Metal3", LOAD_GATE_X, m6[0]["gate"].bottom, LOAD_GATE_X + 1.0, cload[1]["gate"].top)
+for bar in (m6[0]["gate"], cload[0]["gate"], cload[1]["gate"]):
+    via(LOAD_GATE_X, bar.bottom, LOAD_GATE_X + 1.0, bar.top, "Metal1", "Metal3")
+via(LOAD_GATE_X, 76.2, LOAD_GATE_X + 1.0, 77.0, "Metal3", "Metal4")
+rect("Metal4", LOAD_GATE_X, 76.2, rload[0].right + 0.2, 77.0)
+rect("Metal1", rload[0].left - 0.2, 76.2, rload[0].right + 0.2, rload[0].top)
+via(rload[0].left - 0.2, 76.2, rload[0].right + 0.2, 77.0, "Metal1", "Metal4")
 
-# pbias: lower ends of both filter resistors
-rect("Metal1", rload[0].left, 2.0, rload[0].right, rload[0].top)
-rect("Metal1", rtail[0].left, 2.0, rload[0].right, rtail[0].top)
-label("pbias", "Metal1", 151.0, 2.4)
+# pbias: right end of Rtail and upper end of Rload
+rect("Metal1", rtail[1].left, 103.3, rload[1].right, 104.2)
+rect("Metal1", rload[1].left, rload[1].bottom, rload[1].right, 104.2)
+label("pbias", "Metal1", rload[1].center().x, 103.75)
 
 # R chain in series, sense at R0 and fb at R7, both at the lower end
 for i in range(7):
@@ -313,17 +330,17 @@ r0, r7 = chain[0][0], chain[7][0]
 rect("Metal1", r0.left, gate.bottom, r0.right, r0.top)
 via(r0.left - 0.02, gate.bottom, r0.right + 0.02, gate.top, "Metal1", "Metal2")
 rect("Metal1", r7.left, 2.0, r7.right, r7.top)
-via(163.3, 2.0, 164.3, 3.2, "Metal1", "Metal5")
+via(r7.left - 0.2, 2.0, r7.left + 0.8, 3.2, "Metal1", "Metal5")
 
 # fb: bottom plate of CI
-rect("Metal5", 163.3, 2.0, 168.0, 3.2)
-rect("Metal5", 167.4, 2.0, 168.0, CI_Y)
-label("fb", "Metal5", 165.5, 2.6)
+rect("Metal5", r7.left - 0.2, 2.0, CI_X, 3.2)
+rect("Metal5", CI_X - 0.6, 2.0, CI_X, CI_Y)
+label("fb", "Metal5", r7.left + 2.0, 2.6)
 
 # sense: top plate of CI, entering clear of the MIM corners
-rect("Metal2", 164.6, gate.bottom, 165.6, 11.64)
-via(164.6, 10.0, 166.24, 11.64, "Metal2", "TopMetal1")
-rect("TopMetal1", 164.6, 10.0, CI_X + 1.0, 11.64)
+rect("Metal2", r7.left + 1.1, gate.bottom, SENSE_RIGHT, 11.64)
+via(r7.left + 1.1, 10.0, r7.left + 2.74, 11.64, "Metal2", "TopMetal1")
+rect("TopMetal1", r7.left + 1.1, 10.0, CI_X + 1.0, 11.64)
 
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/charge_amp.gds")
