@@ -2,16 +2,16 @@
 .subckt charge_amp vdd vss sense vcm out fb pbias
 
 * input pair, placed XM1A XM2A XM2B XM1B
-* About 2.4 times the first pair's current at gm/Id near 19. Noise in the
+* About 2.4 times the first pair's current at gm/Id near 20. Noise in the
 * summing node goes as (C0 + Cin)/sqrt(gm), and flicker takes a third of the
-* pair's noise at 2 MHz, so L=0.25u is the best trade: 0.2u lowers the noise
-* a little more but its gds costs the DC gain that the parasitic row needs
-* at ff_hot. |Vgs| stays at 0.48 V at ss_cold. PMOS fingers stay at 10u or
-* less, because the model's threshold climbs on wider fingers.
-XM1A mirror sense tail tail sg13_lv_pmos w=340u l=0.25u ng=68 as=66.1p ad=64.6p ps=376.4u pd=365.8u
-XM2A stage1 vcm tail tail sg13_lv_pmos w=340u l=0.25u ng=68 as=66.1p ad=64.6p ps=376.4u pd=365.8u
-XM2B stage1 vcm tail tail sg13_lv_pmos w=340u l=0.25u ng=68 as=66.1p ad=64.6p ps=376.4u pd=365.8u
-XM1B mirror sense tail tail sg13_lv_pmos w=340u l=0.25u ng=68 as=66.1p ad=64.6p ps=376.4u pd=365.8u
+* pair's noise at 2 MHz. L=0.22u is the trade between the gate capacitance
+* and the gds that the parasitic row needs at ff_hot (1.9% at 0.2u against
+* the specification's 2%). |Vgs| stays at 0.48 V at ss_cold. PMOS fingers
+* stay at 10u or less, because the model's threshold climbs on wider fingers.
+XM1A mirror sense tail tail sg13_lv_pmos w=360u l=0.22u ng=72 as=69.9p ad=68.4p ps=398u pd=387.4u
+XM2A stage1 vcm tail tail sg13_lv_pmos w=360u l=0.22u ng=72 as=69.9p ad=68.4p ps=398u pd=387.4u
+XM2B stage1 vcm tail tail sg13_lv_pmos w=360u l=0.22u ng=72 as=69.9p ad=68.4p ps=398u pd=387.4u
+XM1B mirror sense tail tail sg13_lv_pmos w=360u l=0.22u ng=72 as=69.9p ad=68.4p ps=398u pd=387.4u
 
 * mirror load
 * gm/Id near 6 at tt. A lower gm/Id pushes the pair's drain up until it
@@ -40,14 +40,15 @@ XCload_filter vdd load_gate vdd vdd sg13_lv_pmos w=240u l=10u ng=24 as=48.6p ad=
 
 * second stage
 * XM5 at gm/Id near 8.5, XM6 50x the reference. The 2.5 kOhm post-amplifier
-* input sets most of the output conductance, so gm5 sets the DC gain.
-XM5 out stage1 vss vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+* input sets most of the output conductance, so gm5 and the gds of XM5
+* (L=1.5u) set the DC gain.
+XM5 out stage1 vss vss sg13_lv_nmos w=90u l=1.5u ng=18 as=18.6p ad=17.1p ps=107.4u pd=96.84u
 XM6 out load_gate vdd vdd sg13_lv_pmos w=500u l=0.5u ng=100 as=96.5p ad=95p ps=548.6u pd=538u
 
 * Miller compensation
-* 2.5 pF follows the pair's gm, for about 430 MHz of gain-bandwidth at tt.
-* Rz of 550 ohm puts the zero near the output pole.
-XRz stage1 comp vss rppd w=2u l=4u
+* 2.5 pF follows the pair's gm. Rz of 800 ohm puts the zero near the
+* crossover, which returns the phase that the larger XM5 takes.
+XRz stage1 comp vss rppd w=2u l=6u
 XCc comp out cap_cmim w=40.8u l=40.8u
 
 * feedback network, CI bottom plate on fb

@@ -129,11 +129,11 @@ def resistor(device, x, y, w, l, rotation=0):
 # ---------------------------------------------------------------- devices
 
 # input pair, ABBA with dummies, gates down toward the summing node
-PAIR_PITCH = 0.25 + 0.38
+PAIR_PITCH = 0.22 + 0.38
 pair = {}
 x = 3.0
-for name, ng in [("dummy_left", 2), ("XM1A", 68), ("XM2A", 68), ("XM2B", 68), ("XM1B", 68), ("dummy_right", 2)]:
-    pair[name] = mos("pmos", x, 6.0, 5.0 * ng, 0.25, ng, flip=True, tie="all" if name.startswith("dummy") else "")
+for name, ng in [("dummy_left", 2), ("XM1A", 72), ("XM2A", 72), ("XM2B", 72), ("XM1B", 72), ("dummy_right", 2)]:
+    pair[name] = mos("pmos", x, 6.0, 5.0 * ng, 0.22, ng, flip=True, tie="all" if name.startswith("dummy") else "")
     x += ng * PAIR_PITCH + 1.3
 PAIR_END = x - 1.0
 CENTER = (pair["XM2A"]["source"].right + pair["XM2B"]["source"].left) / 2
@@ -148,8 +148,8 @@ for name, ng in [("dummy_left", 2), ("XM3_1", 4), ("XM4_1", 4), ("XM4_2", 4), ("
 MIRROR_RIGHT = x - 1.0
 
 # second stage NMOS left of the mirror, drains up toward XM6
-M5_X = MIRROR_LEFT - 20.0
-m5 = mos("nmos", M5_X, 17.0, 60.0, 1.0, 12, flip=True)
+M5_X = MIRROR_LEFT - 37.0
+m5 = mos("nmos", M5_X, 17.0, 90.0, 1.5, 18, flip=True)
 
 # vdd well, five rows: XM6; XM7; XM7 beside Ctail; Ctail beside Cload; Cload
 # A tap strip between the third and fourth rows keeps every PMOS within 20 um of a well tie.
@@ -167,7 +167,7 @@ CHAIN_X = 190.0
 chain = [resistor("rhigh", CHAIN_X + 1.5 * i, 6.0, 0.5, 77.13) for i in range(8)]
 rload = resistor("rhigh", 186.0, 77.4, 0.5, 22.0)
 rtail = resistor("rhigh", 178.5, 103.5, 0.5, 168.0, rotation=1)
-rz = resistor("rppd", MIRROR_RIGHT + 3.0, 17.0, 2.0, 4.0)
+rz = resistor("rppd", MIRROR_RIGHT + 3.0, 17.0, 2.0, 6.0)
 
 # capacitors
 CI_X, CI_Y = chain[7][0].left + 4.5, 6.0
@@ -287,9 +287,10 @@ rect("Metal5", M5_X + 15.0, 34.45, CC_X + 1.0, 35.45)
 label("out", "Metal5", CHAIN_X - 5.0, 34.95)
 
 # comp: Rz to the top plate of Cc, entering clear of the MIM corner
-rect("Metal1", rz_x, rz[1].bottom, rz_x + 1.0, 22.0)
-via(rz_x, 21.2, rz_x + 1.0, 22.0, "Metal1", "Metal4")
-rect("Metal4", rz_x, 21.2, rz_x + 1.0, 27.2)
+comp_y = rz[1].top + 0.1
+rect("Metal1", rz_x, rz[1].bottom, rz_x + 1.0, comp_y + 0.8)
+via(rz_x, comp_y, rz_x + 1.0, comp_y + 0.8, "Metal1", "Metal4")
+rect("Metal4", rz_x, comp_y, rz_x + 1.0, 27.2)
 rect("Metal4", rz_x, 26.2, CC_X + 3.64, 27.2)
 via(CC_X + 2.0, 26.2, CC_X + 3.64, 27.84, "Metal4", "TopMetal1")
 rect("TopMetal1", CC_X + 2.0, 26.2, CC_X + 3.64, CC_Y + 0.5)
