@@ -26,8 +26,8 @@ DC_RESISTOR_OHM = 2e6
 INPUT_F = 1.5e-12
 INPUT_GM_S = 3e-3
 
-# post-amplifier, gain -10 on 10k and 100k
-POST_INPUT_OHM = 10e3
+# post-amplifier, gain -10 on 2.5k and 25k
+POST_INPUT_OHM = 2.5e3
 POST_GAIN = 10.0
 
 # noise shape of the OTAs
@@ -74,31 +74,30 @@ def from_db(gain_db):
     return 10 ** (gain_db / 20)
 
 
-# OTA gain with its real load, extracted core, 2026-12-23:
-# signoff sim signoff/gyro_readout.toml charge_amp_loop --corner CORNER --samples 0
-# (the charge amplifier's figures at 2 pF) and post_amp_loop at the same corner
+# OTA gain with its real load, extracted core, after the noise redesign:
+# signoff sim signoff/gyro_readout.toml charge_amp_loop post_amp_loop --samples 0
+# (the charge amplifier's figures at 2 pF)
 LOOP_BENCH = {
-    "tt": Amplifiers(charge_gbw_hz=365.1e6, charge_dc_gain=from_db(54.26),
-                     post_gbw_hz=352.8e6, post_dc_gain=from_db(59.62),
-                     inverter_gbw_hz=361.0e6, inverter_dc_gain=from_db(55.36)),
-    "ss_cold": Amplifiers(charge_gbw_hz=287.7e6, charge_dc_gain=from_db(55.93),
-                          post_gbw_hz=279.1e6, post_dc_gain=from_db(62.55),
-                          inverter_gbw_hz=314.6e6, inverter_dc_gain=from_db(56.76)),
-    "ff_hot": Amplifiers(charge_gbw_hz=422.9e6, charge_dc_gain=from_db(51.12),
-                         post_gbw_hz=410.8e6, post_dc_gain=from_db(56.01),
-                         inverter_gbw_hz=388.2e6, inverter_dc_gain=from_db(53.93)),
+    "tt": Amplifiers(charge_gbw_hz=506.9e6, charge_dc_gain=from_db(47.76),
+                     post_gbw_hz=357.9e6, post_dc_gain=from_db(55.78),
+                     inverter_gbw_hz=139.0e6, inverter_dc_gain=from_db(55.78)),
+    "ss_cold": Amplifiers(charge_gbw_hz=449.1e6, charge_dc_gain=from_db(48.94),
+                          post_gbw_hz=295.7e6, post_dc_gain=from_db(58.45),
+                          inverter_gbw_hz=108.8e6, inverter_dc_gain=from_db(57.21)),
+    "ff_hot": Amplifiers(charge_gbw_hz=532.0e6, charge_dc_gain=from_db(45.00),
+                         post_gbw_hz=394.5e6, post_dc_gain=from_db(49.73),
+                         inverter_gbw_hz=153.3e6, inverter_dc_gain=from_db(52.53)),
 }
 
-# Summing node at 2 MHz from v(fb)/v(sense) of the same charge_amp_loop runs.
-# That ratio is (Yf + Ynode)/Yf with Yf = jw CI + 1/R, so the step between
-# 0.5 and 2 pF gives CI and R, and the 2 pF run the rest of the node. CI is
-# 9 fF under the cap corner because of the R chain, and the rest (OTA input,
-# sense wiring, part of the R chain) comes to under 0.6 pF, where 1.5 pF was
-# planned for the OTA input alone.
+# Summing node at 2 MHz from v(fb)/v(sense) of the same charge_amp_loop runs,
+# as the model bench solves it. That ratio is (Yf + Ynode)/Yf with
+# Yf = jw CI + 1/R, so the step between 0.5 and 2 pF gives CI and R, and the
+# 2 pF run the rest of the node (OTA input, sense wiring, part of the R
+# chain). CI is 9 fF under the cap corner because of the R chain.
 BENCH_CORNERS = (
-    Corner("tt", 27.0, 491.1e-15, 2.070e6, 588.8e-15),
-    Corner("ss_cold", -40.0, 541.1e-15, 3.163e6, 568.2e-15),
-    Corner("ff_hot", 85.0, 441.3e-15, 1.323e6, 581.7e-15),
+    Corner("tt", 27.0, 490.7e-15, 2.077e6, 853.7e-15),
+    Corner("ss_cold", -40.0, 540.7e-15, 3.185e6, 837.2e-15),
+    Corner("ff_hot", 85.0, 440.9e-15, 1.324e6, 857.8e-15),
 )
 
 
@@ -386,6 +385,21 @@ FIRST_CHANNEL = NoiseDesign(
 )
 
 
+# the channel after the noise redesign, read in the same way
+NOISE_CHANNEL = NoiseDesign(
+    charge=Pair(gm=9.52e-3, area=720e-6 * 0.22e-6, mirror_gm=2.68e-3, mirror_area=80e-6 * 3e-6),
+    tail_coupling_f=1.90e-12, node_rest_f=0.85e-12,
+    tail_gm=13.7e-3, tail_filter_ohm=399e3, tail_filter_f=20.3e-12,
+    second_gm=3.81e-3, first_stage_gain=40.0, resistor_ohm=1.75e6,
+    post=Pair(gm=5.00e-3, area=480e-6 * 0.4e-6, mirror_gm=1.65e-3, mirror_area=30e-6 * 1.5e-6),
+    post_input_ohm=2.53e3, post_feedback_ohm=25.3e3, post_bandwidth_hz=32e6,
+    inverter=Pair(gm=0.84e-3, area=200e-6 * 1e-6, mirror_gm=0.27e-3, mirror_area=12e-6 * 4e-6),
+    inverter_ohm=5.05e3,
+    follower=Pair(gm=0.248e-3, area=360e-6 * 1.5e-6, mirror_gm=0.069e-3, mirror_area=36e-6 * 1e-6),
+    lowpass_ohm=97.4e3, switch_ohm=350.0,
+)
+
+
 def report():
     lines = ["Predicted figures at the carrier with the loop benches' OTAs (2 pF unless noted)", ""]
     lines.append(f"{'corner':8} {'node':6} {'S mV/fF':>8} {'lag deg':>8} {'dS 0.5-2p %':>12}")
@@ -402,8 +416,10 @@ def report():
     unfiltered = total_noise_af(filter_corner_hz=None)
     lines.append(f"  {'unfiltered tail':14} {unfiltered:.4f} (pbias without its RC filter)")
     lines += ["", "Demodulated noise by device group, 85 C, 2 pF (aF/rtHz)"]
-    for label, design in (("first channel", FIRST_CHANNEL),):
-        terms = demodulated_noise_af(design)
+    # carrier gain at pa_out per fF from the noise bench of each design
+    for label, design, gain in (("first channel", FIRST_CHANNEL, 9.80e-3),
+                                ("noise redesign", NOISE_CHANNEL, 9.45e-3)):
+        terms = demodulated_noise_af(design, carrier_gain=gain)
         lines.append(f"  {label}: total {np.sqrt(sum(v ** 2 for v in terms.values())):.4f}")
         for name, value in terms.items():
             lines.append(f"    {name:18} {value:.4f}")

@@ -69,8 +69,8 @@ def test_from_db():
 
 
 def test_bench_figures_follow_the_transistor_parasitic_change():
-    # sens_change_pct of the parasitic bench, extracted core, 2026-12-23
-    transistors = {"tt": 0.619, "ss_cold": 0.603, "ff_hot": 0.831}
+    # sens_change_pct of the parasitic bench, extracted core, after the noise redesign
+    transistors = {"tt": 1.260, "ss_cold": 1.129, "ff_hot": 1.730}
     assert [corner.name for corner in budget.BENCH_CORNERS] == list(budget.LOOP_BENCH)
     changes = {corner.name: budget.parasitic_change_pct(budget.LOOP_BENCH[corner.name], corner)
                for corner in budget.BENCH_CORNERS}
@@ -106,3 +106,11 @@ def test_pair_gm_and_resistors_move_their_terms_as_sqrt():
     # the first channel's figure, against 0.0631 aF/rtHz from the noise bench
     total = np.sqrt(sum(value ** 2 for value in budget.demodulated_noise_af(design).values()))
     assert total == pytest.approx(0.0631, rel=0.05)
+
+
+def test_redesign_meets_the_stretch_figure_as_the_bench_does():
+    # the noise bench on the redesigned channel reads 0.0459 aF/rtHz
+    terms = budget.demodulated_noise_af(budget.NOISE_CHANNEL, carrier_gain=9.45e-3)
+    total = np.sqrt(sum(value ** 2 for value in terms.values()))
+    assert total == pytest.approx(0.0459, rel=0.05)
+    assert total < 0.05
