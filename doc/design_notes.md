@@ -140,6 +140,31 @@ channel_wires now carries 0.05 fF from clk to sense, a floorplan estimate until 
 
 With the clk-to-sense coupling in channel_wires, the noise bench's transient gain came out 6.8% above its .ac gain (`signoff sim signoff/gyro_readout.toml noise --corner tt --at temp=85`, with the redrawn charge amplifier). A transient without the imbalance showed why: 76 uV at the carrier on ca_out, which is the clock's 0.76 V fundamental through 0.05 fF onto CI, and 0.74 mV on the half difference. The .ac gain does not see it, because the clock is no .ac source. The transient gain is now the carrier tone with the 1 fF imbalance less the tone without it, and the two agree within 0.04%.
 
+## Noise by contributor
+
+The demodulated noise at tt, 85 C and 2 pF, on the extracted core, split by device group as the noise bench prints it (noise_GROUP_af_rthz). Each group is the quadrature sum of its devices' .noise contributions, weighted as the figure weighs them: the chopped half difference over the odd harmonics, the half sum at 20 kHz, and the commutator and low-pass copy behind a held gate at 20 kHz. The shares are of the total in power. "Before" is `signoff sim signoff/gyro_readout.toml noise --corner tt --at temp=85` on the first channel with the inverting copy counted (2026-12-23, before the redesign), "after" the same command on the redesigned channel. The budget columns are `make budget` for each design (FIRST_CHANNEL and NOISE_CHANNEL of the error budget), from the cells' sizes, their gm at the operating point and the kit's single-device noise.
+
+| Group | Before (aF/rtHz) | Share | Budget | After (aF/rtHz) | Share | Budget |
+|---|---|---|---|---|---|---|
+| input pair | 0.0417 | 43.6% | 0.0404 | 0.0309 | 45.3% | 0.0311 |
+| mirror | 0.0185 | 8.6% | 0.0166 | 0.0106 | 5.4% | 0.0097 |
+| tail and its filters | 0.0132 | 4.3% | 0.0135 | 0.0068 | 2.2% | 0.0064 |
+| second stage | 0.0016 | 0.1% | 0.0005 | 0.0018 | 0.1% | 0.0005 |
+| R chain | 0.0247 | 15.3% | 0.0240 | 0.0247 | 28.8% | 0.0240 |
+| post-amplifier resistors | 0.0229 | 13.2% | 0.0228 | 0.0114 | 6.2% | 0.0114 |
+| post-amplifier OTA | 0.0100 | 2.5% | 0.0090 | 0.0071 | 2.4% | 0.0063 |
+| inverting copy | 0.0092 | 2.1% | 0.0090 | 0.0043 | 0.9% | 0.0040 |
+| commutator | 0.0005 | 0.0% | 0.0006 | 0.0004 | 0.0% | 0.0004 |
+| low-pass resistors | 0.0174 | 7.6% | 0.0170 | 0.0105 | 5.2% | 0.0099 |
+| low-pass follower | 0.0068 | 1.2% | 0.0060 | 0.0039 | 0.7% | 0.0031 |
+| bias | 0.0017 | 0.1% | not budgeted | 0.0005 | 0.0% | not budgeted |
+| bench sources (vcm, carriers) | 0.0074 | 1.4% | 0.0101 | 0.0077 | 2.8% | 0.0109 |
+| total | 0.0631 | | 0.0615 | 0.0459 | | 0.0458 |
+
+The budget leads the sizing and follows the bench within about 10% on every group that matters. It reads the vcm source high, because its noise also reaches the post-amplifier's non-inverting input and partly cancels there, and it leaves out the induced gate noise of the pair. The R chain (1.75 MOhm at 85 C, the specification's 2 MOhm) is now the second largest part, and the charge amplifier's pair, at 2.7 times its first current, is still the largest. The stretch row's 0.05 aF/rtHz is met with 8% to spare.
+
+The changes that brought the figure down, by block: the charge amplifier's pair at 2.7 times the current (360u/0.22u per half, gm/Id near 20), its mirror at 80u/3u, a longer tail and a 16 kHz tail filter (0.0475 to 0.0335 aF/rtHz for the OTA); the post-amplifier on 2.5 kOhm and 25 kOhm with a wider, better-fed pair (0.0250 to 0.0134 for resistors and OTA); the inverting copy with a 200 um2 pair and a 12u/4u mirror against its 1/f noise at 20 kHz (0.0092 to 0.0043); and the low-pass at a third of its resistance with three times the capacitance and a 540 um2 follower pair (0.0187 to 0.0109 with the commutator).
+
 ## Runs at the crossings (outside CI)
 
 `make crossings` runs the shortest benches where the specification's ranges cross: the headroom and loop benches at ss_cold and at ff_hot with 1.08 V, the demodulator's Ron at ss_cold, the supply current at ff_hot with 1.08 V, and the same headroom, loop and Ron benches at two corners of crossings/gyro_readout.toml that put transistors and passives at opposite ends (ss_cold_bcs: ss, 1.08 V, −40 C, passives bcs; ff_hot_wcs: ff, 1.32 V, 85 C, passives wcs). The figures below are from that target run on 2026-12-23 with the resized bias and the extracted core (merged fingers), unless a line says otherwise. `make dwell` is the transfer check further down.
