@@ -140,6 +140,62 @@ channel_wires now carries 0.05 fF from clk to sense, a floorplan estimate until 
 
 With the clk-to-sense coupling in channel_wires, the noise bench's transient gain came out 6.8% above its .ac gain (`signoff sim signoff/gyro_readout.toml noise --corner tt --at temp=85`, with the redrawn charge amplifier). A transient without the imbalance showed why: 76 uV at the carrier on ca_out, which is the clock's 0.76 V fundamental through 0.05 fF onto CI, and 0.74 mV on the half difference. The .ac gain does not see it, because the clock is no .ac source. The transient gain is now the carrier tone with the 1 fF imbalance less the tone without it, and the two agree within 0.04%.
 
+### The old tail filter dominated at 2.4 times the tail current
+
+The first charge-amplifier cut at 2.4 times the pair current kept the 84 um rhigh and the 120u/5u MOS capacitor of the tail filter. Their noise is multiplied by the tail's gm, which grows with the current, so the rhigh gave 0.0155 and the capacitor's own channel noise 0.0148 aF/rtHz, and the tail group rose from 0.0132 to 0.0243 (noise bench at tt, 85 C, schematic). The tail is now 1860u/1u, whose own 12 pF of gate joins the filter, with a 168 um rhigh and a 960u/1u capacitor of short fingers, which puts the filter near 16 kHz. The group fell to 0.0068. Gate leakage through the longer rhigh lowers the tail current by about 2%.
+
+### A mirror at gm/Id 4.8 took the pair out of saturation
+
+A 50u/3u mirror in the charge amplifier raised its Vgs and the pair's drains, and the pair's saturation margin at ff_hot with 1.08 V fell to −0.029 V (headroom bench). The mirror is 80u/3u, at gm/Id 6.1, which leaves 0.085 V.
+
+### The 2.5 kOhm load takes the charge amplifier's DC gain
+
+With the post-amplifier's input at 2.5 kOhm, gm5 of the second stage sets the charge amplifier's DC gain. At 350 uA in the second stage the DC gain at ff_hot fell to 40.8 dB and the parasitic change to 2.75%, over the specification's 2%. A pair at L = 0.18 to 0.2 um gave the least noise but its gds cut the DC gain too (1.91% and 2.05% at ff_hot). The pair is at 0.22 um, XM5 at 90u/1.5u and the second stage stays at 472 uA. A 120u/2u XM5 moved the output pole down and the phase margin at ff_hot, 0.5 pF fell to 61.5 deg, so XM5 is 90u/1.5u with Rz at 800 Ohm, about 78 deg. The parasitic change is now 1.73% at ff_hot (parasitic bench), the thinnest margin of the channel.
+
+### The tail current ran over its budget twice
+
+A 2400u/1u tail drew 1171 uA, because its L of 1 um against the 0.5 um pbias diode breaks the plain W/L ratio, and the tail current also moved by about 5% when the filter changed, through gate leakage times the filter resistor. The tail is 1860u, 961 uA at tt.
+
+### LU.a on the first redrawn core
+
+KLayout's DRC (`signoff run signoff/charge_amp.toml --only drc,lvs`) found six PMOS points more than 20 um from a well tie in the taller vdd well. A third ntap strip between the third and fourth rows cleared it.
+
+### The inverter's loop broke on a shared load gate
+
+With 5 kOhm inverter resistors, the shared bias_load gate (see the earlier note on the inverter's loop gain) carried enough of out_inv into the gain stage that at ff_hot the inverter's loop gain had +163 deg of phase at 1 MHz and the margin read 414 deg (post_amp_loop). The lower Rin fed that path back into sum_inv more strongly than Rfb did. The inverter's load gate now has its own filter (XRbias_inv, XCbias_inv).
+
+### A long mirror cut the post-amplifier's gain-bandwidth
+
+A 40u/2u mirror in the gain stage took its gain-bandwidth from 328 to 211 MHz at tt, from the mirror pole. The mirror is 30u/1.5u. An inverter drive at the long mirror's L (80u/2.5u, 1.5 pF on stage1_inv) left 49.5 deg of margin at tt, so the drive is at 1 um with its W set for the mirror's Vgs.
+
+### The heavier feedback network put the post-amplifier's mirror in triode
+
+With 25 kOhm of feedback and the 5 kOhm inverter input on its output, pa_out/ca_out fell from 9.84 to 9.53 and the OTA's DC gain from 59.6 to 53.9 dB, because the mirror sat in triode under its cascode. A longer cascode-bias diode and a drive at higher Vgs saturate the mirror again (+2 dB).
+
+### The 5 MHz stretch row at ss_cold
+
+A first post-amplifier cut gave 5.070 mV/fF with a 5 MHz carrier at ss_cold against 5.096, from the lag of the inverter and the gain stage. 5 kOhm inverter resistors, Cc_inv of 0.72 pF and a smaller lead capacitor give 5.24.
+
+### The planted resistor fault crashed the noise estimate
+
+With the post-amplifier's input resistor doubled (the planted fault), a cut with Cc of 0.79 pF widened the loop band so far that the model bench stopped with "the density has not fallen 20 dB by harmonic 99" at tt and ff_hot, which signoff counts as no value rather than as a missed row. Cc of 1 pF with an 85 fF lead capacitor folds 83 to 87 harmonics under the fault, and the fault now misses model_sensitivity as it should.
+
+### The first follower cut lost margin and headroom
+
+A 160u/2u follower pair on a 20 uA tail with a 10/10 mirror and the old Cc gave 57.8 deg of margin at tt and 53.4 at ff_hot (lowpass_loop), and the follower's tail margin at vcm + 80 mV fell to 0.022 V at ss_cold and 0.010 V at ss_cold_bcs (headroom bench). The pair's gm had doubled with Cc unchanged, the mirror pole had come near crossover, and the L = 2 um pair at W/L 80 ran at twice the current density. Cc is 5.4 pF, the mirror back at 6u/6u and the pair 360u/1.5u at W/L 240. A 6u/8u mirror with an 8u XM6 also cost margin (69.4 deg at ff_hot), because XM6, sized for zero offset, then ran at lower gm.
+
+### A cross-coupled non-overlap latch found a false operating point
+
+The first break-before-make commutator used a cross-coupled NAND latch. Under the project's rshunt of 1 TOhm its operating point converged to a false state, gate_p_in at 1.25 V on a 1.2 V supply with 52 uA flowing into the supply. The same deck without rshunt was correct. The drives now come from an open delay chain with no feedback, so the DC state is set by clk alone.
+
+### Break-before-make gaps on the commutator
+
+A PMOS drive taken through an inverter from the slow NMOS gate lagged 93 ps and left an overlap of 2 ps at tt (demodulator_overlap), so each PMOS drive now comes from the enable through two light inverters (gap 85 ps). 28u NMOS switches, for Ron margin at ss_cold_bcs (24u gave 0.91% of the 86 kOhm Sallen-Key resistor there), cut the ff_hot gap to 46 ps through the heavier NMOS gate, and 4u/8u NMOS drivers restored it to 63 ps. Moving the make taps to equalise the two edges' mean delays made the gaps uneven (27 ps on the falling edge at ff_hot), so the gaps are kept equal and the delay skew of up to 46 ps at ss_cold is left. The wider switches also cost the inverting copy about 2 deg of margin at ff_hot.
+
+### The parasitic run at ss_cold stopped at a clock edge
+
+With every block redesigned, the parasitic bench at ss_cold stopped with a timestep too small at 40.25 us, a clock edge, with the trouble reported at the carrier node (`signoff sim ... --samples 0`). By hand the same deck ran through with the largest step cut from 5 to 4 ns, with rshunt of 10 GOhm, or with abstol of 0.1 pA. The configurations now set abstol=1e-13, which changes no circuit.
+
 ## Noise by contributor
 
 The demodulated noise at tt, 85 C and 2 pF, on the extracted core, split by device group as the noise bench prints it (noise_GROUP_af_rthz). Each group is the quadrature sum of its devices' .noise contributions, weighted as the figure weighs them: the chopped half difference over the odd harmonics, the half sum at 20 kHz, and the commutator and low-pass copy behind a held gate at 20 kHz. The shares are of the total in power. "Before" is `signoff sim signoff/gyro_readout.toml noise --corner tt --at temp=85` on the first channel with the inverting copy counted (2026-12-23, before the redesign), "after" the same command on the redesigned channel. The budget columns are `make budget` for each design (FIRST_CHANNEL and NOISE_CHANNEL of the error budget), from the cells' sizes, their gm at the operating point and the kit's single-device noise.
