@@ -15,16 +15,18 @@ Vvcm vcm_src 0 0.45
 Rvcm vcm_src vcm 50
 
 * charge-defined sense capacitors, Q = C(t) * v
-* Each charge is formed on an auxiliary node across 1 F and its current is
-* copied into the electrode by an F source. A ddt() term would vanish in .op,
-* .ac and .noise.
-Bqp qp 0 V = (100e-15 + 0.5e-15*v(delta)) * (v(carp) - v(sense))
+* Each charge is formed on an auxiliary node across a capacitor and its
+* current is copied into the electrode by an F source. A ddt() term would
+* vanish in .op, .ac and .noise. The node holds the charge in pC, across
+* 1 pF, because a charge in C across 1 F sits at 1e-13 V, where the time-step
+* control sees nothing and runs stopped at clock edges.
+Bqp qp 0 V = 1e12 * (100e-15 + 0.5e-15*v(delta)) * (v(carp) - v(sense))
 Vqp qp qp_cap 0
-Cqp qp_cap 0 1
+Cqp qp_cap 0 1p
 Fqp carp sense Vqp 1
-Bqn qn 0 V = (100e-15 - 0.5e-15*v(delta)) * (v(carn) - v(sense))
+Bqn qn 0 V = 1e12 * (100e-15 - 0.5e-15*v(delta)) * (v(carn) - v(sense))
 Vqn qn qn_cap 0
-Cqn qn_cap 0 1
+Cqn qn_cap 0 1p
 Fqn carn sense Vqn 1
 
 * bond-pad parasitic and output load

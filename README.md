@@ -1,6 +1,6 @@
 # gyro_readout
 
-gyro_readout is a synchronous-detection capacitance readout channel for the sense electrodes of a MEMS vibrating-ring gyroscope, built as hard IP on IHP SG13G2 with sg13_lv devices. Two anti-phase 2 MHz carriers of 0.5 V drive the sense pair, whose common electrode is the virtual ground of a charge amplifier, so the 0.5 to 2 pF pad parasitic carries no signal charge. A post-amplifier gains the carrier by 10 and makes an inverted copy, a transmission-gate commutator picks one or the other with the demodulation clock, and a 100 kHz Sallen-Key low-pass leaves the baseband. Amplifier offset and 1/f noise enter after the sensor's modulation, so the commutator moves them to the carrier and the low-pass removes them. The output moves 6.37 mV per fF of capacitance difference about vcm (0.45 V) in the ideal case (0.5 V / 0.5 pF x 10 x 2/pi).
+gyro_readout is a synchronous-detection capacitance readout channel for the sense electrodes of a MEMS vibrating-ring gyroscope, built as hard IP on IHP SG13G2 with sg13_lv devices. Two anti-phase 2 MHz carriers of 0.5 V drive the sense pair, whose common electrode is the virtual ground of a charge amplifier, so the 0.5 to 2 pF pad parasitic carries no signal charge. A post-amplifier gains the carrier by 10 and makes an inverted copy, a transmission-gate commutator picks one or the other with the demodulation clock, and a 100 kHz Sallen-Key low-pass leaves the baseband. The offset and 1/f noise of the charge amplifier and of the post-amplifier's gain stage enter after the sensor's modulation, so the commutator moves them to the carrier and the low-pass removes them. Those of the inverting copy and the low-pass are not chopped: the commutator passes the inverting copy's own noise and offset to baseband at half weight, and the low-pass comes after it. The output moves 6.37 mV per fF of capacitance difference about vcm (0.45 V) in the ideal case (0.5 V / 0.5 pF x 10 x 2/pi).
 
 ```
  carrier+ ──┤├ C+ ─┐
@@ -33,10 +33,10 @@ Each block is one hand-written SPICE subcircuit under cells/. The reason for eac
 |---|---|---|
 | bias | vdd vss pbias nbias | Beta multiplier on an rppd resistor with start-up. pbias is the gate of a PMOS diode at 10 uA per W=10u L=0.5u, driven by five copies of the core current. |
 | charge_amp | vdd vss sense vcm out fb pbias | Two-stage Miller OTA with a common-centroid PMOS input pair. CI (one 0.5 pF cap_cmim) and R (2 MOhm as eight rhigh segments) run from fb to sense. pbias is RC-filtered before both mirrors. This cell is drawn. |
-| post_amp | vdd vss in vcm out fb out_inv fb_inv pbias | Gain −10 (10 kOhm and 100 kOhm rppd) and a unity inverter with its own OTA. |
-| demodulator | vdd vss in in_inv clk out | Two CMOS transmission gates with long NMOS switches. out follows in while clk is high. |
-| lowpass | vdd vss in out fb pbias | Unity-gain Sallen-Key at 100 kHz, Q 0.707, rppd and cap_cmim, PMOS-input Miller follower. |
-| gyro_readout | vdd vss sense vcm clk out | Top level. Joins each amplifier's out to its fb with a wire and carries the inter-block wire loads. |
+| post_amp | vdd vss in vcm out fb out_inv fb_inv pbias | Gain −10 (2.5 kOhm and 25 kOhm rppd) and a unity inverter (5 kOhm each side) with its own OTA. |
+| demodulator | vdd vss in in_inv clk out | Two CMOS transmission gates with long NMOS switches, driven from a delay chain so that one breaks before the other makes on both clock edges. out follows in while clk is high. |
+| lowpass | vdd vss in out fb pbias | Unity-gain Sallen-Key at 100 kHz, Q 0.707, 96 kOhm rppd and 22.5 pF and 11.25 pF of cap_cmim, PMOS-input Miller follower. |
+| gyro_readout | vdd vss sense vcm clk out | Top level. Joins each amplifier's out to its fb with a wire and carries the inter-block wire loads and an estimated 0.05 fF from clk to sense. |
 
 Every feedback block brings its OTA output (out) and the top of its feedback network (fb) to ports, so the loop benches can inject between them with every real load in place.
 

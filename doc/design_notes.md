@@ -194,7 +194,7 @@ A PMOS drive taken through an inverter from the slow NMOS gate lagged 93 ps and 
 
 ### The parasitic run at ss_cold stopped at a clock edge
 
-With every block redesigned, the parasitic bench at ss_cold stopped with a timestep too small at 40.25 us, a clock edge, with the trouble reported at the carrier node (`signoff sim ... --samples 0`). By hand the same deck ran through with the largest step cut from 5 to 4 ns, with rshunt of 10 GOhm, or with abstol of 0.1 pA. The configurations now set abstol=1e-13, which changes no circuit.
+With every block redesigned, the parasitic bench at ss_cold stopped with a timestep too small at 40.25 us, a clock edge, with the trouble reported at the carrier node carp (`signoff sim ... --samples 0`). By hand the same deck ran through with the largest step cut from 5 to 4 ns, with rshunt of 10 GOhm, or with abstol of 0.1 pA. abstol went into the configurations first, and the whole run then stopped the 5 MHz transfer at ss_cold in the same way at 71.5 us. The cause was the sensor model. It formed each charge as a voltage on an auxiliary node across 1 F, about 1e-13 V, where the time-step control has nothing to hold on to. The node now holds the charge in pC across 1 pF, which is the same circuit at a sensible scale. Both decks run through with it and without abstol, and the configurations keep only the rshunt of the earlier note.
 
 ## Noise by contributor
 
