@@ -472,16 +472,19 @@ vibrating-ring gyroscope, hard IP on IHP SG13G2 with sg13_lv devices. Two anti-p
 sense pair, and its common electrode is the virtual ground of a charge amplifier, so the pad parasitic carries no \
 signal charge. The charge amplifier turns a capacitance difference ΔC into a 2 MHz voltage of ΔC·0.5 V/0.5 pF, the \
 post-amplifier gains it by 10 and makes an inverted copy, and a transmission-gate commutator picks one or the \
-other with the demodulation clock. A 100 kHz Sallen-Key low-pass leaves the baseband. Amplifier offset and 1/f \
-noise enter after the sensor's modulation, so the commutator moves them to the carrier and the low-pass removes \
-them. The output moves 6.37 mV per fF of ΔC about vcm in the ideal case (1 mV/fF × 10 × 2/π).
+other with the demodulation clock. A 100 kHz Sallen-Key low-pass leaves the baseband. The offset and 1/f noise of \
+the charge amplifier and of the post-amplifier's gain stage enter after the sensor's modulation, so the commutator \
+moves them to the carrier and the low-pass removes them. Those of the inverting copy reach the baseband at half \
+weight, and those of the low-pass directly, since neither is chopped. The output moves 6.37 mV per fF of ΔC about vcm in the ideal case (1 mV/fF × 10 × 2/π).
 
 ```
 {DIAGRAM}
 ```
 
 The sensor, the carrier, clock and vcm sources with their 50 ohm and the output load are testbench parts, not \
-parts of the IP. There is no trim.
+parts of the IP. There is no trim. The top level is not drawn yet: its wire loads are estimates, among them \
+0.05 fF from clk to sense, which the commutator rectifies into about 0.09 fF of offset. The offset figures \
+below leave out whatever a drawn top level adds beyond that estimate.
 
 ## Ports
 
@@ -504,8 +507,9 @@ extreme. Where a row has more than one figure at tt (two parasitics, or the two 
 (every block as its schematic). The extracted layout column is the run {describe(arguments.extracted, True)}, in which the charge \
 amplifier is its extracted layout with merged fingers and the other four blocks are their schematics. The model \
 column is the Python model at the same corners, where it gives the row's figure. Noise is an estimate from \
-.noise, because ngspice has no periodic noise analysis: the post-amplifier's output density folded from the \
-carrier's odd harmonics and the commutator and low-pass noise at baseband, referred to ΔC. \
+.noise, because ngspice has no periodic noise analysis: the half difference of the post-amplifier's two outputs \
+folded from the carrier's odd harmonics, their half sum at 20 kHz (the inverting copy's own noise, which the \
+commutator passes unchopped), and the commutator and low-pass noise at baseband, referred to ΔC. \
 Whether a row is met is the status that signoff gives it in each run's table.md.
 
 {results_table(specs, extracted, schematic, model)}
@@ -578,8 +582,9 @@ the channel's phase lag, most of which is the low-pass at 20 kHz.
 
 ## Layout
 
-The charge amplifier with CI and R is drawn (193.9 um by 88.4 um). The input pair is one common-centroid \
-row with dummies in its own n-well, and CI and the R chain sit at the end of the sense wire.
+The charge amplifier with CI and R is drawn (245.9 um by 104.2 um). The input pair is one common-centroid \
+row with dummies in its own n-well, and CI and the R chain sit at the end of the sense wire. The other four \
+blocks are schematics in every figure above.
 
 ![Drawn charge amplifier](charge_amp_layout.png)
 """)
