@@ -52,7 +52,7 @@ The ports of the channel are these.
 
 ## Drawn core
 
-layout/charge_amp.py draws the charge amplifier with CI and R from the kit's PCells (`make layout` writes build/gds/charge_amp.gds, which is never committed). The input pair is one row, dummy, XM1A, XM2A, XM2B, XM1B, dummy, in its own n-well on the common source, and the mirror is dummy, XM3, XM4, XM4, XM3, dummy on the same centre line. CI and the R chain sit at the end of the sense wire, with fb about 5 um long. The core is 193.9 um by 88.4 um. Magic's extraction (`make pex`, 2026-12-23) puts 69.8 fF of wiring on sense (46.8 fF of it to the pair's common source and well) and 7.8 fF on fb, and 1043 fF on all nets.
+layout/charge_amp.py draws the charge amplifier with CI and R from the kit's PCells (`make layout` writes build/gds/charge_amp.gds, which is never committed). The input pair is one row, dummy, XM1A, XM2A, XM2B, XM1B, dummy, in its own n-well on the common source, and the mirror is dummy, XM3, XM4, XM4, XM3, dummy on the same centre line. CI and the R chain sit at the end of the sense wire, with fb about 5 um long. The core is 245.9 um by 104.2 um (193.9 um by 88.4 um before the noise redesign). Magic's extraction (`make pex`, 2026-12-23) puts 96.3 fF of wiring on sense (69.4 fF of it to the pair's common source and well, under the Metal2 strap that crosses the pair) and 7.8 fF on fb, and 1808 fF on all nets.
 
 ![Drawn charge amplifier](doc/charge_amp_layout.png)
 

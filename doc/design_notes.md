@@ -122,7 +122,7 @@ The first model solved CI and R from the charge amplifier's carrier gain in the 
 
 ### The inverter's loop gain does not follow from its own network
 
-In the same model run the inverter's predicted loop gain, its OTA gain times Y2/(Y1 + Y2 + Ys), came out 35% under the loop bench's, while the gain stage's agreed within 2%. With the inverter's loop opened, its 1 V of injection reached the gain stage's output as 10 mV at 2 MHz, half the voltage on the inverter's own feedback side. The two OTAs share the filtered gate of their output current sources (bias_load), and the swing of the inverter's output couples into it through the gate-drain capacitance of its load device. In an .ac run of the same loop bench with only the inverter's injection, bias_load moved 22 mV per volt at pa_inv. The OTA gain that the model takes is the loop gain over the network's share, which counts that second path as the OTA's own. The inverter's closed-loop gain still agrees within 0.3%, because its loop gain is about 35 dB. The coupling is real and belongs to the cell, so the model keeps it in the loop bench's figure rather than in its own equations.
+In the same model run the inverter's predicted loop gain, its OTA gain times Y2/(Y1 + Y2 + Ys), came out 35% under the loop bench's, while the gain stage's agreed within 2%. With the inverter's loop opened, its 1 V of injection reached the gain stage's output as 10 mV at 2 MHz, half the voltage on the inverter's own feedback side. The two OTAs share the filtered gate of their output current sources (bias_load), and the swing of the inverter's output couples into it through the gate-drain capacitance of its load device. In an .ac run of the same loop bench with only the inverter's injection, bias_load moved 22 mV per volt at pa_inv. The OTA gain that the model takes is the loop gain over the network's share, which counts that second path as the OTA's own. The inverter's closed-loop gain still agrees within 0.3%, because its loop gain is about 35 dB. The coupling belonged to the cell, not to the model. The reworked post-amplifier gives the inverter's load gate a filter of its own (a later note), and the inverter's predicted loop gain now agrees within 2.2% at every corner.
 
 ### The budget's tail term read a third of the bench
 
@@ -279,81 +279,74 @@ The transfer staircase dwells 25 us at each level and averages its last 5 us. At
 
 ## Error budget against the benches
 
-The error budget (`make budget`) works the carrier gain and phase from one dominant pole per OTA. Each OTA's gain-bandwidth and DC gain come from the loop benches, read from the OTA gain with its real load (double injection, extracted core). They are `signoff sim signoff/gyro_readout.toml charge_amp_loop --corner CORNER --samples 0` and the same for post_amp_loop, run on 2026-12-23. The charge amplifier's gain-bandwidth is the one at 2 pF (it is 1% higher at 0.5 pF), and its DC gain is the same at both.
+The error budget (`make budget`) works the carrier gain and phase from one dominant pole per OTA. Each OTA's gain-bandwidth and DC gain come from the loop benches, read from the OTA gain with its real load (double injection, extracted core), in `signoff sim signoff/gyro_readout.toml ... --samples 0` runs of the redesigned channel on 2026-12-23. The charge amplifier's gain-bandwidth is the one at 2 pF.
 
 | OTA | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| charge amplifier | gbw_mhz | 365.1 | 287.7 | 422.9 |
-| | dc_gain_db | 54.26 | 55.93 | 51.12 |
-| post-amplifier | gbw_mhz | 352.8 | 279.1 | 410.8 |
-| | dc_gain_db | 59.62 | 62.55 | 56.01 |
-| inverting copy | gbw_mhz | 361.0 | 314.6 | 388.2 |
-| | dc_gain_db | 55.36 | 56.76 | 53.93 |
-| low-pass follower | gbw_mhz | 6.67 | 4.89 | 8.64 |
-| | dc_gain_db | 64.90 | 66.26 | 63.47 |
+| charge amplifier | gbw_mhz | 506.9 | 449.1 | 532.0 |
+| | dc_gain_db | 47.76 | 48.94 | 45.00 |
+| post-amplifier | gbw_mhz | 357.9 | 295.7 | 394.5 |
+| | dc_gain_db | 55.78 | 58.45 | 49.73 |
+| inverting copy | gbw_mhz | 139.0 | 108.8 | 153.3 |
+| | dc_gain_db | 55.78 | 57.21 | 52.53 |
 
-The budget also takes its summing node from the same charge_amp_loop runs. At the carrier, v(fb)/v(sense) is (Yf + Ynode)/Yf with Yf = jωCI + 1/R, so the step between the 0.5 and 2 pF runs gives CI and R, and the 2 pF run gives what the node holds besides CI, the sense capacitors and Cpar. That rest is the OTA input, the sense wiring and part of the R chain's body capacitance. It comes to 589, 568 and 582 fF at tt, ss_cold and ff_hot, where the budget had planned 1.5 pF for the OTA input alone. CI reads 491, 541 and 441 fF, about 9 fF under its cap corner because of the R chain, and R reads 2.07, 3.16 and 1.32 MOhm (the kit's sheet and temperature figures give 2.00, 2.89 and 1.30).
+The budget takes its summing node from the model bench, which solves CI, R and the rest of the node from v(fb)/v(sense) of the charge-amplifier loop bench at 0.5 and 2 pF. The rest (OTA input, sense wiring, part of the R chain) is 0.85 pF at every corner, up from 0.59 pF with the larger pair.
 
-The transistor figures below are the sensitivity row (transfer bench) and the parasitic bench's sens_change_pct at each corner, from `make signoff` on 2026-12-23 with the extracted core, except the carrier phase lag. That comes from a scratch .ac run at 2 MHz outside CI (2026-12-23), which places the whole channel with the netlists of the charge_amp_loop runs and a 1 fF imbalance and reads the phase of (pa_out − pa_inv)/2 against the positive carrier. A negative lag is a lead.
+The transistor figures are the transfer bench's sensitivity and the parasitic bench's sens_change_pct in the `make signoff` of the same day. The carrier lag is the model's, the phase of pa_out behind the commutation instant, which its predicted block gains give within 0.5% of the channel's .ac run. A negative lag is a lead.
 
 | Figure | Corner | Budget | Transistors | Model |
 |---|---|---|---|---|
-| Sensitivity, 2 pF (mV/fF) | tt | 6.278 | 6.271 | 6.274 |
-| | ss_cold | 5.722 | 5.708 | 5.711 |
-| | ff_hot | 6.851 | 6.849 | 6.854 |
-| Carrier phase lag, 2 pF (deg) | tt | 1.44 | 3.01 | 3.01 |
-| | ss_cold | 4.58 | 6.76 | 6.76 |
-| | ff_hot | −2.52 | −1.51 | −1.51 |
-| Change 0.5 to 2 pF (%) | tt | 0.657 | 0.619 | 0.620 |
-| | ss_cold | 0.633 | 0.603 | 0.606 |
-| | ff_hot | 0.886 | 0.831 | 0.829 |
-| Noise, 2 pF, 85 C (aF/rtHz) | tt | 0.0394 | 0.0408 | |
+| Sensitivity, 2 pF (mV/fF) | tt | 6.144 | 6.111 | 6.130 |
+| | ss_cold | 5.627 | 5.601 | 5.617 |
+| | ff_hot | 6.576 | 6.528 | 6.552 |
+| Carrier phase lag, 2 pF (deg) | tt | 1.40 | | 0.82 |
+| | ss_cold | 4.25 | | 3.48 |
+| | ff_hot | −2.30 | | −2.62 |
+| Change 0.5 to 2 pF (%) | tt | 1.261 | 1.260 | 1.183 |
+| | ss_cold | 1.076 | 1.129 | 1.072 |
+| | ff_hot | 1.804 | 1.730 | 1.639 |
+| Noise, 2 pF, 85 C (aF/rtHz) | tt | 0.0458 | 0.0459 | |
 
-The parasitic change now follows the transistors, with the largest change at ff_hot where the DC gains are lowest, and the budget reads 5 to 7% high at every corner. With the kit's CI, R and the planned 1.5 pF input instead of the bench node, the same OTA figures give 0.670, 0.655 and 0.892%, so the DC gain did most of the work. The noise line is the earlier comparison with the signoff run of 2026-12-22 on the schematic, since the noise terms have not changed.
-
-The residual comes from the one-pole model of the OTAs at 2 MHz. The charge amplifier's OTA has a doublet that takes 0.7 dB off its gain between 10 and 100 kHz, and above its main pole its phase falls more slowly than one pole's, so at 2 MHz it reads 212 at −63° where the one-pole model gives 172 at −71° (tt), and 220 at −48° against 182 at −60° at ff_hot. The post-amplifier and the inverting copy each lag 0.9 to 1.7 deg more than their one-pole figures, likely from the pole at each inverting input, and that is most of the lag the budget misses. The summing node also shows a negative conductance at the carrier (−0.84 uS at tt, −1.58 uS at ff_hot). It most likely comes from the OTA input, since a pair whose common source carries capacitance has one, and it lowers the change. These effects partly cancel. In a scratch calculation that puts the charge amplifier's OTA gain at 2 MHz, the two post-amplifier stages' closed-loop responses from the .ac run and that conductance into the same equations, the change comes to 0.635, 0.626 and 0.841% against 0.636, 0.626 and 0.845% from the .ac run itself. The .ac run's linear estimate (2/π times the in-phase part) stays within 0.3% of the parasitic bench's sensitivity and within 0.03 points of its change.
-
-The model column is the model bench of the same `make signoff` (its section below). Its carrier lag is the phase of (pa_out − pa_inv)/2 formed from the gains that it takes from the carrier bench (ca_phase_deg, post_phase_deg and the inverter's gain), so it repeats the transistor figure by construction. Its sensitivity and parasitic change are the model's own. The model has no noise of its own at 85 C, since it takes the noise bench's figure at each corner's temperature.
+The parasitic change roughly doubled with the redesign, because the post-amplifier's 2.5 kOhm input now loads the charge amplifier's output and its DC gain fell from 54 to 48 dB at tt. The budget follows the transistors within 5% at every corner. The noise line is the budget's demodulated sum by group (the table by contributor above) against the noise bench.
 
 ## The model against the transistors
 
-The model (model/) builds the channel from the block benches at each corner and runs it in numpy. The charge amplifier is -Vs/CI with the R·CI lead and the loop error T/(1 + T), where T is the loop bench's loop gain at the carrier at each parasitic. CI and R are solved from the carrier gain at ca_out with 2 pF, so the gain with 0.5 pF is a prediction. The post-amplifier and the inverting copy are each their measured carrier gain written as k·T/(1 + T) with their own loop gains. The commutator multiplies by a square wave that switches at the commutation instant, which is the mean delay of the transmission-gate drives behind the clock edges in a short transient of the whole channel. The low-pass is a second-order section whose corner and Q come from its gain at 100 Hz and at 20 kHz. The noise bench measures both on its own copy of the commutator and low-pass, with the gate held closed and the post-amplifier's output resistance as the source. The model's sensitivity is read from its own settled static levels of −10 and +10 fF, as the transistor runs are, and it is compared with the offset bench's two-level run at the same corner (0 and +10 fF).
+The model (model/) builds the channel from block parameters at each corner and runs it in numpy. It takes no closed-loop gain of the channel. The charge amplifier is −jωVs/Yf with Yf = jωCI + 1/R, times T/(1 + T), where T is the OTA's gain at the carrier times the feedback factor Yf/(Yf + Yrest + jωCpar). CI, R and Yrest (the sense pair, the OTA's input and the wiring) come from v(fb)/v(sense) of the charge-amplifier loop bench at 0.5 and 2 pF, and the OTA gain from the same bench as the loop gain over the network's share of v(fb). The post-amplifier and the inverting copy are each −Y1/Y2 times T/(1 + T), with Y1/Y2 and the rest of the summing node solved from two runs of the post-amplifier loop bench and T formed from their own OTA gains. The commutator multiplies by a square wave that switches at the commutation instant, the mean delay of the four gate drives behind the clock edges in a short transient. The low-pass is a second-order section whose corner and Q come from its gain at 100 Hz and 20 kHz, measured on the noise bench's copy of the commutator and low-pass behind a held gate. The model's sensitivity is read from its own settled levels of −10 and +10 fF, as the transistor runs are, and compared with the offset bench's two-level run at the same corner (0 and +10 fF). The channel's carrier gains at ca_out, pa_out and pa_inv are simulated as well, but only to be compared with what the model predicts.
 
-Every figure below is from the model bench in `make signoff` of 2026-12-23, with the extracted charge-amplifier core. The function bench's tone phase is from the same run.
+Every figure below is from the model bench in `make signoff` of 2026-12-23 on the redesigned channel, with the extracted charge-amplifier core.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| CI solved (fF) | 491.7 | 541.5 | 442.0 |
-| R solved (MOhm) | 2.09 | 3.21 | 1.34 |
-| Charge-amplifier loop gain at 2 MHz, 2 pF (dB) | 30.0 | 28.9 | 29.7 |
-| ca_out at 0.5 pF, model against transistors (%) | 0.008 | 0.006 | 0.011 |
-| Commutation instant after the clock edge (ns) | 0.92 | 1.04 | 0.83 |
-| pa_out lag behind the commutation instant (deg) | 1.40 | 4.78 | −2.85 |
-| Low-pass corner (kHz), Q | 100.4, 0.697 | 83.8, 0.700 | 122.3, 0.695 |
-| Low-pass phase at 20 kHz (deg) | −16.57 | −19.90 | −13.59 |
-| Sensitivity, model (mV/fF) | 6.274 | 5.711 | 6.854 |
-| Sensitivity, transistors, two-level run (mV/fF) | 6.268 | 5.702 | 6.849 |
-| model.sens_error_pct (%) | 0.094 | 0.167 | 0.061 |
-| 20 kHz tone for ±10 fF, model (mV) | 62.50 | 56.77 | 68.38 |
-| 20 kHz tone, function bench (mV) | 62.47 | 56.75 | 68.33 |
-| Tone phase against the ring motion, model (deg) | −16.17 | −19.32 | −13.32 |
-| Tone phase, function bench (deg) | −16.29 | −19.44 | −13.45 |
+| CI from the loop bench (fF) | 490.7 | 540.7 | 440.9 |
+| R from the loop bench (MOhm) | 2.08 | 3.18 | 1.32 |
+| Rest of the summing node, sense pair included (pF) | 1.054 | 1.037 | 1.058 |
+| Charge-amplifier OTA gain at 2 MHz (dB) | 44.4 | 43.6 | 43.4 |
+| Charge-amplifier loop gain at 2 MHz, 2 pF (dB) | 27.2 | 27.2 | 25.5 |
+| Post-amplifier ideal gain from its network | 9.996 | 9.994 | 9.996 |
+| Commutation instant after the clock edge (ns) | 0.94 | 1.20 | 0.81 |
+| Low-pass corner (kHz), Q | 100.1, 0.708 | 83.3, 0.710 | 122.2, 0.707 |
+| Low-pass phase at 20 kHz (deg) | -16.38 | -19.74 | -13.38 |
+| Predicted loop gains against the loop benches, largest error (%) | 3.45 | 2.67 | 3.92 |
+| Predicted ca_out, pa_out, pa_inv against the channel's .ac, largest error (%) | 0.39 | 0.36 | 0.49 |
+| Sensitivity, model (mV/fF) | 6.130 | 5.617 | 6.552 |
+| Sensitivity, transistors, two-level run (mV/fF) | 6.107 | 5.592 | 6.526 |
+| model.sens_error_pct (%) | 0.370 | 0.433 | 0.404 |
+| Sensitivity change 0.5 to 2 pF, model (%) | 1.183 | 1.072 | 1.639 |
+| 20 kHz tone for ±10 fF, model (mV) | 61.14 | 55.92 | 65.43 |
+| Tone phase against the ring motion, model (deg) | -16.00 | -19.18 | -13.12 |
 
-The sensitivity agrees within 0.17% at every corner, against the specification's 5%, and the parasitic change within 0.003 points. The tone phase is the low-pass phase less a little of the carrier chain, and the model reads 0.12 to 0.13 deg less lag than the function bench at every corner. We have not traced that residue. A likely part is the commutator's own edges, which the model takes as instantaneous.
+The sensitivity agrees within 0.43% at every corner, against the specification's 5%, where the model that echoed the channel agreed within 0.17%. The loop gains it forms from its parameters fall within 3.9% of the loop benches, and its block gains within 0.5% of the channel's own .ac run. The prediction moves with its inputs: pytest halves the charge amplifier's OTA gain and finds the sensitivity moves by the in-phase part of T/(1 + T), and the planted fault that doubles the post-amplifier's input resistor takes the model's sensitivity out of the specification's window at every corner.
 
 The rate figures come from a 2 s baseband record. The channel after the commutator is its static sensitivity through the low-pass shape, because the square wave's harmonics fall at twice the carrier and above. The ring motion carries a 10 fF Coriolis amplitude modulated at 10 Hz, in phase with the drive velocity, and 5 fF of quadrature in phase with the drive displacement. The rate output is the channel's output times twice the drive's reference, and the SNR is the rate tone against the noise in 0 to 100 Hz.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Rate sensitivity (mV per fF of Coriolis amplitude) | 6.001 | 5.355 | 6.653 |
-| Loss to the low-pass phase and gain at 20 kHz (%) | 4.34 | 6.24 | 2.93 |
-| Quadrature that reads as rate (%) | 29.8 | 36.2 | 24.2 |
-| Noise, demodulated .noise estimate at the corner's temperature (aF/rtHz) | 0.0559 | 0.0521 | 0.0601 |
-| of which folded from the carrier's harmonics | 0.0533 | 0.0492 | 0.0580 |
-| of which baseband (commutator and low-pass) | 0.0168 | 0.0172 | 0.0159 |
-| SNR in the 100 Hz band (dB) | 78.56 | 78.97 | 78.07 |
-| SNR with the folded part alone (dB) | 78.97 | 79.47 | 78.38 |
-| SNR with the baseband part alone (dB) | 88.98 | 88.61 | 89.63 |
+| Rate sensitivity (mV per fF of Coriolis amplitude) | 5.877 | 5.280 | 6.372 |
+| Quadrature that reads as rate (%) | 29.4 | 35.9 | 23.8 |
+| Noise, demodulated .noise estimate at the corner's temperature (aF/rtHz) | 0.0406 | 0.0359 | 0.0462 |
+| of which the chopped half difference | 0.0392 | 0.0342 | 0.0451 |
+| of which the half sum (inverting copy) | 0.0036 | 0.0035 | 0.0036 |
+| of which the commutator and low-pass | 0.0100 | 0.0102 | 0.0097 |
+| SNR in the 100 Hz band (dB) | 81.35 | 82.23 | 80.36 |
 
-The quadrature leakage is tan of the low-pass phase at 20 kHz. It is large because the drive's reference has no phase correction for the low-pass, and a user of this IP must either shift the reference by the low-pass phase (16.6 deg at tt, 13.6 to 19.9 deg over the corners) or cancel quadrature ahead of the channel. The SNR is set by the noise folded from the carrier's harmonics. The model's offset without mismatch is 0.024, 0.087 and −0.024 fF, and the rate demodulation moves it to 20 kHz, out of the rate band.
-
+The quadrature leakage is tan of the low-pass phase at 20 kHz. It is large because the drive's reference has no phase correction for the low-pass, and a user of this IP must either shift the reference by the low-pass phase (16.4 deg at tt, 13.4 to 19.7 deg over the corners) or cancel quadrature ahead of the channel. The SNR is set by the chopped part of the noise. The model's offset without mismatch is 0.023, 0.136 and -0.128 fF, and the rate demodulation moves it to 20 kHz, out of the rate band.
