@@ -14,17 +14,19 @@ Rclk clk_src clk 50
 Vvcm vcm_src 0 0.45
 Rvcm vcm_src vcm 50
 
-* charge-defined sense capacitors, Q = C(t) * v
-* Each charge is formed on an auxiliary node across a capacitor and its
-* current is copied into the electrode by an F source. A ddt() term would
-* vanish in .op, .ac and .noise. The node holds the charge in pC, across
-* 1 pF, because a charge in C across 1 F sits at 1e-13 V, where the time-step
-* control sees nothing and runs stopped at clock edges.
-Bqp qp 0 V = 1e12 * (100e-15 + 0.5e-15*v(delta)) * (v(carp) - v(sense))
+* sense capacitors, 0.1 pF each and +-dC/2 of imbalance
+* The fixed part is a plain capacitor. The imbalance is charge-defined,
+* Q = dC(t) * v, formed on an auxiliary node and copied into the electrode
+* by an F source, because a ddt() term would vanish in .op, .ac and .noise.
+* The node holds the charge in pC across 1 pF. With the whole charge formed
+* that way, in C across 1 F, runs stopped at clock edges.
+C0p carp sense 100f
+Bqp qp 0 V = 1e12 * 0.5e-15 * v(delta) * (v(carp) - v(sense))
 Vqp qp qp_cap 0
 Cqp qp_cap 0 1p
 Fqp carp sense Vqp 1
-Bqn qn 0 V = 1e12 * (100e-15 - 0.5e-15*v(delta)) * (v(carn) - v(sense))
+C0n carn sense 100f
+Bqn qn 0 V = -1e12 * 0.5e-15 * v(delta) * (v(carn) - v(sense))
 Vqn qn qn_cap 0
 Cqn qn_cap 0 1p
 Fqn carn sense Vqn 1

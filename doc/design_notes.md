@@ -192,9 +192,9 @@ The first break-before-make commutator used a cross-coupled NAND latch. Under th
 
 A PMOS drive taken through an inverter from the slow NMOS gate lagged 93 ps and left an overlap of 2 ps at tt (demodulator_overlap), so each PMOS drive now comes from the enable through two light inverters (gap 85 ps). 28u NMOS switches, for Ron margin at ss_cold_bcs (24u gave 0.91% of the 86 kOhm Sallen-Key resistor there), cut the ff_hot gap to 46 ps through the heavier NMOS gate, and 4u/8u NMOS drivers restored it to 63 ps. Moving the make taps to equalise the two edges' mean delays made the gaps uneven (27 ps on the falling edge at ff_hot), so the gaps are kept equal and the delay skew of up to 46 ps at ss_cold is left. The wider switches also cost the inverting copy about 2 deg of margin at ff_hot.
 
-### The parasitic run at ss_cold stopped at a clock edge
+### Runs stopped at clock edges in the sensor model
 
-With every block redesigned, the parasitic bench at ss_cold stopped with a timestep too small at 40.25 us, a clock edge, with the trouble reported at the carrier node carp (`signoff sim ... --samples 0`). By hand the same deck ran through with the largest step cut from 5 to 4 ns, with rshunt of 10 GOhm, or with abstol of 0.1 pA. abstol went into the configurations first, and the whole run then stopped the 5 MHz transfer at ss_cold in the same way at 71.5 us. The cause was the sensor model. It formed each charge as a voltage on an auxiliary node across 1 F, about 1e-13 V, where the time-step control has nothing to hold on to. The node now holds the charge in pC across 1 pF, which is the same circuit at a sensible scale. Both decks run through with it and without abstol, and the configurations keep only the rshunt of the earlier note.
+With every block redesigned, the parasitic bench at ss_cold stopped with a timestep too small at 40.25 us, a clock edge, with the trouble reported at the carrier node carp (`signoff sim ... --samples 0`). By hand the same deck ran through with the largest step cut from 5 to 4 ns, with rshunt of 10 GOhm, or with abstol of 0.1 pA. abstol went into the configurations first, and the next whole run stopped the 5 MHz transfer at ss_cold in the same way at 71.5 us. The sensor model then held each charge in pC across 1 pF instead of in C across 1 F, where it had sat at about 1e-13 V, and both decks ran, but `make schematic` stopped one offset sample at ss_cold (sample 20) at 33.25 us, again at carp. Every fix by hand moved the failure somewhere else, so the sensor is now a plain 0.1 pF capacitor for the fixed part of each electrode, with only the imbalance formed as a charge on the auxiliary node. That is the same circuit, and the three decks that had stopped all run through with it and without abstol.
 
 ## Noise by contributor
 
