@@ -223,7 +223,7 @@ The changes that brought the figure down, by block: the charge amplifier's pair 
 
 ## Runs at the crossings (outside CI)
 
-`make crossings` runs the shortest benches where the specification's ranges cross: the headroom and loop benches at ss_cold and at ff_hot with 1.08 V, the demodulator's Ron at ss_cold, the supply current at ff_hot with 1.08 V, and the same headroom, loop and Ron benches at two corners of crossings/gyro_readout.toml that put transistors and passives at opposite ends (ss_cold_bcs: ss, 1.08 V, −40 C, passives bcs; ff_hot_wcs: ff, 1.32 V, 85 C, passives wcs). The figures below are from that target run on 2026-12-23 with the resized bias and the extracted core (merged fingers), unless a line says otherwise. `make dwell` is the transfer check further down.
+`make crossings` runs the shortest benches where the specification's ranges cross: the headroom and loop benches at ss_cold and at ff_hot with 1.08 V, the demodulator's Ron at ss_cold, the supply current and the commutator's gaps at ff_hot with 1.08 V, and the same headroom, loop, Ron and gap benches at two corners of crossings/gyro_readout.toml that put transistors and passives at opposite ends (ss_cold_bcs: ss, 1.08 V, −40 C, passives bcs; ff_hot_wcs: ff, 1.32 V, 85 C, passives wcs). The figures below are from that target's commands on 2026-12-23 with the redesigned channel and the extracted core (merged fingers). The target first stopped at the supply run, which the supply_current row, held at tt alone, prints as missed elsewhere, so the Makefile no longer stops there and the commands after it were run by hand. `make dwell` is the transfer check further down.
 
 ### Headroom of the OTA input pairs and tails
 
@@ -231,51 +231,55 @@ Saturation margin |Vds| − |Vdsat| in volts, with the PMOS pair's |Vgs|, at res
 
 | OTA | | ss_cold | ff_hot, 1.08 V | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
-| charge amplifier | pair \|Vgs\| | 0.460 | 0.322 | 0.468 | 0.317 |
-| | pair margin | 0.335 | 0.101 | 0.320 | 0.113 |
-| | tail margin | 0.064 | 0.136 | 0.051 | 0.386 |
-| post-amplifier | pair \|Vgs\| | 0.484 | 0.373 | 0.494 | 0.367 |
-| | pair margin | 0.374 | 0.198 | 0.362 | 0.206 |
-| | tail margin | 0.040 | 0.086 | 0.025 | 0.336 |
-| inverter | pair \|Vgs\| | 0.470 | 0.352 | 0.479 | 0.346 |
-| | pair margin | 0.424 | 0.296 | 0.417 | 0.301 |
-| | tail margin | 0.054 | 0.105 | 0.040 | 0.355 |
-| low-pass follower | pair \|Vgs\| | 0.407 | 0.252 | 0.414 | 0.248 |
-| | pair margin | 0.381 | 0.240 | 0.373 | 0.246 |
-| | tail margin | 0.115 | 0.214 | 0.103 | 0.465 |
-| lp at +80 mV | pair \|Vgs\| | 0.406 | 0.251 | 0.412 | 0.247 |
-| | pair margin | 0.463 | 0.324 | 0.455 | 0.330 |
-| | tail margin | 0.036 | 0.135 | 0.025 | 0.384 |
+| charge amplifier | pair \|Vgs\| | 0.481 | 0.335 | 0.489 | 0.328 |
+| | pair margin | 0.353 | 0.085 | 0.335 | 0.102 |
+| | tail margin | 0.040 | 0.126 | 0.027 | 0.377 |
+| post-amplifier | pair \|Vgs\| | 0.469 | 0.347 | 0.478 | 0.342 |
+| | pair margin | 0.347 | 0.126 | 0.332 | 0.138 |
+| | tail margin | 0.055 | 0.111 | 0.041 | 0.361 |
+| inverter | pair \|Vgs\| | 0.450 | 0.327 | 0.459 | 0.322 |
+| | pair margin | 0.372 | 0.131 | 0.356 | 0.143 |
+| | tail margin | 0.073 | 0.131 | 0.059 | 0.380 |
+| low-pass follower | pair \|Vgs\| | 0.393 | 0.230 | 0.399 | 0.226 |
+| | pair margin | 0.330 | 0.148 | 0.319 | 0.156 |
+| | tail margin | 0.139 | 0.263 | 0.129 | 0.512 |
+| lp at +80 mV | pair \|Vgs\| | 0.392 | 0.230 | 0.398 | 0.226 |
+| | pair margin | 0.415 | 0.235 | 0.405 | 0.243 |
+| | tail margin | 0.058 | 0.180 | 0.047 | 0.429 |
 
-Every pair and tail stays in saturation at every point. The thinnest are the tails at ss_cold with fast passives: 25 mV in the post-amplifier and in the follower at vcm + 80 mV, 40 mV in the inverter and 51 mV in the charge amplifier. The fast rppd of the bias resistor raises every current there while the slow transistors need the most |Vgs|. The rows still hold at these points (below), but these tails are the first place to look when a block is reworked.
+Every pair and tail stays in saturation at every point. The thinnest is now the charge amplifier's tail at ss_cold with fast passives (27 mV), since its longer tail device needs more headroom at 2.7 times the current, then the post-amplifier's tail there (41 mV). The charge amplifier's pair at ff_hot with 1.08 V keeps 85 mV, held by the mirror's Vgs.
 
 ### Loops at the crossings
 
-Phase margin and OTA gain-bandwidth (loop benches). The charge-amplifier lines with "Magic" are signoff/charge_amp.toml, which runs Magic's netlist as written. The runs at ss_cold and at ff_hot with 1.08 V also gave the mismatch rows' 30 samples, and the sigma is given where it is largest.
+Phase margin and OTA gain-bandwidth (loop benches). The charge-amplifier lines with "Magic" are signoff/charge_amp.toml, which runs Magic's netlist as written.
 
 | Bench | ss_cold | ff_hot, 1.08 V | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|
-| charge_amp_loop, 0.5 pF: PM / GBW | 71.3 deg / 291 MHz | 66.8 deg / 378 MHz | 67.4 deg / 366 MHz | 71.7 deg / 353 MHz |
-| charge_amp_loop, 2 pF: PM / GBW | 77.6 deg / 288 MHz | 74.7 deg / 375 MHz | 75.0 deg / 363 MHz | 77.9 deg / 348 MHz |
-| same, Magic, 0.5 pF: PM / GBW | 70.3 deg / 274 MHz | 66.3 deg / 355 MHz | not run | not run |
-| same, Magic, 2 pF: PM / GBW | 76.7 deg / 271 MHz | 73.9 deg / 353 MHz | not run | not run |
-| post_amp_loop: PM / GBW | 72.9 deg / 279 MHz | 62.3 deg / 371 MHz | 65.0 deg / 368 MHz | 70.2 deg / 324 MHz |
-| post_amp_loop, inverter: PM | 76.0 deg | 61.9 deg | 65.7 deg | 73.0 deg |
-| lowpass_loop: PM | 80.0 deg | 72.2 deg | 74.3 deg | 79.2 deg |
+| charge_amp_loop, 0.5 pF: PM / GBW | 81.9 deg / 467 MHz | 74.9 deg / 485 MHz | 75.5 deg / 528 MHz | 83.8 deg / 485 MHz |
+| charge_amp_loop, 2 pF: PM / GBW | 84.5 deg / 449 MHz | 71.8 deg / 470 MHz | 72.4 deg / 511 MHz | 85.2 deg / 466 MHz |
+| same, Magic, 0.5 pF: PM / GBW | 81.4 deg / 421 MHz | 72.8 deg / 437 MHz | not run | not run |
+| same, Magic, 2 pF: PM / GBW | 83.6 deg / 408 MHz | 72.3 deg / 425 MHz | not run | not run |
+| post_amp_loop: PM / GBW | 78.4 deg / 296 MHz | 63.3 deg / 359 MHz | 67.5 deg / 371 MHz | 74.2 deg / 322 MHz |
+| post_amp_loop, inverter: PM | 70.4 deg | 58.2 deg | 62.2 deg | 67.6 deg |
+| lowpass_loop: PM | 83.4 deg | 74.2 deg | 76.2 deg | 84.2 deg |
 
-Sigma of 30 samples at ss_cold: 4.5 MHz on both gain-bandwidths and at most 0.25 deg on a phase margin. Supply current at ff_hot with 1.08 V: 2.92 mA (supply bench).
+The inverting copy at ff_hot is the thinnest loop (58.1 deg at 1.32 V, 58.2 at 1.08 V, 57.5 at mean less 3 sigma of 30 samples), 2 deg less than before the commutator's wider switches. Sigma of 30 samples at ss_cold: 7 MHz on the charge amplifier's gain-bandwidth, 2.6 MHz on the inverter's and at most 0.33 deg on a phase margin.
+
+### Supply current and the commutator
+
+The supply bench gives 2.88 mA at tt (the row's corner), 3.75 mA at ff_hot with 1.08 V and 4.28 mA at ff_hot (1.32 V, 85 C). The commutator breaks before it makes by 88 ps at ff_hot with 1.08 V, 119 ps at ss_cold_bcs and 63 ps at ff_hot_wcs (demodulator_overlap).
 
 ### Demodulator on-resistance
 
-Over inputs of 0.30 to 0.60 V, the highest on-resistance of a transmission gate is 1.10 kOhm at ss_cold and at ss_cold_bcs and 0.40 kOhm at ff_hot_wcs, 0.39% and 0.14% of the 283 kOhm Sallen-Key input resistor at tt (demodulator_ron bench). With bcs passives that resistor is about 10% lower, which takes the slow-transistor figure to about 0.43%, so the switch adds no visible gain error.
+Over inputs of 0.30 to 0.60 V, the highest on-resistance of a transmission gate is 712 Ohm at ss_cold and at ss_cold_bcs and 242 Ohm at ff_hot_wcs, 0.74% and 0.25% of the 96.4 kOhm Sallen-Key input resistor at tt (demodulator_ron bench). With bcs passives that resistor is about 10% lower, which takes the slow-transistor figure to about 0.83%.
 
 ### Start-up on a 1 ms supply ramp
 
-`make slow_ramp` runs the start-up bench with a 1 ms ramp at ss_cold and ff_hot, stopping 19 us after the ramp (schematic, resized bias, run once outside CI). At ss_cold the start-up branch does the work: kick rises to 0.53 V, the core reaches half its final current at 573 us (vdd 0.62 V), where kick releases, and it stays within 2% of 6.00 uA from 960 us on. At ff_hot the core follows the supply on leakage and kick never rises above 2 mV. It reaches half its final current at 477 us (vdd 0.63 V) and stays within 2% of 13.9 uA from 942 us on. Both runs start, so neither corner has a state in which a slow ramp leaves the bias off.
+This run is of the bias as it still is, but on the first channel, and was not rerun after the noise redesign. `make slow_ramp` runs the start-up bench with a 1 ms ramp at ss_cold and ff_hot, stopping 19 us after the ramp (schematic, resized bias, run once outside CI). At ss_cold the start-up branch does the work: kick rises to 0.53 V, the core reaches half its final current at 573 us (vdd 0.62 V), where kick releases, and it stays within 2% of 6.00 uA from 960 us on. At ff_hot the core follows the supply on leakage and kick never rises above 2 mV. It reaches half its final current at 477 us (vdd 0.63 V) and stays within 2% of 13.9 uA from 942 us on. Both runs start, so neither corner has a state in which a slow ramp leaves the bias off.
 
 ### Transfer at twice the dwell
 
-The transfer staircase dwells 25 us at each level and averages its last 5 us. At tt, the deck at its own dwell gives 6.1635 mV/fF and 0.0015% FS; with `--at dwell=50u` it gives 6.1634 mV/fF and 0.0032% FS (5 MHz carrier: 5.9578 and 5.9577 mV/fF). The sensitivity agrees to 0.002%; the nonlinearity moves by about 2 uV of a 127 mV full scale, far inside its 1% limit, so the 25 us dwell has settled.
+This check was run on the first channel and not rerun after the noise redesign, whose low-pass keeps the same corner and Q. The transfer staircase dwells 25 us at each level and averages its last 5 us. At tt, the deck at its own dwell gives 6.1635 mV/fF and 0.0015% FS; with `--at dwell=50u` it gives 6.1634 mV/fF and 0.0032% FS (5 MHz carrier: 5.9578 and 5.9577 mV/fF). The sensitivity agrees to 0.002%; the nonlinearity moves by about 2 uV of a 127 mV full scale, far inside its 1% limit, so the 25 us dwell has settled.
 
 ## Error budget against the benches
 
