@@ -62,36 +62,38 @@ Magic writes every finger as a device of its own, which makes the channel benche
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every row in both views with its least, typical and greatest figure and the corner of each, and the curves. The table below holds the worst figure over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). The extracted column is one `make signoff` of 2026-12-23, in which both signoff/charge_amp.toml and signoff/gyro_readout.toml ended SIGNOFF PASS. In that run the charge amplifier is its extracted layout with merged fingers and the other four blocks are their schematics. The schematic column is `make schematic` of the same day, every block as its schematic.
+The datasheet (doc/datasheet.md) gives every row in both views with its least, typical and greatest figure and the corner of each, and the curves. The table below holds the worst figure over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). The extracted column is one `make signoff` of 2026-12-23 after the noise redesign, in which both signoff/charge_amp.toml and signoff/gyro_readout.toml ended SIGNOFF PASS. In that run the charge amplifier is its extracted layout with merged fingers and the other four blocks are their schematics. The schematic column is `make schematic` of the same day, every block as its schematic.
 
 | Row | Specification's limit | Extracted core | Schematic | Where |
 |---|---|---|---|---|
-| Sensitivity, 2 pF parasitic | 5.096 to 7.644 mV/fF | 5.708 (6.849 greatest) | 5.718 (6.860) | ss_cold (ff_hot) |
-| Nonlinearity over ±10 fF | at most 1% FS | 0.0107% | 0.0108% | ff_hot, ss_cold |
-| Sensitivity change, parasitic 0.5 to 2 pF | at most 2% | 0.83% | 0.87% | ff_hot |
-| Offset, 3 sigma of 30 mismatch samples | within ±2 fF | 0.71 fF | 0.70 fF | ss_cold |
-| Input-referred noise, 2 pF, 85 C, demodulated (.noise estimate) | at most 0.1 aF/rtHz | 0.0624 | 0.0637 | tt |
-| Supply current, 1.2 V, 27 C | at most 3.3 mA | 2.21 mA | 2.21 mA | tt |
-| 20 kHz tone for ±10 fF, typical | 50.96 to 76.44 mV | 62.5 mV | 62.6 mV | tt |
-| 20 kHz tone for ±10 fF, all corners | 50.96 to 76.44 mV | 56.7 mV | 56.8 mV | ss_cold |
-| Charge-amplifier phase margin, 0.5 and 2 pF | at least 55 deg | 68.0 deg | 69.5 deg | ff_hot, 0.5 pF |
-| Charge-amplifier GBW | at least 120 MHz | 287.7 MHz | 287.5 MHz | ss_cold, 2 pF |
-| Post-amplifier phase margin | at least 55 deg | 62.0 deg | 62.0 deg | ff_hot |
-| Post-amplifier GBW | at least 220 MHz | 279.1 MHz | 279.1 MHz | ss_cold |
-| Inverting copy phase margin | at least 55 deg | 62.1 deg | 62.1 deg | ff_hot |
-| Sallen-Key buffer phase margin | at least 55 deg | 72.8 deg | 72.8 deg | ff_hot |
+| Sensitivity, 2 pF parasitic | 5.096 to 7.644 mV/fF | 5.601 (6.528 greatest) | 5.605 (6.527) | ss_cold (ff_hot) |
+| Nonlinearity over ±10 fF | at most 1% FS | 0.024% | 0.023% | ff_hot |
+| Sensitivity change, parasitic 0.5 to 2 pF | at most 2% | 1.73% | 1.77% | ff_hot |
+| Offset, 3 sigma of 30 mismatch samples | within ±2 fF | 0.43 fF | 0.42 fF | ss_cold |
+| Input-referred noise, 2 pF, 85 C, demodulated (.noise estimate) | at most 0.1 aF/rtHz | 0.0459 | 0.0473 | tt |
+| Supply current, 1.2 V, 27 C | at most 3.3 mA | 2.88 mA | 2.88 mA | tt |
+| 20 kHz tone for ±10 fF, typical | 50.96 to 76.44 mV | 61.0 mV | 61.0 mV | tt |
+| 20 kHz tone for ±10 fF, all corners | 50.96 to 76.44 mV | 55.8 mV | 55.8 mV | ss_cold |
+| Charge-amplifier phase margin, 0.5 and 2 pF | at least 55 deg | 73.1 deg | 75.3 deg | ff_hot, 2 pF |
+| Charge-amplifier GBW | at least 120 MHz | 449 MHz | 442 MHz | ss_cold, 2 pF |
+| Post-amplifier phase margin | at least 55 deg | 63.1 deg | 62.3 deg | ff_hot |
+| Post-amplifier GBW | at least 220 MHz | 296 MHz | 295 MHz | ss_cold |
+| Inverting copy phase margin | at least 55 deg | 58.1 deg | 57.7 deg | ff_hot |
+| Sallen-Key buffer phase margin | at least 55 deg | 75.7 deg | 75.7 deg | ff_hot |
 | Bias start-up on a 1 us supply ramp | at most 5 us | 1.71 us | 1.71 us | tt |
-| Model sensitivity against the transistors | at most 5% | 0.17% | not run | ss_cold |
-| Stretch: sensitivity with a 5 MHz carrier | 5.096 to 7.644 mV/fF | 5.298 mV/fF | 5.303 mV/fF | ss_cold |
-| Stretch: noise | at most 0.05 aF/rtHz | 0.0624, missed | 0.0637, missed | tt |
+| Model sensitivity against the transistors | at most 5% | 0.43% | not run | ss_cold |
+| Stretch: sensitivity with a 5 MHz carrier | 5.096 to 7.644 mV/fF | 5.236 mV/fF | 5.227 mV/fF | ss_cold |
+| Stretch: noise | at most 0.05 aF/rtHz | 0.0459, met | 0.0473, met | tt |
 
-The core alone (signoff/charge_amp.toml, Magic's netlist as written, same run) has no DRC error, matches in LVS (24 devices and 7 ports) and keeps at least 67.4 deg of phase margin (ff_hot, 0.5 pF).
+The core alone (signoff/charge_amp.toml, Magic's netlist as written, same run) has no DRC error, matches in LVS (24 devices and 7 ports) and keeps at least 73.3 deg of phase margin (ff_hot, 2 pF).
 
-The project's own rows, in the extracted run: every loop figure holds at mean less 3 sigma of 30 mismatch samples at every corner (worst 61.5 deg, the post-amplifier at ff_hot, and 266.0 MHz, its gain-bandwidth at ss_cold), the bias starts from its zero-current state within 0.70 us (ff_hot), its core current ends between 6.00 uA (ss_cold) and 13.9 uA, and its start-up gate ends at 0.5% of the supply or less.
+The thinnest margins are the parasitic change at ff_hot (1.73% against 2%), since the post-amplifier's 2.5 kOhm input now loads the charge amplifier, and the inverting copy's phase margin at ff_hot (58.1 deg against 55). The supply current is 4.28 mA at ff_hot, where the specification sets no limit.
 
-The Python model (model/, view: model) is built at each corner from the block benches of the same `make signoff` and meets the transistor sensitivity within 0.17% (ss_cold), where the specification allows 5%. Driven with a 20 kHz ring motion carrying a 10 fF full-scale Coriolis modulation, it gives an SNR of 78.1 to 79.0 dB in a 100 Hz rate band over the corners. With no phase correction of the drive's reference, the low-pass phase at 20 kHz (13.6 to 19.9 deg) costs 2.9 to 6.2% of rate sensitivity and reads 24 to 36% of the quadrature as rate. The datasheet and the design notes give the model's figures at each corner. A planted fault (tests/faults/post_amp_input_resistor_long.patch, the post-amplifier's input resistor drawn twice as long) drops the model's sensitivity to 2.9 to 3.5 mV/fF and is caught by a row of the project's own that holds the model to the specification's sensitivity window.
+The project's own rows, in the extracted run: every loop figure holds at mean less 3 sigma of 30 mismatch samples at every corner (worst 57.5 deg, the inverting copy at ff_hot, and 285 MHz, the post-amplifier's gain-bandwidth at ss_cold), the commutator breaks before it makes by 63 ps or more (ff_hot), the bias starts from its zero-current state within 0.70 us (ff_hot), its core current ends between 6.00 uA (ss_cold) and 13.9 uA, and its start-up gate ends at 0.5% of the supply or less.
 
-The noise figure is the demodulated estimate: the post-amplifier's output noise folded from the carrier's odd harmonics (0.060 aF/rtHz of the extracted figure) and the baseband noise of the commutator and low-pass (0.019 aF/rtHz). The density at the carrier alone, over the carrier gain, is 0.040 aF/rtHz (carrier_noise_af_rthz).
+The Python model (model/, view: model) is built at each corner from block parameters alone, each OTA's gain from its loop bench, CI, R and the summing node from the charge-amplifier loop bench, the inverting stages' network ratios from their summing nodes, the low-pass from its own copy and the commutation instant from the gate drives, in the same `make signoff`. It takes no closed-loop gain of the channel, and it predicts the transistor sensitivity within 0.43% (ss_cold), where the specification allows 5%. Driven with a 20 kHz ring motion carrying a 10 fF full-scale Coriolis modulation, it gives an SNR of 80.4 to 82.2 dB in a 100 Hz rate band over the corners. With no phase correction of the drive's reference, the low-pass phase at 20 kHz (13.4 to 19.7 deg) reads 24 to 36% of the quadrature as rate. The datasheet and the design notes give the model's figures at each corner. A planted fault (tests/faults/post_amp_input_resistor_long.patch, the post-amplifier's input resistor drawn twice as long) takes the model's sensitivity out of the specification's window at every corner and is caught by a row of the project's own on it.
+
+The noise figure is the demodulated estimate in three parts: the half difference of the post-amplifier's outputs folded from the carrier's odd harmonics (0.0444 aF/rtHz of the extracted figure), their half sum at 20 kHz, which holds the inverting copy's own noise (0.0040), and the commutator and low-pass at baseband (0.0112). The noise bench also prints each device group's share, and the design notes give that table before and after the redesign with the error budget's prediction beside each. The largest parts are the charge amplifier's input pair (0.031) and the R chain (0.025, the specification's 2 MOhm at 85 C).
 
 ![Channel output at typical](doc/tone_tt.png)
 
@@ -116,7 +118,7 @@ The generator reads build/signoff/gyro_readout/spec (the extracted run, with the
 
 `make plot` runs the channel at typical with ±10 fF of ring motion at 20 kHz and writes a plot of its output to build/channel_tt.png.
 
-`make layout` draws the core, `make pex` extracts it for the channel, and `make schematic` runs every row with the core as its schematic. `make budget` prints the error budget's predictions, `make crossings` runs the shortest benches at the crossings of the specification's ranges (also at the corners of crossings/gyro_readout.toml, slow transistors with fast passives and the reverse), and `make slow_ramp` runs the start-up bench on a 1 ms supply ramp at ss_cold and ff_hot (all outside CI).
+`make layout` draws the core, `make pex` extracts it for the channel, and `make schematic` runs every row with the core as its schematic. `make budget` prints the error budget's predictions (`make device_noise` runs the single-device bench whose figures it takes), `make crossings` runs the shortest benches at the crossings of the specification's ranges (also at the corners of crossings/gyro_readout.toml, slow transistors with fast passives and the reverse), and `make slow_ramp` runs the start-up bench on a 1 ms supply ramp at ss_cold and ff_hot (all outside CI).
 
 ## Layout of the repository
 
