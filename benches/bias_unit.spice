@@ -1,6 +1,6 @@
 gyro_readout bias unit current
 Vdd vdd 0 pwl(0 0 1u {vdd})
-Xbias vdd 0 pbias nbias bias
+Xbias vdd 0 pbias nbias vdd bias
 
 * bench copy of pbias
 * Forty units at the OTA mirrors' L, as in the charge amplifier's tail, so the

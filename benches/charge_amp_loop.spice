@@ -11,12 +11,12 @@ Vdelta delta 0 0
 
 * the channel with the charge-amplifier loop opened between out and fb
 * Its load, the post-amplifier input resistor, hangs on the fb side.
-Xbias vdd 0 pbias nbias bias
-Xdut vdd 0 sense vcm ca_out ca_fb pbias charge_amp
-Xpost vdd 0 ca_fb vcm pa_out pa_out pa_inv pa_inv pbias post_amp
-Xdemod vdd 0 pa_out pa_inv clk dm_out demodulator
-Xfilter vdd 0 dm_out out out pbias lowpass
-Xwires 0 pbias ca_fb pa_out pa_inv dm_out vcm clk sense channel_wires
+Xbias vdd 0 pbias nbias en bias
+Xdut vdd 0 sense vcm ca_out ca_fb pbias en charge_amp
+Xpost vdd 0 ca_fb vcm pa_out pa_out pa_inv pa_inv pbias en post_amp
+Xdemod vdd 0 pa_out pa_inv clk dm_out en demodulator
+Xfilter vdd 0 dm_out out out pbias en lowpass
+Xwires 0 pbias ca_fb pa_out pa_inv dm_out vcm clk sense en channel_wires
 
 * injection between out and fb
 Vinj ca_fb ca_out dc 0 ac 0

@@ -6,7 +6,7 @@ Vin in 0 0.45
 Vin_inv in_inv 0 0.45
 Iforce 0 out 1u
 
-Xdm vdd 0 in in_inv clk out demodulator
+Xdm vdd 0 in in_inv clk out vdd demodulator
 
 .control
 save in out

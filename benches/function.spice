@@ -3,7 +3,7 @@ gyro_readout ring motion at 20 kHz
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/sensor.spice
 .include $ROOT/cells/gyro_readout.spice
-Xchip vdd 0 sense vcm clk out gyro_readout
+Xchip vdd 0 sense vcm clk out en gyro_readout
 
 * +-10 fF at the ring resonance after 25 us of settling
 Vdelta delta 0 sin(0 10 20k 25u)

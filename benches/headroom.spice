@@ -9,7 +9,7 @@ Headroom of every OTA input pair and tail in the channel at rest
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/sensor.spice
 .include $ROOT/cells/gyro_readout.spice
-Xchip vdd 0 sense vcm clk out gyro_readout
+Xchip vdd 0 sense vcm clk out en gyro_readout
 Vdelta delta 0 0
 
 .control

@@ -6,12 +6,12 @@ Vdd vdd 0 {vdd}
 Vdelta delta 0 0
 
 * the channel with the follower loop opened between out and fb
-Xbias vdd 0 pbias nbias bias
-Xcharge vdd 0 sense vcm ca_out ca_out pbias charge_amp
-Xpost vdd 0 ca_out vcm pa_out pa_out pa_inv pa_inv pbias post_amp
-Xdemod vdd 0 pa_out pa_inv clk dm_out demodulator
-Xdut vdd 0 dm_out out lp_fb pbias lowpass
-Xwires 0 pbias ca_out pa_out pa_inv dm_out vcm clk sense channel_wires
+Xbias vdd 0 pbias nbias en bias
+Xcharge vdd 0 sense vcm ca_out ca_out pbias en charge_amp
+Xpost vdd 0 ca_out vcm pa_out pa_out pa_inv pa_inv pbias en post_amp
+Xdemod vdd 0 pa_out pa_inv clk dm_out en demodulator
+Xdut vdd 0 dm_out out lp_fb pbias en lowpass
+Xwires 0 pbias ca_out pa_out pa_inv dm_out vcm clk sense en channel_wires
 
 * injection pair
 Vinj lp_fb out dc 0 ac 0

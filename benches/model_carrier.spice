@@ -3,7 +3,7 @@ gyro_readout block gains at the carrier at two parasitics, and the commutation i
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/sensor.spice
 .include $ROOT/cells/gyro_readout.spice
-Xchip vdd 0 sense vcm clk out gyro_readout
+Xchip vdd 0 sense vcm clk out en gyro_readout
 Bcarrier fc 0 V={fcarrier}
 Bcpar cpar_nominal 0 V={cpar}
 Bcpar_low cpar_low 0 V={cpar_low}

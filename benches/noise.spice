@@ -3,7 +3,7 @@ gyro_readout input-referred noise, demodulated estimate from .noise
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/sensor.spice
 .include $ROOT/cells/gyro_readout.spice
-Xchip vdd 0 sense vcm clk out gyro_readout
+Xchip vdd 0 sense vcm clk out en gyro_readout
 Bcarrier fc 0 V={fcarrier}
 
 * 1 fF imbalance, so the .ac output at the carrier is the gain per fF
@@ -25,9 +25,9 @@ Vhold hold 0 dc 0.45 ac 0
 Rhold hold bb_in 1 noisy=0
 Rhold_inv hold bb_in_inv 1 noisy=0
 Vclk_hold bb_clk 0 0
-Xbias_bb vdd 0 bb_pbias bb_nbias bias
-Xdemod_bb vdd 0 bb_in bb_in_inv bb_clk bb_dm demodulator
-Xfilter_bb vdd 0 bb_dm bb_out bb_out bb_pbias lowpass
+Xbias_bb vdd 0 bb_pbias bb_nbias en bias
+Xdemod_bb vdd 0 bb_in bb_in_inv bb_clk bb_dm en demodulator
+Xfilter_bb vdd 0 bb_dm bb_out bb_out bb_pbias en lowpass
 Cload_bb bb_out 0 2p
 
 * probe of the post-amplifier's output resistance, open in every other run

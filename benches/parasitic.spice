@@ -3,7 +3,7 @@ gyro_readout sensitivity against pad parasitic
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/sensor.spice
 .include $ROOT/cells/gyro_readout.spice
-Xchip vdd 0 sense vcm clk out gyro_readout
+Xchip vdd 0 sense vcm clk out en gyro_readout
 
 * settling level, then -10 and +10 fF
 Vdelta delta 0 pwl(0 0 25u 0 25.1u -10 50u -10 50.1u 10 75u 10)

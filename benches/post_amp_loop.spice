@@ -8,12 +8,12 @@ Vdelta delta 0 0
 * the channel with both post-amplifier loops opened
 * The clock rests low at the operating point, so out_inv drives the low-pass
 * and out sees the open gate's capacitance.
-Xbias vdd 0 pbias nbias bias
-Xcharge vdd 0 sense vcm ca_out ca_out pbias charge_amp
-Xdut vdd 0 ca_out vcm pa_out pa_fb pa_inv pa_inv_fb pbias post_amp
-Xdemod vdd 0 pa_fb pa_inv_fb clk dm_out demodulator
-Xfilter vdd 0 dm_out out out pbias lowpass
-Xwires 0 pbias ca_out pa_fb pa_inv_fb dm_out vcm clk sense channel_wires
+Xbias vdd 0 pbias nbias en bias
+Xcharge vdd 0 sense vcm ca_out ca_out pbias en charge_amp
+Xdut vdd 0 ca_out vcm pa_out pa_fb pa_inv pa_inv_fb pbias en post_amp
+Xdemod vdd 0 pa_fb pa_inv_fb clk dm_out en demodulator
+Xfilter vdd 0 dm_out out out pbias en lowpass
+Xwires 0 pbias ca_out pa_fb pa_inv_fb dm_out vcm clk sense en channel_wires
 
 * injection pairs
 Vinj pa_fb pa_out dc 0 ac 0

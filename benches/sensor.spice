@@ -10,6 +10,12 @@ Rcarn carn_src carn 50
 Vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {0.5/fcarrier-1n} {1/fcarrier})
 Rclk clk_src clk 50
 
+* power-down input, high for the whole run unless a deck moves en_low and
+* en_high, the times at which it falls and rises again
+.param en_low=1 en_high=2
+Ven en_src 0 pwl(0 {vdd} {en_low} {vdd} {en_low+1n} 0 {en_high} 0 {en_high+1n} {vdd})
+Ren en_src en 50
+
 * common-mode reference
 Vvcm vcm_src 0 0.45
 Rvcm vcm_src vcm 50

@@ -3,7 +3,8 @@ gyro_readout bias start-up on a supply ramp
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 .include $ROOT/benches/sensor.spice
 .include $ROOT/cells/gyro_readout.spice
-Xchip vdd 0 sense vcm clk out gyro_readout
+* en is tied to the ramping supply, as on a chip that runs whenever it is powered
+Xchip vdd 0 sense vcm clk out vdd gyro_readout
 Vdelta delta 0 0
 
 * replica of the bias degeneration resistor

@@ -3,7 +3,7 @@ gyro_readout bias start-up from the zero-current state
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/sensor.spice
 .include $ROOT/cells/gyro_readout.spice
-Xchip vdd 0 sense vcm clk out gyro_readout
+Xchip vdd 0 sense vcm clk out en gyro_readout
 Vdelta delta 0 0
 
 * zero-current state

@@ -3,7 +3,7 @@ gyro_readout transfer staircase
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/sensor.spice
 .include $ROOT/cells/gyro_readout.spice
-Xchip vdd 0 sense vcm clk out gyro_readout
+Xchip vdd 0 sense vcm clk out en gyro_readout
 Bcarrier fc 0 V={fcarrier}
 
 * staircase in fF

@@ -1,5 +1,5 @@
 * Beta-multiplier current reference with start-up
-.subckt bias vdd vss pbias nbias
+.subckt bias vdd vss pbias nbias en
 
 * PMOS mirror of the core
 * L = 8u puts the mirror in strong inversion, where a threshold offset moves
@@ -41,9 +41,24 @@ XMPO pbias pbias vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75
 * nbias until the core conducts, then XMS3 pulls it low. The long core
 * devices leave nbias near 0.33 V at ss_cold, where a 4u XMS3 could not
 * beat the pull-up, so XMS3 is 20u wide.
-XMS1 pcore kick nbias vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS1 inject kick nbias vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS2 kick vss vdd vdd sg13_lv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMS3 kick nbias vss vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+
+* injector switch
+* The injector is opened in series while en is low. Clamping kick low instead
+* would leave XMS2 conducting about 1 uA. Twice the injector's width, so
+* the start-up current barely drops.
+XMS_EN pcore en inject vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* power-down
+* With en low, pcore and pbias go to vdd and nbias to vss, so the core and
+* every mirror that hangs on pbias carry no current.
+XMEN_N en_bar en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMEN_P en_bar en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMOFF_PCORE pcore en vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMOFF_PBIAS pbias en vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOFF_NBIAS nbias en_bar vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * wire loads
 Xwire_pbias pbias vss cparasitic c=30f

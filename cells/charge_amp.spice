@@ -1,5 +1,5 @@
 * Charge amplifier, two-stage Miller OTA with CI and R from fb to sense
-.subckt charge_amp vdd vss sense vcm out fb pbias
+.subckt charge_amp vdd vss sense vcm out fb pbias en
 
 * input pair, placed XM1A XM2A XM2B XM1B
 * About 2.4 times the first pair's current at gm/Id near 20. Noise in the
@@ -37,6 +37,14 @@ XRtail_filter pbias tail_gate vss rhigh w=0.5u l=168u
 XCtail_filter vdd tail_gate vdd vdd sg13_lv_pmos w=960u l=1u ng=96 as=185.4p ad=182.4p ps=1017u pd=996.5u
 XRload_filter pbias load_gate vss rhigh w=0.5u l=22u
 XCload_filter vdd load_gate vdd vdd sg13_lv_pmos w=240u l=10u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
+
+* power-down, both filtered gates pulled to vdd at their capacitors
+* Pulled at pbias instead, the 16 kHz tail filter would keep the tail on for
+* tens of microseconds. The switches are narrow and long because their
+* leakage flows through the filter resistors: a 1u/0.13u one leaks 2.3 nA at
+* ff_hot, which moves the tail gate by 0.8 mV.
+XMOFF_TAIL tail_gate en vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMOFF_LOAD load_gate en vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * second stage
 * XM5 at gm/Id near 8.5, XM6 50x the reference. The 2.5 kOhm post-amplifier

@@ -1,5 +1,5 @@
 * Sallen-Key low-pass, 100 kHz Butterworth, unity-gain follower
-.subckt lowpass vdd vss in out fb pbias
+.subckt lowpass vdd vss in out fb pbias en
 
 * input resistor, four segments
 * R of 96.4k against C1 of 22.5 pF and C2 of 11.25 pF puts f0 at 100 kHz at
@@ -55,6 +55,14 @@ XM7 out pbias vdd vdd sg13_lv_pmos w=50u l=0.5u ng=5 as=11p ad=11p ps=62.2u pd=6
 * 3.7k, well above 1/gm of XM6, moves the zero into the left half-plane.
 XRZ x2 cz vss rppd w=1u l=14u
 XCC cz out cap_cmim w=60u l=60u
+
+* power-down
+* The follower goes off with pbias, which the bias pulls to vdd. out is then
+* held near vss, so a following converter sees a defined level, and every
+* capacitor of the filter discharges through it.
+XMEN_N en_bar en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMEN_P en_bar en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCLAMP out en_bar vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
 Xwire_mid mid vss cparasitic c=20f

@@ -1,5 +1,5 @@
 * Post-amplifier, gain -10 stage and its unity inverting copy
-.subckt post_amp vdd vss in vcm out fb out_inv fb_inv pbias
+.subckt post_amp vdd vss in vcm out fb out_inv fb_inv pbias en
 
 * bias filters
 * 20 kOhm and 2 pF keep the output swing, coupled through Cgd of the big loads, off the shared pbias
@@ -13,6 +13,13 @@ XCbias_inv bias_load_inv vdd cap_cmim w=36.5u l=36.5u
 * The 100 kOhm is rhigh because a long rppd on this gate-only node let the operating point run away.
 XRbias_tail pbias bias_tail vss rhigh w=1u l=67.5u
 XCbias_tail bias_tail vdd cap_cmim w=36.5u l=36.5u
+
+* power-down, every filtered gate pulled to vdd at its capacitor
+* Narrow and long, since their leakage flows through the filter resistors.
+* The cascode bias hangs on bias_load and goes off with it.
+XMoff_load bias_load en vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMoff_load_inv bias_load_inv en vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMoff_tail bias_tail en vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * gain stage, tail and output current
 * 540 uA tail for the pair's thermal noise, 440 uA second stage, mirrors of the 9 uA unit at tt

@@ -294,6 +294,38 @@ def tone_phasor(time, value, frequency, start, periods):
     return complex(sine, cosine)
 
 
+def running_mean(time, value, window, points=200):
+    """Mean of a waveform with uneven steps over the window before each point
+    of an even grid, `points` to a window, from time[0] + window to the end.
+
+    Over one carrier period this leaves the baseband level without the
+    commutator's ripple and clock spikes.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if window <= 0 or time[-1] - time[0] < window:
+        raise MeasureError("the run is shorter than the averaging window")
+    step = window / points
+    grid = np.arange(time[0], time[-1] + 0.5 * step, step)
+    if grid[-1] > time[-1]:
+        grid = grid[:-1]
+    sample = np.interp(grid, time, value)
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (sample[1:] + sample[:-1]) * step)))
+    return grid[points:], (area[points:] - area[:-points]) / window
+
+
+def crossings(time, value, level):
+    """Times where value passes level, with +1 for a rise and -1 for a fall."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    above = value > level
+    edges = []
+    for k in np.nonzero(above[1:] != above[:-1])[0]:
+        t = time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k])
+        edges.append((float(t), 1 if above[k + 1] else -1))
+    return edges
+
+
 def tone_amplitude(time, value, frequency, start, periods):
     """Amplitude of the tone at `frequency` over whole periods from start."""
     return abs(tone_phasor(time, value, frequency, start, periods))
@@ -305,9 +337,13 @@ def settle_time(time, value, final, tolerance):
     Fails where the run ends outside that band, since a signal that never
     arrives must not read as settled.
     """
+    return settle_within(time, value, final, abs(final) * tolerance)
+
+
+def settle_within(time, value, final, band):
+    """Last time value lies outside final +- band, with the same failure."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    band = abs(final) * tolerance
     outside = np.abs(value - final) > band
     if outside[-1]:
         raise MeasureError("the run ends outside the settling band")

@@ -225,9 +225,62 @@ def startup():
     _print("settle_us", 1e6 * measure.settle_time(time, current, final, 0.02))
 
 
+# power-down bench: the wake-up band is 1% of the +-10 fF range at 6.37 mV/fF
+WAKE_BAND_V = 0.64e-3
+LEVEL_S = 5e-6
+OFF_S = 10e-6
+
+
+def power_down_figures(folder=None):
+    """Supply current while off, the levels that the off state leaves, the
+    wake-up time and the output's return, from one run that takes en low
+    and high again with the clock running.
+
+    en must fall once and rise once, at half the supply. The current while
+    off is the mean over its last OFF_S, and each level the mean over
+    LEVEL_S: before en falls, while off, and at the end of the run. The
+    wake-up is the time from en rising until the output, averaged over each
+    carrier period, stays within WAKE_BAND_V of its level at the end.
+    """
+    time, (carrier, out, idd, enable, supply, kick, *drives, follower_in) = \
+        measure.read_wrdata(_path("power_down.txt", folder), 11)
+    period = 1 / carrier[0]
+    edges = measure.crossings(time, enable, 0.5 * supply[-1])
+    if [sign for _, sign in edges] != [-1, 1]:
+        raise measure.MeasureError(f"en must fall once and then rise once, it has edges {edges}")
+    (low, _), (high, _) = edges
+    if high - low < OFF_S or time[-1] - high < 2 * LEVEL_S or low - time[0] < LEVEL_S:
+        raise measure.MeasureError("the run is too short around the power-down")
+
+    def mean(value, stop, span):
+        return measure.window_mean(time, value, stop - span, stop)
+
+    before = mean(out, low, LEVEL_S)
+    after = mean(out, time[-1], LEVEL_S)
+    grid, baseband = measure.running_mean(time, out, period)
+    woken = grid >= high
+    wake = measure.settle_within(grid[woken], baseband[woken], after, WAKE_BAND_V) - high
+    figures = {"idd_on_ma": 1e3 * mean(idd, low, LEVEL_S),
+               "idd_off_ua": 1e6 * mean(idd, high, OFF_S),
+               "out_off_mv": 1e3 * mean(out, high, LEVEL_S),
+               "follower_in_off_v": mean(follower_in, high, LEVEL_S),
+               "kick_off_v": mean(kick, high, LEVEL_S)}
+    for name, drive in zip(("gate_n_in", "gate_p_in", "gate_n_inv", "gate_p_inv"), drives):
+        figures[f"{name}_off_v"] = mean(drive, high, LEVEL_S)
+    figures.update({"out_before_v": before, "out_after_v": after,
+                    "return_mv": 1e3 * (after - before), "wake_up_us": 1e6 * wake})
+    return figures
+
+
+def power_down():
+    for name, value in power_down_figures().items():
+        _print(name, value)
+
+
 BENCHES = {
     "loop": loop, "transfer": transfer, "parasitic": parasitic,
     "function": function, "offset": offset, "noise": noise, "startup": startup,
+    "power_down": power_down,
 }
 
 
