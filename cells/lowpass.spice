@@ -58,11 +58,14 @@ XCC cz out cap_cmim w=60u l=60u
 
 * power-down
 * The follower goes off with pbias, which the bias pulls to vdd. out is then
-* held near vss, so a following converter sees a defined level, and every
-* capacitor of the filter discharges through it.
+* held near vss, so a following converter sees a defined level. in is held
+* too, because with both commutator gates open the filter's inner nodes would
+* otherwise keep a third of their charge on C1 and C2 (0.15 V at tt).
 XMEN_N en_bar en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMEN_P en_bar en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCLAMP out en_bar vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* long, for its leakage into the commutator output while on
+XMCLAMP_IN in en_bar vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * wire loads
 Xwire_mid mid vss cparasitic c=20f

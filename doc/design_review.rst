@@ -350,3 +350,113 @@ by numpy on the stored bench outputs.
        the datasheet says that its offset leaves out what a drawn top level
        adds.
      - offset row with the coupling in channel_wires
+
+Review of the noise redesign
+----------------------------
+
+The channel after the noise redesign was read with its netlists, benches,
+measurement code and model, and the noise bench was rerun. Each case was
+worked with short simulations. No case moves a row of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 27 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The post-amplifier's cascode and mirror leave saturation at ff_hot.
+       XMcas_mirror has Vds of 0.134 V against a saturation voltage of
+       0.209 V and XMmirror sits 9.5 mV into triode, also at ff_hot with
+       1.08 V and at ff_hot_wcs, because cascode_bias rises from 0.656 V at
+       tt to 0.734 V while stage1 moves only from 0.462 to 0.480 V. The
+       OTA's DC gain falls from 55.8 to 49.7 dB. The headroom bench read
+       only pairs and tails, so it could not show this.
+     - medium
+     - CASCODE_FIX
+     - saturation_margin row (headroom.worst_margin_v at least 0 V) at
+       every corner; headroom at the crossings in make crossings
+   * - F2
+     - The model took its noise and offset from benches that hold the
+       whole channel, so its SNR repeated the channel rather than
+       predicting it. Only its gain path came from block parameters.
+     - medium
+     - MODEL_FIX
+     - model_noise_af_rthz and model_offset_ff printed beside the channel
+       benches' figures at every corner by the model bench
+   * - F3
+     - The pytest of the model's sensitivity checked the closed-loop
+       formula against itself, and the planted model fault moves the
+       transistors and the model alike, so neither would catch a wrong
+       path from the bench files into the model.
+     - low
+     - A pytest builds the model from synthetic bench files made from known
+       CI, R, ratios and OTA gains and gets the hand sensitivity back. The
+       build step cannot see the channel's carrier gains.
+     - tests/test_model.py
+
+Review of the power-down plan
+-----------------------------
+
+The power-down of the plan was written into schematic copies of the cells
+and simulated, with the carriers and clock running. In that trial the
+channel drew 0.102 uA off at tt and 27 C and 2.73 uA at ff_hot, started in
+1.58 us at ss_cold on the 1 us ramp and woke in 26.0 us at ss_cold. The
+fixes below are in the cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 27 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A 1u/0.13u switch on a filtered gate leaks 2.3 nA at ff_hot. Behind
+       the charge amplifier's rhigh tail filter that moves the tail gate by
+       0.77 mV and the supply current by −0.38%.
+     - low
+     - Every switch on a filtered gate is 0.5u/1u. The switches sit on bias
+       and gate nodes only, and the low-pass clamps are off with en high.
+     - every earlier row at every corner with en high; supply at ff_hot
+       against its figure before the switches
+   * - G2
+     - Clamping kick low to stop the start-up injector leaves the 0.3u/10u
+       pull-up XMS2 conducting 1.08 uA at tt, so the channel draws
+       1.169 uA off.
+     - medium
+     - XMS1 is opened by a series switch (XMS_EN) and kick stays high.
+     - power_down_current row at tt, with kick printed; the planted fault
+       startup_injector_ungated
+   * - G3
+     - Gating clk in the first buffer alone cannot open both transmission
+       gates. For a static clock the drive logic closes exactly one, so
+       pa_inv stays tied to dm_out while off.
+     - low
+     - en is a third input of both gate enables, and the first buffer is
+       gated too so that the chain stops.
+     - power_down bench, which prints the four gate drives while off
+   * - G4
+     - A drawn top level cannot replace channel_wires in the loop rows.
+       Joining each out to its fb inside the macro makes them one net in
+       the flat extraction, so the loop benches could not open the loops.
+     - medium
+     - The top-level wiring becomes a drawn cell of its own with the
+       out-to-fb joins outside it, and the whole macro gets a
+       configuration of its own.
+     - not built yet (the drawn top level)
+   * - G5
+     - The plan's wake-up sum (start-up, 46 us of tail filter, 10 us of
+       low-pass) is about 61 us, over its own 50 us row, and a bypass of
+       the tail filter would put a switch and a timer on the most
+       noise-critical node. Simulated, out settles long before the tail
+       gate, because the carrier gain barely depends on the tail current.
+     - low
+     - No bypass. The wake-up is the low-pass settling from vss and sense
+       recovering through R.
+     - wake_up row at every corner, from the off state

@@ -237,8 +237,9 @@ def power_down_figures(folder=None):
     and high again with the clock running.
 
     en must fall once and rise once, at half the supply. The current while
-    off is the mean over its last OFF_S, and each level the mean over
-    LEVEL_S: before en falls, while off, and at the end of the run. The
+    off is the mean over OFF_S, and each level the mean over LEVEL_S, before
+    en falls, while off, and at the end of the run. The windows before an
+    en edge end one carrier period short of it. The
     wake-up is the time from en rising until the output, averaged over each
     carrier period, stays within WAKE_BAND_V of its level at the end.
     """
@@ -249,14 +250,15 @@ def power_down_figures(folder=None):
     if [sign for _, sign in edges] != [-1, 1]:
         raise measure.MeasureError(f"en must fall once and then rise once, it has edges {edges}")
     (low, _), (high, _) = edges
-    if high - low < OFF_S or time[-1] - high < 2 * LEVEL_S or low - time[0] < LEVEL_S:
+    if high - low < OFF_S + period or time[-1] - high < 2 * LEVEL_S or low - time[0] < LEVEL_S + period:
         raise measure.MeasureError("the run is too short around the power-down")
 
+    # windows end a carrier period short of each en edge, clear of its switching
     def mean(value, stop, span):
-        return measure.window_mean(time, value, stop - span, stop)
+        return measure.window_mean(time, value, stop - period - span, stop - period)
 
     before = mean(out, low, LEVEL_S)
-    after = mean(out, time[-1], LEVEL_S)
+    after = measure.window_mean(time, out, time[-1] - LEVEL_S, time[-1])
     grid, baseband = measure.running_mean(time, out, period)
     woken = grid >= high
     wake = measure.settle_within(grid[woken], baseband[woken], after, WAKE_BAND_V) - high
