@@ -98,8 +98,8 @@ slow_ramp: pex
 
 # every row with the charge amplifier as its schematic, beside the extracted run
 schematic:
-	$(SIM) transfer parasitic function offset noise supply startup startup_zero \
-	  charge_amp_loop post_amp_loop lowpass_loop --schematic --out build/schematic
+	$(SIM) transfer parasitic function offset noise supply startup startup_zero power_down \
+	  charge_amp_loop post_amp_loop lowpass_loop demodulator_overlap headroom --schematic --out build/schematic
 
 # the datasheet from the runs that make signoff and make schematic leave in build/
 datasheet:

@@ -365,6 +365,7 @@ DIAGRAM = """\
                                      │                                                   │       100 kHz   │
  vcm 0.45 V ─50Ω──────────── vcm ────┼─ every non-inverting input                        │            │    │
  clk 2 MHz ──50Ω──────────── clk ────┼───────────────────────────────────────────────────┘            │    │
+ en ─────────50Ω──────────── en ─────┼─ every block                                                   │    │
                                      │  [bias] ── pbias to every OTA                                  │    │
                                      └────────────────────────────────────────────────────────────────┼────┘
                                                                                               out ────┴── 2 pF load"""
@@ -377,7 +378,19 @@ PORTS = """\
 | sense | input | virtual ground at vcm | the common electrode of the sense pair, behind 0.5 to 2 pF of pad |
 | vcm | input | 0.45 V | a reference, 50 ohm in the testbench |
 | clk | input | 0 to vdd, 2 MHz, 50% duty | the drive loop, high while carrier+ is above vcm |
-| out | output | vcm + 6.37 mV/fF × ΔC nominal | the channel, into 2 pF |"""
+| en | input | 0 to vdd, high runs the channel | the chip's control logic |
+| out | output | vcm + 6.37 mV/fF × ΔC nominal, near vss while en is low | the channel, into 2 pF |"""
+
+
+def modes_table(folder):
+    """Supply current in each mode and the wake-up, from the power-down run at every corner."""
+    runs = {corner: post.power_down_figures(Path(folder) / corner) for corner in CORNERS}
+    rows = (("Run (en high)", "idd_on_ma", "mA"), ("Power-down (en low)", "idd_off_ua", "uA"),
+            ("Wake-up from en rising", "wake_up_us", "us"))
+    lines = ["| Mode | Unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for text, name, unit in rows:
+        lines.append(f"| {text} | {unit} | " + " | ".join(number(runs[corner][name]) for corner in CORNERS) + " |")
+    return "\n".join(lines)
 
 
 def conditions_table(corners):
@@ -450,7 +463,7 @@ def corner_table(model, figures):
     return "\n".join(lines)
 
 
-def document(arguments, command, specs, project_specs, corners, extracted, schematic, model, statuses):
+def document(arguments, command, specs, project_specs, corners, extracted, schematic, model, statuses, modes):
     conditions, corner_rows = conditions_table(corners)
     values_name = "values.csv"
     extracted_csv = Path(arguments.extracted) / values_name
@@ -490,6 +503,19 @@ below leave out whatever a drawn top level adds beyond that estimate.
 
 {PORTS}
 
+## Modes
+
+en high runs the channel. With en low the bias core is held off with its start-up injector opened, every \
+filtered mirror gate is pulled to vdd at its capacitor, both commutator gates are open with the clock chain \
+stopped, and the low-pass input and output are held near vss, so no capacitor keeps a charge. The carriers and \
+clk may keep running. After en rises, the output is back within 0.64 mV (0.1 fF at the nominal sensitivity) of \
+its level within the wake-up time, which the low-pass settling from vss sets. The figures are from one run at \
+each corner ({describe(Path(arguments.extracted) / "power_down", True)}) that holds +10 fF, takes en low for \
+20 us with the clock running and then high again. Currents are means over whole carrier periods of that \
+transient, and the wake-up is taken on the output averaged over each carrier period.
+
+{modes}
+
 ## Operating conditions
 
 {conditions}
@@ -526,7 +552,8 @@ Whether a row is met is the status that signoff gives it in each run's table.md.
         parts.append("Of the stretch rows, which gate nothing, these are not met: " + "; ".join(stretch_missed) + ".\n")
 
     parts.append(f"""The project adds rows of its own: the loop figures at mean less 3 sigma of 30 mismatch \
-samples, and the bias state at the end of its start-up runs.
+samples, the bias state at the end of its start-up runs, the commutator's break-before-make gap, the saturation \
+margin of every OTA device in the signal path, and the power-down current, wake-up and return.
 
 {results_table(project_specs, extracted, schematic, None, "Project's limit", with_model=False)}
 
@@ -622,7 +649,9 @@ def main(argv):
             "noise_density.png": noise_curve(arguments.noise),
             "tone_tt.png": tone_curve(spec_folder / "function" / "tt"),
         }
-        text = document(arguments, command, specs, project_specs, corners, extracted, schematic, model, statuses)
+        modes = modes_table(spec_folder / "power_down")
+        text = document(arguments, command, specs, project_specs, corners, extracted, schematic, model, statuses,
+                        modes)
     except measure.MeasureError as error:
         plt.close("all")
         print(f"error: {error}", file=sys.stderr)

@@ -5,7 +5,7 @@ import matplotlib.image
 import numpy as np
 import pytest
 
-from conftest import write_raw
+from conftest import power_down_run, write_power_down, write_raw
 from readout import datasheet, plot
 from readout.datasheet import Figure
 
@@ -206,6 +206,11 @@ def runs(tmp_path):
             write_wrdata(extracted / "charge_amp_loop" / f"{corner}_cpar_{cpar}" / "loop.txt", freq,
                          -either, np.ones_like(either), np.ones_like(either), either / (1 + either))
 
+    for corner, tau in zip(datasheet.CORNERS, (3e-6, 4.5e-6, 2e-6)):
+        folder = extracted / "power_down" / corner
+        folder.mkdir(parents=True)
+        write_power_down(folder / "power_down.txt", power_down_run(tau=tau))
+
     noise = tmp_path / "noise"
     wide = np.logspace(5, np.log10(5e8), 60)
     write_wrdata(noise / "noise_wide.txt", wide, 3e-7 / np.sqrt(1 + (wide / 4e7) ** 2))
@@ -228,6 +233,9 @@ def test_whole_datasheet_from_small_runs(runs, capsys):
     assert "Input-referred noise at the carrier, stretch in the extracted run" in text
     assert "Every binding row that has a figure is met in both transistor views." in text
     assert "model_rate_spectrum.png" in text
+    # wake-up of 3, 4.5 and 2 us exponentials onto a 0.64 mV band
+    assert "| Power-down (en low) | uA | 0.1000 | 0.1000 | 0.1000 |" in text
+    assert "| Wake-up from en rising | us | 20.24 | 30.21 | 13.58 |" in text
     for name in ("transfer_tt", "charge_amp_loop", "noise_density", "tone_tt"):
         assert matplotlib.image.imread(out / f"{name}.png").shape[:2] == (320, 700)
 
@@ -238,6 +246,15 @@ def test_missing_curve_ends_the_run(runs, capsys):
             "--without-model", "--noise", str(runs / "noise"), "--out", str(runs / "doc")]
     assert datasheet.main(argv) == 1
     assert "noise_wide.txt" in capsys.readouterr().err
+    assert not (runs / "doc").exists()
+
+
+def test_missing_power_down_run_ends_the_run(runs, capsys):
+    (runs / "extracted" / "power_down" / "ff_hot" / "power_down.txt").unlink()
+    argv = ["--extracted", str(runs / "extracted"), "--schematic", str(runs / "schematic"),
+            "--without-model", "--noise", str(runs / "noise"), "--out", str(runs / "doc")]
+    assert datasheet.main(argv) == 1
+    assert "ff_hot/power_down.txt" in capsys.readouterr().err
     assert not (runs / "doc").exists()
 
 

@@ -1,42 +1,15 @@
 import numpy as np
 import pytest
 
+from conftest import power_down_run as run, write_power_down as write
+from conftest import HIGH, LOW, PERIOD, STEP_V, STOP, TAU
 from readout import measure, post
-
-PERIOD = 0.5e-6
-LOW, HIGH, STOP = 40e-6, 60e-6, 120e-6
-TAU, STEP_V = 3e-6, -0.5
 
 
 @pytest.fixture
 def run_folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     return tmp_path
-
-
-def run(low=LOW, high=HIGH, before=0.5, final=0.5003, drift=0.0, tau=TAU):
-    """A power-down run with a known answer: out at `before`, 0 V while off,
-    then an exponential wake-up onto `final`, with the commutator's ripple
-    on top; 2.9 mA on, a spike after en falls, then 0.1 uA off."""
-    time = np.arange(0, STOP, 2e-9)
-    enable = 1.2 * np.interp(time, [0, low, low + 1e-9, high, high + 1e-9, STOP], [1, 1, 0, 0, 1, 1])
-    if high < low:
-        enable = 1.2 * np.interp(time, [0, high, high + 1e-9, low, low + 1e-9, STOP], [0, 0, 1, 1, 0, 0])
-    off = (time >= min(low, high)) & (time < max(low, high))
-    woken = time >= max(low, high)
-    out = np.where(time < min(low, high), before, 0.0)
-    out = np.where(woken, final + STEP_V * np.exp(-(time - max(low, high)) / tau)
-                   + drift * (time - max(low, high)), out)
-    out = out + np.where(off, 0.0, 1e-3 * np.sin(4 * np.pi * time / PERIOD))
-    idd = np.where(off, 0.1e-6 + 50e-6 * np.exp(-(time - min(low, high)) / 0.5e-6), 2.9e-3)
-    drives = [np.where(off, level, 0.6) for level in (0.0, 1.2, 0.01, 1.19)]
-    return [time, np.full_like(time, 1 / PERIOD), out, idd, enable, np.full_like(time, 1.2),
-            np.where(off, 1.19, 0.0), *drives, np.where(off, 0.15, 0.45)]
-
-
-def write(path, columns):
-    scale = columns[0]
-    np.savetxt(path, np.column_stack([c for vector in columns[1:] for c in (scale, vector)]))
 
 
 def figures(capsys):
