@@ -162,6 +162,11 @@ cload = [mos("pmos", 70.84, 74.0, 80.0, 10.0, 8, tie="source")]
 cload += [mos("pmos", 3.0 + i * 84.64, 88.0, 80.0, 10.0, 8, tie="source") for i in range(2)]
 WELL_RIGHT = 179.0
 
+# power-down switches at the right end of the well, beside the tail_gate bar and the load_gate wire
+OFF_X = 172.0
+moff_tail = mos("pmos", OFF_X, 57.6, 0.5, 1.0, 1)
+moff_load = mos("pmos", OFF_X, 74.4, 0.5, 1.0, 1, flip=True)
+
 # resistors: the chain and Rload beside the summing node, Rtail turned along the top edge
 CHAIN_X = 190.0
 chain = [resistor("rhigh", CHAIN_X + 1.5 * i, 6.0, 0.5, 77.13) for i in range(8)]
@@ -316,6 +321,25 @@ via(LOAD_GATE_X, 76.2, LOAD_GATE_X + 1.0, 77.0, "Metal3", "Metal4")
 rect("Metal4", LOAD_GATE_X, 76.2, rload[0].right + 0.2, 77.0)
 rect("Metal1", rload[0].left - 0.2, 76.2, rload[0].right + 0.2, rload[0].top)
 via(rload[0].left - 0.2, 76.2, rload[0].right + 0.2, 77.0, "Metal1", "Metal4")
+
+# power-down: switch drains on the tail_gate bar and the load_gate wire, sources to vdd
+bar = moff_tail["drain"]
+rect("Metal1", bar.left, m7[1]["gate"].top - 0.1, bar.right, bar.bottom)
+bar = moff_load["drain"]
+rect("Metal1", bar.left, bar.top - 0.1, bar.right, 77.0)
+via(bar.left, 76.2, bar.right, 77.0, "Metal1", "Metal4")
+for device in (moff_tail, moff_load):
+    bar = device["source"]
+    rect("Metal1", bar.left, bar.bottom, WELL_RIGHT - 0.7, bar.top)
+
+# en: switch gates out past the well and up to the top edge, far from sense and fb
+EN_X = WELL_RIGHT + 1.5
+for device in (moff_tail, moff_load):
+    bar = device["gate"]
+    via(bar.left, bar.bottom, bar.right, bar.top, "Metal1", "Metal2")
+    rect("Metal2", bar.left, bar.bottom, EN_X + 1.0, bar.top)
+rect("Metal2", EN_X, moff_tail["gate"].bottom, EN_X + 1.0, 104.2)
+label("en", "Metal2", EN_X + 0.5, 102.6)
 
 # pbias: right end of Rtail and upper end of Rload
 rect("Metal1", rtail[1].left, 103.3, rload[1].right, 104.2)
