@@ -31,12 +31,12 @@ Each block is one hand-written SPICE subcircuit under cells/. The reason for eac
 
 | Cell | Ports | Circuit |
 |---|---|---|
-| bias | vdd vss pbias nbias | Beta multiplier on an rppd resistor with start-up. pbias is the gate of a PMOS diode at 10 uA per W=10u L=0.5u, driven by five copies of the core current. |
-| charge_amp | vdd vss sense vcm out fb pbias | Two-stage Miller OTA with a common-centroid PMOS input pair. CI (one 0.5 pF cap_cmim) and R (2 MOhm as eight rhigh segments) run from fb to sense. pbias is RC-filtered before both mirrors. This cell is drawn. |
-| post_amp | vdd vss in vcm out fb out_inv fb_inv pbias | Gain −10 (2.5 kOhm and 25 kOhm rppd) and a unity inverter (5 kOhm each side) with its own OTA. |
-| demodulator | vdd vss in in_inv clk out | Two CMOS transmission gates with long NMOS switches, driven from a delay chain so that one breaks before the other makes on both clock edges. out follows in while clk is high. |
-| lowpass | vdd vss in out fb pbias | Unity-gain Sallen-Key at 100 kHz, Q 0.707, 96 kOhm rppd and 22.5 pF and 11.25 pF of cap_cmim, PMOS-input Miller follower. |
-| gyro_readout | vdd vss sense vcm clk out | Top level. Joins each amplifier's out to its fb with a wire and carries the inter-block wire loads and an estimated 0.05 fF from clk to sense. |
+| bias | vdd vss pbias nbias en | Beta multiplier on an rppd resistor with start-up. pbias is the gate of a PMOS diode at 10 uA per W=10u L=0.5u, driven by five copies of the core current. With en low the core is held off, pbias goes to vdd and the start-up injector is opened in series. |
+| charge_amp | vdd vss sense vcm out fb pbias en | Two-stage Miller OTA with a common-centroid PMOS input pair. CI (one 0.5 pF cap_cmim) and R (2 MOhm as eight rhigh segments) run from fb to sense. pbias is RC-filtered before both mirrors, and en low pulls both filtered gates to vdd. This cell is drawn. |
+| post_amp | vdd vss in vcm out fb out_inv fb_inv pbias en | Gain −10 (2.5 kOhm and 25 kOhm rppd) and a unity inverter (5 kOhm each side) with its own OTA. en low pulls its three filtered gates to vdd. |
+| demodulator | vdd vss in in_inv clk out en | Two CMOS transmission gates with long NMOS switches, driven from a delay chain so that one breaks before the other makes on both clock edges. out follows in while clk is high. en low stops the chain and opens both gates. |
+| lowpass | vdd vss in out fb pbias en | Unity-gain Sallen-Key at 100 kHz, Q 0.707, 96 kOhm rppd and 22.5 pF and 11.25 pF of cap_cmim, PMOS-input Miller follower. en low holds in and out near vss. |
+| gyro_readout | vdd vss sense vcm clk out en | Top level. Joins each amplifier's out to its fb with a wire and carries the inter-block wire loads and an estimated 0.05 fF from clk to sense. |
 
 Every feedback block brings its OTA output (out) and the top of its feedback network (fb) to ports, so the loop benches can inject between them with every real load in place.
 
@@ -48,11 +48,12 @@ The ports of the channel are these.
 | sense | input | virtual ground at vcm | the common electrode of the sense pair, behind 0.5 to 2 pF of pad |
 | vcm | input | 0.45 V | a reference through 50 ohm (bench) |
 | clk | input | 0 to vdd, 2 MHz | the drive loop, high while carrier+ is above vcm |
-| out | output | vcm + 6.37 mV/fF nominal | drives 2 pF |
+| en | input | 0 to vdd, high runs the channel | the chip's control logic |
+| out | output | vcm + 6.37 mV/fF nominal, near vss while en is low | drives 2 pF |
 
 ## Drawn core
 
-layout/charge_amp.py draws the charge amplifier with CI and R from the kit's PCells (`make layout` writes build/gds/charge_amp.gds, which is never committed). The input pair is one row, dummy, XM1A, XM2A, XM2B, XM1B, dummy, in its own n-well on the common source, and the mirror is dummy, XM3, XM4, XM4, XM3, dummy on the same centre line. CI and the R chain sit at the end of the sense wire, with fb about 5 um long. The core is 245.9 um by 104.2 um (193.9 um by 88.4 um before the noise redesign). Magic's extraction (`make pex`, 2026-12-23) puts 96.3 fF of wiring on sense (69.4 fF of it to the pair's common source and well, under the Metal2 strap that crosses the pair) and 7.8 fF on fb, and 1808 fF on all nets.
+layout/charge_amp.py draws the charge amplifier with CI and R from the kit's PCells (`make layout` writes build/gds/charge_amp.gds, which is never committed). The input pair is one row, dummy, XM1A, XM2A, XM2B, XM1B, dummy, in its own n-well on the common source, and the mirror is dummy, XM3, XM4, XM4, XM3, dummy on the same centre line. CI and the R chain sit at the end of the sense wire, with fb about 5 um long. The core is 245.9 um by 104.2 um (193.9 um by 88.4 um before the noise redesign). The two power-down switches (0.5u/1u PMOS) sit at the right end of the vdd well beside XM7 and Cload, and en leaves them on Metal2 for the top edge, 9 um from the R chain and nowhere near sense or fb. Magic's extraction (`make pex`, 2026-12-23) puts 96.3 fF of wiring on sense (69.4 fF of it to the pair's common source and well, under the Metal2 strap that crosses the pair), 7.8 fF on fb, 7.7 fF on en (none of it to sense or fb) and 1816 fF on all nets.
 
 ![Drawn charge amplifier](doc/charge_amp_layout.png)
 

@@ -196,6 +196,18 @@ A PMOS drive taken through an inverter from the slow NMOS gate lagged 93 ps and 
 
 With every block redesigned, the parasitic bench at ss_cold stopped with a timestep too small at 40.25 us, a clock edge, with the trouble reported at the carrier node carp (`signoff sim ... --samples 0`). By hand the same deck ran through with the largest step cut from 5 to 4 ns, with rshunt of 10 GOhm, or with abstol of 0.1 pA. abstol went into the configurations first, and the next whole run stopped the 5 MHz transfer at ss_cold in the same way at 71.5 us. The sensor model then held each charge in pC across 1 pF instead of in C across 1 F, where it had sat at about 1e-13 V, and both decks ran, but `make schematic` stopped one offset sample at ss_cold (sample 20) at 33.25 us, again at carp. Every fix by hand moved the failure somewhere else, so the sensor is now a plain 0.1 pF capacitor for the fixed part of each electrode, with only the imbalance formed as a charge on the auxiliary node. That is the same circuit, and the three decks that had stopped all run through with it and without abstol.
 
+### The low-pass kept a charge while off
+
+With only the output clamped, both commutator gates open and the follower off, the low-pass's inner nodes (dm_out, mid and inp) had no DC path left. Pulling out from 0.51 V to vss coupled them down through C1, and they then held about a third of their charge, 0.154 V on inp at tt after 20 us off (power_down, schematic). A second clamp, 0.5u/1u, now holds the low-pass input at vss too, and inp falls to 3.8 mV by the end of the off time. The clamp sits on dm_out, which a closed gate drives from the post-amplifier's low output resistance while the channel runs, so its leakage costs nothing there. Wake-up at tt went from 17.0 to 16.1 us.
+
+### The commutator's ripple was wider than the wake-up band
+
+The output carries 1.86 mV peak to peak of ripple and clock spikes at twice the carrier at tt (power_down, schematic), against the 0.64 mV band of the wake-up row, so the raw waveform never stayed inside it. The wake-up is taken on the output averaged over each carrier period, which is the baseband level that a following converter reads. The final level is the mean of the run's last 5 us, and the run goes on 60 us after en rises, so that a slow wake-up cannot hide in the end window (a pytest drifts the output and reads the late settling it gives).
+
+### Windows that touched the en edges
+
+The first cut of the power-down measurement ended its off-current window at en's rising crossing. In the pytest with a known answer, the 2 ns of running current inside the window read as 0.68 uA instead of 0.1 uA. Every window before an en edge now ends one carrier period short of it.
+
 ## Noise by contributor
 
 The demodulated noise at tt, 85 C and 2 pF, on the extracted core, split by device group as the noise bench prints it (noise_GROUP_af_rthz). Each group is the quadrature sum of its devices' .noise contributions, weighted as the figure weighs them: the chopped half difference over the odd harmonics, the half sum at 20 kHz, and the commutator and low-pass copy behind a held gate at 20 kHz. The shares are of the total in power. "Before" is `signoff sim signoff/gyro_readout.toml noise --corner tt --at temp=85` on the first channel with the inverting copy counted (2026-12-23, before the redesign), "after" the same command on the redesigned channel. The budget columns are `make budget` for each design (FIRST_CHANNEL and NOISE_CHANNEL of the error budget), from the cells' sizes, their gm at the operating point and the kit's single-device noise.
