@@ -46,6 +46,22 @@ class ChargeAmp:
         ideal = -2j * np.pi * self.carrier_hz * CARRIER_PEAK_V * FEMTO / self.feedback_s
         return closed_loop(ideal, self.loop_gain(parasitic_f))
 
+    def transimpedance(self, parasitic_f):
+        """Output per A of current into the summing node, in ohm."""
+        return closed_loop(-1 / self.feedback_s, self.loop_gain(parasitic_f))
+
+    def at(self, frequency, ratio, parasitic_f, ota):
+        """The same CI and R at another frequency, where the opened loop's
+        v(fb) / v(sense) is `ratio` with `parasitic_f` on the node and the OTA
+        gain is `ota`.
+
+        Taking the rest of the node from one ratio keeps the loop gain that
+        the loop bench shows there, A / ratio, whatever the node holds.
+        """
+        feedback = 2j * np.pi * frequency * self.integrating_f + 1 / self.resistor_ohm
+        rest = (ratio - 1) * feedback - 2j * np.pi * frequency * parasitic_f
+        return ChargeAmp(self.integrating_f, self.resistor_ohm, complex(rest), complex(ota), frequency)
+
     @classmethod
     def from_node(cls, ratios, ota, carrier_hz=CARRIER_HZ):
         """CI, R and the rest of the node from v(fb) / v(sense) at two parasitics.
@@ -89,6 +105,11 @@ class FeedbackStage:
     @property
     def gain(self):
         return closed_loop(self.ideal, self.loop_gain)
+
+    @property
+    def noise_gain(self):
+        """Output per V at the OTA's non-inverting input, such as its offset."""
+        return closed_loop(1 + self.input_ratio + self.node_ratio, self.loop_gain)
 
     @classmethod
     def from_node(cls, runs, ota):

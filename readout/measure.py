@@ -294,6 +294,33 @@ def tone_phasor(time, value, frequency, start, periods):
     return complex(sine, cosine)
 
 
+def harmonic_phasors(time, value, frequency, start, periods, harmonics, points_per_period=4096):
+    """Tones at whole multiples of `frequency` over whole periods from start.
+
+    Returns one complex amplitude for each of `harmonics`, against
+    sin(2 pi k f (t - start)) as in tone_phasor. The waveform is resampled
+    on an even grid fine enough for the highest harmonic asked for.
+    """
+    harmonics = np.asarray(harmonics)
+    if periods < 1 or int(periods) != periods:
+        raise MeasureError("periods must be a whole number")
+    if harmonics.size == 0 or np.any(harmonics < 1) or np.any(harmonics != np.round(harmonics)):
+        raise MeasureError("harmonics must be whole numbers from 1")
+    if 2 * np.max(harmonics) >= points_per_period:
+        raise MeasureError("too few points a period for the highest harmonic")
+    time = np.asarray(time, dtype=float)
+    stop = start + periods / frequency
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError("the run is shorter than the periods asked for")
+    count = int(periods) * points_per_period
+    grid = start + np.arange(count) / (frequency * points_per_period)
+    sample = np.interp(grid, time, np.asarray(value, dtype=float))
+    spectrum = np.fft.rfft(sample) / count
+    bins = (harmonics * int(periods)).astype(int)
+    # value = Im(c e^(j w t)) puts c / (2j) in the bin of +w
+    return 2j * spectrum[bins]
+
+
 def running_mean(time, value, window, points=200):
     """Mean of a waveform with uneven steps over the window before each point
     of an even grid, `points` to a window, from time[0] + window to the end.

@@ -128,6 +128,33 @@ def _noise_run(folder, name):
     return values[:, 0], total, measure.noise_sources(names, values, total)
 
 
+def block_noise(folder, name, instances, groups=None):
+    """Frequencies and each device group's density in a block bench's noise run.
+
+    instances maps each instance of the bench that belongs to the block to
+    its path in the channel (xdut to xchip.xcharge), so that the groups are
+    those of NOISE_GROUPS. The key "" takes the bench's top-level devices
+    (the 50 ohm sources) as they are. Devices under any other instance are
+    left out, and so are groups not in `groups` where it is given.
+    """
+    frequency, _, sources = _noise_run(folder, name)
+    found = {}
+    for path, density in sources.items():
+        instance, dot, rest = path.partition(".")
+        if not dot:
+            instance, rest = "", path
+        if instance not in instances:
+            continue
+        channel_path = f"{instances[instance]}.{rest}" if instances[instance] else rest
+        group = noise_group(channel_path)
+        if groups is not None and group not in groups:
+            continue
+        found[group] = found.get(group, 0.0) + density ** 2
+    if not found:
+        raise measure.MeasureError(f"{name}: no device of {', '.join(instances)} in the run")
+    return frequency, {group: np.sqrt(power) for group, power in found.items()}
+
+
 def noise_figures(folder=None):
     """Input-referred noise of the channel, in aF/rtHz, from .noise.
 

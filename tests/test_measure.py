@@ -274,3 +274,35 @@ def test_demodulated_density_runs_until_the_spectrum_has_fallen():
 def test_demodulated_density_refuses_bad_spectra(frequency, density):
     with pytest.raises(measure.MeasureError):
         measure.demodulated_density(frequency, density, 2e6)
+
+
+# harmonics of a periodic waveform
+
+def test_harmonic_phasors_of_known_tones_against_the_start():
+    carrier = 2e6
+    time = np.sort(np.concatenate((np.linspace(0, 3e-6, 20001), [1.0001e-6, 2.2e-6])))
+    value = 0.3 + np.sin(2 * np.pi * carrier * time + 0.4) + 0.2 * np.cos(2 * np.pi * 5 * carrier * time)
+    start = 1e-6
+    found = measure.harmonic_phasors(time, value, carrier, start, 4, [1, 3, 5])
+    # the phase counts from start, two whole periods of the carrier and ten of the 5th
+    assert found[0] == pytest.approx(np.exp(1j * 0.4), abs=1e-4)
+    assert abs(found[1]) < 1e-4
+    assert found[2] == pytest.approx(0.2j, abs=1e-4)
+    assert found[0] == pytest.approx(measure.tone_phasor(time, value, carrier, start, 4), abs=1e-4)
+    # a quarter period later the fundamental turns by 90 degrees, the 5th by 450
+    later = measure.harmonic_phasors(time, value, carrier, start + 0.125e-6, 3, [1, 5])
+    assert later[0] == pytest.approx(np.exp(1j * (0.4 + np.pi / 2)), abs=1e-4)
+    assert later[1] == pytest.approx(0.2j * np.exp(2.5j * np.pi), abs=1e-4)
+
+
+def test_harmonic_phasors_refuse_what_they_cannot_resolve():
+    time = np.linspace(0, 3e-6, 3001)
+    value = np.sin(2 * np.pi * 2e6 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.harmonic_phasors(time, value, 2e6, 1e-6, 8, [1])
+    with pytest.raises(measure.MeasureError):
+        measure.harmonic_phasors(time, value, 2e6, 1e-6, 2, [0, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.harmonic_phasors(time, value, 2e6, 1e-6, 2, [1.5])
+    with pytest.raises(measure.MeasureError):
+        measure.harmonic_phasors(time, value, 2e6, 1e-6, 2, [3000])

@@ -307,3 +307,33 @@ def test_ngspice_divider_splits_as_its_resistors(ngspice):
     assert (sources["rcarp"][0] / sources["rvcm"][0]) ** 2 == pytest.approx(1 / 3, rel=1e-3)
     parallel = 1e3 * 3e3 / 4e3
     assert total[0] == pytest.approx(np.sqrt(4 * 1.380649e-23 * 300.15 * parallel), rel=1e-3)
+
+
+# block noise
+
+def test_block_noise_keeps_the_blocks_devices_in_the_channels_groups(tmp_path):
+    harmonics = 2e6 * np.arange(1, 8, 2)
+    write_raw(tmp_path / "block.raw", harmonics, {
+        "onoise_n.xdut.xm1a.nsg13_lv_pmos": 3e-9, "onoise_n.xdut.xm2b.nsg13_lv_pmos": 4e-9,
+        "onoise_r.xdut.xr3.nr1": 2e-9, "onoise_n.xpost.xmneg.nsg13_lv_pmos": 9e-9, "onoise_rvcm": 1e-9})
+    frequency, groups = post.block_noise(tmp_path, "block.raw", {"xdut": "xchip.xcharge", "": ""})
+    assert np.allclose(frequency, harmonics)
+    # both pair halves add in power, the post-amplifier's device is left out
+    assert set(groups) == {"input_pair", "r_chain", "sources"}
+    assert np.allclose(groups["input_pair"], 5e-9, rtol=1e-12)
+    assert np.allclose(groups["r_chain"], 2e-9, rtol=1e-12)
+    assert np.allclose(groups["sources"], 1e-9, rtol=1e-12)
+    # without the top level, and narrowed to some groups
+    _, groups = post.block_noise(tmp_path, "block.raw", {"xdut": "xchip.xcharge"}, ("r_chain",))
+    assert set(groups) == {"r_chain"}
+    _, groups = post.block_noise(tmp_path, "block.raw", {"xpost": "xchip.xpost"})
+    assert set(groups) == {"post_ota"}
+    assert np.allclose(groups["post_ota"], 9e-9, rtol=1e-12)
+
+
+def test_block_noise_refuses_a_run_without_the_block(tmp_path):
+    write_raw(tmp_path / "block.raw", 20e3, {"onoise_n.xpost.xmneg.nsg13_lv_pmos": 9e-9})
+    with pytest.raises(readout_measure.MeasureError):
+        post.block_noise(tmp_path, "block.raw", {"xdut": "xchip.xcharge"})
+    with pytest.raises(readout_measure.MeasureError):
+        post.block_noise(tmp_path, "missing.raw", {"xpost": "xchip.xpost"})
