@@ -56,6 +56,7 @@ model: pex
 # shortest benches at the crossings of the specification's ranges, outside CI
 crossings: pex
 	$(SIM) headroom --corner ss_cold
+	$(SIM) headroom --corner ff_hot
 	$(SIM) headroom --corner ff_hot --at vdd=1.08
 	$(SIM) charge_amp_loop --corner ss_cold
 	$(SIM) post_amp_loop --corner ss_cold

@@ -32,29 +32,37 @@ XMpos stage1 vcm tail tail sg13_lv_pmos w=480u l=0.4u ng=48 as=94.2p ad=91.2p ps
 XMneg mirror sum tail tail sg13_lv_pmos w=480u l=0.4u ng=48 as=94.2p ad=91.2p ps=518.8u pd=498.2u
 
 * gain stage, cascode bias
-* The long diode holds the mirror drains at their saturation voltage (0.18 to 0.36 V over the
-* corners), so the mirror keeps its output resistance under the cascode.
+* A diode replica of the cascode stands on a short foot device with its gate at cascode_bias.
+* The foot sits in triode, and its drop follows the mirror's saturation voltage over the corners
+* (0.17 V at ss_cold to 0.30 V at ff_hot). A single diode rises faster than stage1 at ff_hot and
+* pushes the cascode into triode.
+* 9 uA from bias_load, so the bias goes off with the load in power-down
 XMcas_source cascode_bias bias_load vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMcas_bias cascode_bias cascode_bias vss vss sg13_lv_nmos w=0.5u l=1.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* current density of the cascode, and its source near the cascode's, for the same body effect
+XMcas_bias cascode_bias cascode_bias cascode_foot vss sg13_lv_nmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* L 0.6u centres the drop between the mirror's and the cascode's limits at tt and ff_hot.
+* A longer foot loses the short mirror's temperature tracking.
+XMcas_foot cascode_foot cascode_bias vss vss sg13_lv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCcas cascode_bias vss cap_cmim w=18.3u l=18.3u
 
 * gain stage, cascoded mirror load
-* The cascode lifts the first-stage gain, since short NMOS reach gm/gds of only 25 here.
-* gm/Id 6.6 for low noise from the mirror
-XMdiode cascode_a mirror vss vss sg13_lv_nmos w=30u l=1.5u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
-XMmirror cascode_b mirror vss vss sg13_lv_nmos w=30u l=1.5u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
-* gm/Id 14 at tt for a low Vgs
-XMcas_diode mirror cascode_bias cascode_a vss sg13_lv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
-XMcas_mirror stage1 cascode_bias cascode_b vss sg13_lv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
+* The mirror and its cascode must both stay saturated below stage1, which is only 0.44 to 0.48 V
+* over the corners. A short, narrow mirror (gm/Id 9.4 at tt) keeps its Vgs less Vdsat above the
+* cascode's Vdsat on the diode side, and its Vgs near stage1 at ff_hot.
+XMdiode cascode_a mirror vss vss sg13_lv_nmos w=16u l=0.3u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XMmirror cascode_b mirror vss vss sg13_lv_nmos w=16u l=0.3u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* gm/Id 22 at tt and 18 at ff_hot, so the cascode needs only 0.12 to 0.15 V
+XMcas_diode mirror cascode_bias cascode_a vss sg13_lv_nmos w=240u l=0.3u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
+XMcas_mirror stage1 cascode_bias cascode_b vss sg13_lv_nmos w=240u l=0.3u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
 
 * gain stage, second stage
-* gm/Id 7.8 puts stage1 at 0.46 V, enough for the cascode above the saturated mirror at tt and ss_cold
+* gm/Id 7.8 puts stage1 at 0.46 V, enough for the cascode above the saturated mirror
 XMdrive out stage1 vss vss sg13_lv_nmos w=45u l=1u ng=5 as=9.9p ad=9.9p ps=56.2u pd=56.2u
 
 * gain stage, compensation
 * 370 Ohm, about 1/gm of the second stage
 XRz stage1 comp vss rppd w=1u l=1.17u
-* 1 pF for about 360 MHz of gain-bandwidth at tt and 295 MHz at ss_cold. Less widens the output
+* 1 pF for about 460 MHz of gain-bandwidth at tt and 355 MHz at ss_cold. Less widens the output
 * noise band past the 99 harmonics that the noise estimate folds, first with R1 doubled (the planted fault).
 XCc comp out cap_cmim w=25.8u l=25.8u
 
