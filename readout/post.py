@@ -252,6 +252,35 @@ def startup():
     _print("settle_us", 1e6 * measure.settle_time(time, current, final, 0.02))
 
 
+# every device whose saturation margin the headroom deck prints, by OTA
+HEADROOM_DEVICES = {
+    "ca": ("xm1a", "xm2a", "xm7", "xm6", "xm3", "xm4", "xm5"),
+    "pa": ("xmpos", "xmneg", "xmtail", "xmload", "xmdiode", "xmmirror", "xmcas_diode", "xmcas_mirror", "xmdrive"),
+    "inv": ("xmpos_inv", "xmneg_inv", "xmtail_inv", "xmload_inv", "xmdiode_inv", "xmmirror_inv", "xmdrive_inv"),
+    "lp": ("xm1", "xm2", "xmt", "xm7", "xm3", "xm4", "xm6"),
+    "lp_hi": ("xm1", "xm2", "xmt", "xm7", "xm3", "xm4", "xm6"),
+}
+
+
+def headroom_worst(folder=None):
+    """Least saturation margin over every device that the headroom deck reads,
+    and the device's name.
+
+    The margins are the deck's own lines in its ngspice log. A device that
+    is missing, or printed as no number, fails the run.
+    """
+    names = [f"{ota}_{device}_margin_v" for ota, devices in HEADROOM_DEVICES.items() for device in devices]
+    margins = measure.read_figures(_path("run.log", folder), names)
+    worst = min(names, key=margins.get)
+    return margins[worst], worst[:-len("_margin_v")]
+
+
+def headroom():
+    margin, device = headroom_worst()
+    _print("worst_margin_v", margin)
+    print(f"least margin: {device}", file=sys.stderr)
+
+
 # power-down bench: the wake-up band is 1% of the +-10 fF range at 6.37 mV/fF
 WAKE_BAND_V = 0.64e-3
 LEVEL_S = 5e-6
@@ -309,7 +338,7 @@ def power_down():
 BENCHES = {
     "loop": loop, "transfer": transfer, "parasitic": parasitic,
     "function": function, "offset": offset, "noise": noise, "startup": startup,
-    "power_down": power_down,
+    "power_down": power_down, "headroom": headroom,
 }
 
 

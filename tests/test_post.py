@@ -337,3 +337,41 @@ def test_block_noise_refuses_a_run_without_the_block(tmp_path):
         post.block_noise(tmp_path, "block.raw", {"xdut": "xchip.xcharge"})
     with pytest.raises(readout_measure.MeasureError):
         post.block_noise(tmp_path, "missing.raw", {"xpost": "xchip.xpost"})
+
+
+# headroom
+
+def headroom_log(margins):
+    lines = ["Circuit: Headroom", "Doing analysis at TEMP = 27.000000"]
+    lines += [f"{name}_margin_v = {value}" for name, value in margins.items()]
+    return "\n".join(lines) + "\n"
+
+
+def all_margins(value=0.2):
+    return {f"{ota}_{device}": value for ota, devices in post.HEADROOM_DEVICES.items() for device in devices}
+
+
+@pytest.mark.parametrize("first, second", [(-0.0752, 0.0283), (0.0283, -0.0752)])
+def test_headroom_picks_the_least_margin_in_both_orders(run_folder, capsys, first, second):
+    margins = all_margins()
+    margins["pa_xmcas_mirror"], margins["lp_hi_xmt"] = first, second
+    (run_folder / "run.log").write_text(headroom_log(margins))
+    assert post.main(["headroom"]) == 0
+    captured = capsys.readouterr()
+    assert float(captured.out.split(" = ")[1]) == pytest.approx(-0.0752)
+    assert ("pa_xmcas_mirror" if first < second else "lp_hi_xmt") in captured.err
+
+
+@pytest.mark.parametrize("change", [
+    lambda margins: margins.pop("inv_xmdrive_inv"),
+    lambda margins: margins.update(ca_xm5="nan"),
+], ids=["missing_device", "not_a_number"])
+def test_headroom_refuses_a_device_left_out(run_folder, change):
+    margins = all_margins()
+    change(margins)
+    (run_folder / "run.log").write_text(headroom_log(margins))
+    assert post.main(["headroom"]) == 1
+
+
+def test_headroom_refuses_a_missing_log(run_folder):
+    assert post.main(["headroom"]) == 1
