@@ -18,20 +18,21 @@ XMP_BUF clk_buf clk_bar vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2
 * inverter delays on, which sets the break-before-make gap on either edge.
 XMN_DELAY1 delay1 clk_buf vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP_DELAY1 delay1 clk_buf vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN_DELAY2 delay2 delay1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* delay2 is gated by en too. With the chain stopped, clk_buf low already opens
+* the in gate, and delay2 held high puts delay3 low, which opens the in_inv
+* gate as well. A stopped clock alone would leave that one closed.
+XMN_DELAY2 delay2 delay1 stack_delay vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN_DELAY2_EN stack_delay en vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP_DELAY2 delay2 delay1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP_DELAY2_EN delay2 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMN_DELAY3 delay3 delay2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP_DELAY3 delay3 delay2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* in gate enable, low while clk_buf, delay2 and en are all high
-* en is in both gate enables, because a stopped clock alone leaves one gate
-* closed. The stack is 3u wide to fall as fast as the two-high one did.
-XMN_EN1_IN enable_in clk_buf stack_in vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMN_EN2_IN stack_in delay2 stack2_in vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMN_EN3_IN stack2_in en vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* in gate enable, low while clk_buf and delay2 are both high
+XMN_EN1_IN enable_in clk_buf stack_in vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN_EN2_IN stack_in delay2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP_EN1_IN enable_in clk_buf vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP_EN2_IN enable_in delay2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP_EN3_IN enable_in en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * in gate drives
 * The PMOS drive takes two light stages from the enable rather than one from
@@ -49,13 +50,11 @@ XMP_DP_IN gate_p_in enable_bar_in vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=
 XMN_IN in gate_n_in out vss sg13_lv_nmos w=28u l=1u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
 XMP_IN in gate_p_in out vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
-* in_inv gate enable, low while clk_bar, delay3 and en are all high
-XMN_EN1_INV enable_inv clk_bar stack_inv vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMN_EN2_INV stack_inv delay3 stack2_inv vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMN_EN3_INV stack2_inv en vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* in_inv gate enable, low while clk_bar and delay3 are both high
+XMN_EN1_INV enable_inv clk_bar stack_inv vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN_EN2_INV stack_inv delay3 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP_EN1_INV enable_inv clk_bar vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP_EN2_INV enable_inv delay3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP_EN3_INV enable_inv en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * in_inv gate drives
 XMN_DN_INV gate_n_inv enable_inv vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -438,8 +438,10 @@ fixes below are in the cells.
        gates. For a static clock the drive logic closes exactly one, so
        pa_inv stays tied to dm_out while off.
      - low
-     - en is a third input of both gate enables, and the first buffer is
-       gated too so that the chain stops.
+     - en gates the first clock buffer, so the chain stops with clk_buf
+       low, which opens the in gate, and it gates the second delay stage,
+       which then holds delay3 low and opens the in_inv gate too. The gate
+       enables keep their two inputs and their timing.
      - power_down bench, which prints the four gate drives while off
    * - G4
      - A drawn top level cannot replace channel_wires in the loop rows.

@@ -208,6 +208,26 @@ The output carries 1.86 mV peak to peak of ripple and clock spikes at twice the 
 
 The first cut of the power-down measurement ended its off-current window at en's rising crossing. In the pytest with a known answer, the 2 ns of running current inside the window read as 0.68 uA instead of 0.1 uA. Every window before an en edge now ends one carrier period short of it.
 
+### No cascode bias could hold the post-amplifier's mirror saturated
+
+Read device by device, the post-amplifier's mirror was already 1.4 mV into triode at tt, and at ff_hot XMmirror sat 9.6 mV and XMcas_mirror 75 mV below saturation (headroom, schematic), which the old headroom bench could not see because it read only pairs and tails. A sweep of an ideal source on the cascode gate found no working value at any of the three hot corners, because the mirror's and the cascode's saturation voltages added up to 0.56 V at ff_hot against 0.48 V on stage1, and stage1 barely moves over the corners. The mirror is now short and narrow (16u/0.3u), so that its Vgs less its saturation voltage leaves room for the cascode on the diode side, and the cascodes are wide and short (240u/0.3u, gm/Id 22 at tt). The bias became a diode copy of the cascode on a triode foot (XMcas_foot, 0.5u/0.6u) whose drop follows the mirror's saturation voltage from 0.17 V at ss_cold to 0.30 V at ff_hot. A lone diode of any size or current rose too far at ff_hot, and a longer foot lost the temperature tracking and failed at tt and ss_cold by up to 39 mV. Every signal-path device now keeps at least 23 mV (ff_hot_wcs). The smaller mirror moved its pole from about 420 MHz into the GHz, so the gain-bandwidth rose 27 to 38% at the same Cc, and the post-amplifier's share of the noise went from 0.0070 to 0.0088 aF/rtHz.
+
+### The worst margin was lost at the second operating point
+
+The headroom deck first kept its running least margin in a vector, and the follower's second .op at vcm = 0.53 V started a new plot, which dropped it. The deck now prints each margin only, and readout/post.py picks the least of the named devices, failing if one is missing.
+
+### The model's noise runs saved nothing
+
+In the first block noise deck a save list made for the transient left the .noise runs before it with no data ("no data saved for Noise analysis"). The transient now comes last in that deck.
+
+### CI and R fall apart at high harmonics
+
+Refitted at each harmonic from the step between the two parasitics, R came out negative from about the 25th harmonic up. The model keeps the carrier's CI and R and takes only the rest of the summing node from the ratio at each frequency. Its charge-amplifier transimpedance then matches the block bench within 0.17 to 0.31% at the carrier.
+
+### A drawn core without en could not be extracted
+
+With en in the charge amplifier's schematic and not yet in its layout, `make pex` stopped with "the port en has no label on a drawn shape". The two switches and the en label went into layout/charge_amp.py together, and the baseline for the comparison was extracted in a scratch copy with the old schematic.
+
 ## Noise by contributor
 
 The demodulated noise at tt, 85 C and 2 pF, on the extracted core, split by device group as the noise bench prints it (noise_GROUP_af_rthz). Each group is the quadrature sum of its devices' .noise contributions, weighted as the figure weighs them: the chopped half difference over the odd harmonics, the half sum at 20 kHz, and the commutator and low-pass copy behind a held gate at 20 kHz. The shares are of the total in power. "Before" is `signoff sim signoff/gyro_readout.toml noise --corner tt --at temp=85` on the first channel with the inverting copy counted (2026-12-23, before the redesign), "after" the same command on the redesigned channel. The budget columns are `make budget` for each design (FIRST_CHANNEL and NOISE_CHANNEL of the error budget), from the cells' sizes, their gm at the operating point and the kit's single-device noise.
