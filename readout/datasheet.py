@@ -36,6 +36,7 @@ MODEL_NAMES = (
     "sens_mv_per_ff", "transistor_sens_mv_per_ff", "sens_error_pct", "sens_change_pct",
     "carrier_lag_deg", "lowpass_phase_deg", "tone_mv", "tone_phase_deg",
     "rate_sens_mv_per_ff", "quadrature_leak_pct", "noise_af_rthz", "snr_db", "offset_ff",
+    "channel_noise_af_rthz", "channel_offset_ff",
 )
 
 # rows whose figure the model also gives
@@ -63,8 +64,10 @@ MODEL_FIGURES = (
     ("lowpass_phase_deg", "Low-pass phase at 20 kHz", "deg"),
     ("tone_mv", "20 kHz tone for ±10 fF", "mV"),
     ("tone_phase_deg", "20 kHz tone phase", "deg"),
-    ("noise_af_rthz", "Input-referred noise at the corner's temperature (.noise estimate)", "aF/rtHz"),
-    ("offset_ff", "Input-referred offset without mismatch", "fF"),
+    ("noise_af_rthz", "Input-referred noise at the corner's temperature, model", "aF/rtHz"),
+    ("channel_noise_af_rthz", "Same, channel noise bench (.noise estimate)", "aF/rtHz"),
+    ("offset_ff", "Input-referred offset without mismatch, model", "fF"),
+    ("channel_offset_ff", "Same, channel offset bench", "fF"),
 )
 
 FIGURE_SIZE = (7, 3.2)
@@ -568,8 +571,12 @@ margin of every OTA device in the signal path, and the power-down current, wake-
 from the block benches at the same corner, and reports the SNR in a 100 Hz rate band. The Coriolis part is \
 in phase with the drive velocity and the quadrature part (5 fF) with the drive displacement. The rate output is \
 the channel's output times twice the drive's reference, and the SNR is that of a full-scale rate tone (10 fF at \
-10 Hz) against the noise in the band, from a 2 s record with a fixed seed. The noise is the demodulated .noise \
-estimate of the noise bench at the corner's own temperature. The quadrature leakage is the quadrature that \
+10 Hz) against the noise in the band, from a 2 s record with a fixed seed. The model's noise is its own \
+estimate at the corner's temperature, folded and summed from block benches (the charge amplifier referred to \
+sense at the carrier's odd harmonics, the post-amplifier and the inverting copy at their outputs, the commutator \
+and low-pass at 20 kHz), and its offset is summed from the inverting copy's and the follower's offsets, the \
+commutator's charge injection and the rectified clock coupling. Both stand beside the channel benches' figures \
+below. The quadrature leakage is the quadrature that \
 reads as rate, as a share of its amplitude.
 
 {corner_table(model, RATE_FIGURES)}
