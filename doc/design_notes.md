@@ -232,6 +232,10 @@ With en in the charge amplifier's schematic and not yet in its layout, `make pex
 
 The first power-down commutator put en into both gate enables as a third series input. The channel benches then ran about 12% slower (one offset run at tt, 77 s against 69 s with the earlier commutator, two runs side by side), and the whole sign-off's offset bench went from 6152 to 7822 CPU seconds. en now gates the first clock buffer and the second delay stage instead. With the chain stopped, clk_buf is low, which opens the in gate, and delay2 is held high, so delay3 is low and the in_inv gate opens too. Both gates open while off (gate drives within 50 nV of their off levels at tt, power_down, extracted core), the gate enables keep their two inputs and their timing, and the smallest break-before-make gap is 72.5 ps at ff_hot (63.1 ps before en). The offset run at ss_cold is still about 11% slower than before the power-down (78.5 s against 70.4 s, side by side).
 
+### A schematic offset sample stopped at a clock edge again
+
+With the power-down in place, `make schematic` stopped one of the 90 offset samples (ss_cold, sample 30) with a timestep too small at 43.5 us, a clock edge, with the trouble at the carrier node carp. Its deck, rerun alone, stopped at the same instant. A largest step of 4 ns or abstol of 0.1 pA each ran it through, and the two gave the same offset within 0.0001 fF (0.2000 fF). The configuration now carries abstol=1e-13, which costs no run length, where the 4 ns step would have added about a quarter to every transient.
+
 ## Noise by contributor
 
 The demodulated noise at tt, 85 C and 2 pF, on the extracted core, split by device group as the noise bench prints it (noise_GROUP_af_rthz). Each group is the quadrature sum of its devices' .noise contributions, weighted as the figure weighs them: the chopped half difference over the odd harmonics, the half sum at 20 kHz, and the commutator and low-pass copy behind a held gate at 20 kHz. The shares are of the total in power. "Before" is `signoff sim signoff/gyro_readout.toml noise --corner tt --at temp=85` on the first channel with the inverting copy counted (2026-12-23, before the redesign), "after" the same command on the redesigned channel. The budget columns are `make budget` for each design (FIRST_CHANNEL and NOISE_CHANNEL of the error budget), from the cells' sizes, their gm at the operating point and the kit's single-device noise.
