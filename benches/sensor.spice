@@ -5,6 +5,10 @@ Vcarp carp_src 0 dc 0.45 ac 0.5 sin(0.45 0.5 {fcarrier})
 Rcarp carp_src carp 50
 Vcarn carn_src 0 dc 0.45 ac 0.5 180 sin(0.45 -0.5 {fcarrier})
 Rcarn carn_src carn 50
+* drive pad of each carrier electrode, 0.5 pF: a real node at the sensor's
+* pad, 25 ps with the 50 Ohm drive, 0.03 % of a carrier period
+Cpadp carp 0 0.5p
+Cpadn carn 0 0.5p
 
 * demodulation clock, high while carp is above vcm
 Vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {0.5/fcarrier-1n} {1/fcarrier})

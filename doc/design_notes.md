@@ -232,9 +232,9 @@ With en in the charge amplifier's schematic and not yet in its layout, `make pex
 
 The first power-down commutator put en into both gate enables as a third series input. The channel benches then ran about 12% slower (one offset run at tt, 77 s against 69 s with the earlier commutator, two runs side by side), and the whole sign-off's offset bench went from 6152 to 7822 CPU seconds. en now gates the first clock buffer and the second delay stage instead. With the chain stopped, clk_buf is low, which opens the in gate, and delay2 is held high, so delay3 is low and the in_inv gate opens too. Both gates open while off (gate drives within 50 nV of their off levels at tt, power_down, extracted core), the gate enables keep their two inputs and their timing, and the smallest break-before-make gap is 72.5 ps at ff_hot (63.1 ps before en). The offset run at ss_cold is still about 11% slower than before the power-down (78.5 s against 70.4 s, side by side).
 
-### A schematic offset sample stopped at a clock edge again
+### The carrier node stopped an offset sample again with en in place
 
-With the power-down in place, `make schematic` stopped one of the 90 offset samples (ss_cold, sample 30) with a timestep too small at 43.5 us, a clock edge, with the trouble at the carrier node carp. Its deck, rerun alone, stopped at the same instant. A largest step of 4 ns or abstol of 0.1 pA each ran it through, and the two gave the same offset within 0.0001 fF (0.2000 fF). The configuration now carries abstol=1e-13, which costs no run length, where the 4 ns step would have added about a quarter to every transient.
+With the power-down switches in place, `make schematic` stopped offset sample 30 at ss_cold with a timestep too small at 43.5 us, a clock edge, with the trouble at carp once more. abstol of 0.1 pA moved the failure to sample 10 at 25.0 us, the step of the imbalance, so it was taken out again. The carrier nodes had no capacitance to ground of their own, only the 0.1 pF electrodes and the F sources that copy the imbalance charge into them, so every clock edge coupled into a node set by 50 Ohm and the sense node alone. A real sensor's drive electrode sits on a bond pad, so the bench now puts 0.5 pF from each carrier node to ground. With the 50 Ohm drive that is a 25 ps pole, 0.03 % of a carrier period and the same on both carriers. Samples 10 and 30 at ss_cold, run by hand from their decks, both ran through to 45 us with the pad capacitance and without abstol; sample 10 with abstol alone still stopped.
 
 ## Noise by contributor
 
