@@ -376,7 +376,11 @@ worked with short simulations. No case moves a row of the specification.
        OTA's DC gain falls from 55.8 to 49.7 dB. The headroom bench read
        only pairs and tails, so it could not show this.
      - medium
-     - CASCODE_FIX
+     - The mirror is short and narrow (16u/0.3u) and the cascodes wide and
+       short (240u/0.3u). Their bias is a diode copy of the cascode on a
+       triode foot (0.5u/0.6u) whose drop follows the mirror's saturation
+       voltage over the corners. Every signal-path device keeps at least
+       23 mV at ff_hot_wcs (schematic, headroom at the crossings).
      - saturation_margin row (headroom.worst_margin_v at least 0 V) at
        every corner; headroom at the crossings in make crossings
    * - F2
@@ -384,7 +388,12 @@ worked with short simulations. No case moves a row of the specification.
        whole channel, so its SNR repeated the channel rather than
        predicting it. Only its gain path came from block parameters.
      - medium
-     - MODEL_FIX
+     - Three block benches (charge_amp_noise, post_amp_noise,
+       baseband_noise) print each block's noise density, each OTA's offset,
+       the commutator's injection and the clock's coupling. The model folds
+       the charge amplifier's noise at the carrier's odd harmonics, carries
+       every part to the commutator as the channel's estimate does, and
+       prints its noise and offset beside the channel benches'.
      - model_noise_af_rthz and model_offset_ff printed beside the channel
        benches' figures at every corner by the model bench
    * - F3

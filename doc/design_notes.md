@@ -234,7 +234,7 @@ The first power-down commutator put en into both gate enables as a third series 
 
 ### The carrier node stopped an offset sample again with en in place
 
-With the power-down switches in place, `make schematic` stopped offset sample 30 at ss_cold with a timestep too small at 43.5 us, a clock edge, with the trouble at carp once more. abstol of 0.1 pA moved the failure to sample 10 at 25.0 us, the step of the imbalance, so it was taken out again. The carrier nodes had no capacitance to ground of their own, only the 0.1 pF electrodes and the F sources that copy the imbalance charge into them, so every clock edge coupled into a node set by 50 Ohm and the sense node alone. A real sensor's drive electrode sits on a bond pad, so the bench now puts 0.5 pF from each carrier node to ground. With the 50 Ohm drive that is a 25 ps pole, 0.03 % of a carrier period and the same on both carriers. Samples 10 and 30 at ss_cold, run by hand from their decks, both ran through to 45 us with the pad capacitance and without abstol; sample 10 with abstol alone still stopped.
+With the power-down switches in place, `make schematic` stopped offset sample 30 at ss_cold with a timestep too small at 43.5 us, a clock edge, with the trouble at carp once more. abstol of 0.1 pA moved the failure to sample 10 at 25.0 us. A 0.5 pF drive-pad capacitance on each carrier node let both samples run, but the next `make schematic` stopped the 5 MHz transfer at tt at 103.1 us, again at carp; itl4=40 (more Newton iterations a step) changed nothing in either deck. The cause is in the sensor model: the imbalance's B source drove its 1 pF charge capacitor directly, an ideal differentiator whose current, copied into carp by the F source, has no bound as the timestep falls at a clock edge. A 10 Ohm resistor in series with each 1 pF (10 ps, noiseless with noisy=0) bounds it. Run by hand from their decks, sample 30 (no abstol) and sample 10 (with abstol) at ss_cold ran through with it and without the pad capacitance, and so did the 5 MHz transfer at tt. abstol and the pad capacitance are out again.
 
 ## Noise by contributor
 
@@ -323,7 +323,7 @@ This check was run on the first channel and not rerun after the noise redesign, 
 
 ## Error budget against the benches
 
-The error budget (`make budget`) works the carrier gain and phase from one dominant pole per OTA. Each OTA's gain-bandwidth and DC gain come from the loop benches, read from the OTA gain with its real load (double injection, extracted core), in `signoff sim signoff/gyro_readout.toml ... --samples 0` runs of the redesigned channel on 2026-12-23. The charge amplifier's gain-bandwidth is the one at 2 pF.
+The error budget (`make budget`) works the carrier gain and phase from one dominant pole per OTA. This section is from before the post-amplifier's mirror and cascode were resized for headroom (above): the budget still holds the old mirror and the old loop-bench figures of the post-amplifier, and has not been rerun against the new ones. Each OTA's gain-bandwidth and DC gain come from the loop benches, read from the OTA gain with its real load (double injection, extracted core), in `signoff sim signoff/gyro_readout.toml ... --samples 0` runs of the redesigned channel on 2026-12-23. The charge amplifier's gain-bandwidth is the one at 2 pF.
 
 | OTA | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
