@@ -5,6 +5,10 @@ Vcarp carp_src 0 dc 0.45 ac 0.5 sin(0.45 0.5 {fcarrier})
 Rcarp carp_src carp 50
 Vcarn carn_src 0 dc 0.45 ac 0.5 180 sin(0.45 -0.5 {fcarrier})
 Rcarn carn_src carn 50
+* drive pad of each carrier electrode, 0.5 pF: a real node at the sensor's
+* pad, 25 ps with the 50 Ohm drive, 0.03 % of a carrier period
+Cpadp carp 0 0.5p
+Cpadn carn 0 0.5p
 
 * demodulation clock, high while carp is above vcm
 Vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {0.5/fcarrier-1n} {1/fcarrier})
@@ -26,22 +30,15 @@ Rvcm vcm_src vcm 50
 * by an F source, because a ddt() term would vanish in .op, .ac and .noise.
 * The node holds the charge in pC across 1 pF. With the whole charge formed
 * that way, in C across 1 F, runs stopped at clock edges.
-* 10 Ohm in series with each 1 pF: the B source alone across a capacitor is
-* an ideal differentiator, whose current has no bound at a tiny timestep,
-* and runs stopped at clock edges with the trouble at carp. The 10 ps it adds
-* is 3e-4 rad of a 5 MHz carrier, and the resistor is noiseless (noisy=0)
-* so that it puts no current noise into sense.
 C0p carp sense 100f
 Bqp qp 0 V = 1e12 * 0.5e-15 * v(delta) * (v(carp) - v(sense))
 Vqp qp qp_cap 0
-Rqp qp_cap qp_r 10 noisy=0
-Cqp qp_r 0 1p
+Cqp qp_cap 0 1p
 Fqp carp sense Vqp 1
 C0n carn sense 100f
 Bqn qn 0 V = -1e12 * 0.5e-15 * v(delta) * (v(carn) - v(sense))
 Vqn qn qn_cap 0
-Rqn qn_cap qn_r 10 noisy=0
-Cqn qn_r 0 1p
+Cqn qn_cap 0 1p
 Fqn carn sense Vqn 1
 
 * bond-pad parasitic and output load

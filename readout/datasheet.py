@@ -402,7 +402,7 @@ def conditions_table(corners):
         "|---|---|",
         "| Supply (vdd) | 1.08 to 1.32 V |",
         "| Temperature | −40 to 85 C |",
-        "| Carriers | two anti-phase 2 MHz sines of 0.5 V peak about vcm, each through 50 ohm |",
+        "| Carriers | two anti-phase 2 MHz sines of 0.5 V peak about vcm, each through 50 ohm into 0.5 pF of drive pad |",
         "| Common-mode reference (vcm) | 0.45 V through 50 ohm |",
         "| Demodulation clock (clk) | 0 to vdd square, 2 MHz, 50% duty, 1 ns edges, through 50 ohm |",
         "| Sense pair | 0.1 pF each, ±5 fF in opposite directions (±10 fF of ΔC) |",

@@ -232,9 +232,11 @@ With en in the charge amplifier's schematic and not yet in its layout, `make pex
 
 The first power-down commutator put en into both gate enables as a third series input. The channel benches then ran about 12% slower (one offset run at tt, 77 s against 69 s with the earlier commutator, two runs side by side), and the whole sign-off's offset bench went from 6152 to 7822 CPU seconds. en now gates the first clock buffer and the second delay stage instead. With the chain stopped, clk_buf is low, which opens the in gate, and delay2 is held high, so delay3 is low and the in_inv gate opens too. Both gates open while off (gate drives within 50 nV of their off levels at tt, power_down, extracted core), the gate enables keep their two inputs and their timing, and the smallest break-before-make gap is 72.5 ps at ff_hot (63.1 ps before en). The offset run at ss_cold is still about 11% slower than before the power-down (78.5 s against 70.4 s, side by side).
 
-### The carrier node stopped an offset sample again with en in place
+### The carrier node stopped runs again with en in place
 
-With the power-down switches in place, `make schematic` stopped offset sample 30 at ss_cold with a timestep too small at 43.5 us, a clock edge, with the trouble at carp once more. abstol of 0.1 pA moved the failure to sample 10 at 25.0 us. A 0.5 pF drive-pad capacitance on each carrier node let both samples run, but the next `make schematic` stopped the 5 MHz transfer at tt at 103.1 us, again at carp; itl4=40 (more Newton iterations a step) changed nothing in either deck. The cause is in the sensor model: the imbalance's B source drove its 1 pF charge capacitor directly, an ideal differentiator whose current, copied into carp by the F source, has no bound as the timestep falls at a clock edge. A 10 Ohm resistor in series with each 1 pF (10 ps, noiseless with noisy=0) bounds it. Run by hand from their decks, sample 30 (no abstol) and sample 10 (with abstol) at ss_cold ran through with it and without the pad capacitance, and so did the 5 MHz transfer at tt. abstol and the pad capacitance are out again.
+With the power-down switches in place, `make schematic` stopped offset sample 30 at ss_cold with a timestep too small at 43.5 us, a clock edge, with the trouble at carp once more. abstol of 0.1 pA moved the stop to sample 10 at 25.0 us, so it was taken out again. The carrier nodes had no capacitance to ground of their own, and a real sensor's drive electrode sits on a bond pad, so the bench now puts 0.5 pF from each carrier node to ground: with the 50 Ohm drive a 25 ps pole, 0.03 % of a carrier period and the same on both carriers. Samples 10 and 30 ran through with it by hand, and the whole extracted run of `make signoff` passed with it (31 of 31 rows and the four faults), but `make schematic` then stopped the 5 MHz transfer at tt (schematic) at 103.1 us, at carp again.
+
+Tried on that deck and on the two samples, run by hand: itl4=40 (more Newton iterations a step) changed nothing. A 10 Ohm noiseless resistor in series with each 1 pF charge capacitor of the sensor model let all three run, but the next whole runs stopped offset sample 19 at ff_hot (schematic) and sample 25 at tt (extracted) in the same way, and on sample 25 every other change tried (no clk-to-sense coupling, no F sources, method=trap, no rshunt, a 4 ns largest step, the pad) let it run. Each stop is the same on every rerun of its deck, sits 0.3 to 0.4 ns into a 1 ns clock edge, and hits about one transient in a hundred and fifty; every change to the numerics moves it to another deck. ngspice names the first node of the matrix that fails to converge, and carp is the first node that no source holds, so the name does not locate the cause, which is still open. The bench keeps the pad capacitance, which is physical and with which the extracted sign-off run passes whole, and not the series resistor. The 5 MHz transfer at tt has no schematic figure in this state.
 
 ## Noise by contributor
 
