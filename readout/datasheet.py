@@ -416,16 +416,23 @@ def conditions_table(corners):
     return "\n".join(lines), "\n".join(rows)
 
 
-def results_table(specs, extracted, schematic, model, limit_name="Specification's limit", with_model=True):
+def results_table(specs, extracted, schematic, model, limit_name="Specification's limit", with_model=True,
+                  statuses=None):
+    """statuses, by view name, holds each run's table.md status, which an empty cell gives when the run
+    was made but printed no figure (a stopped simulation is "not measured")."""
     heading = ["Row", limit_name, "Schematic", "Extracted layout"] + (["Model"] if with_model else [])
     lines = ["| " + " | ".join(heading) + " |", "|" + "---|" * len(heading)]
+    statuses = statuses or {}
     for spec in specs:
         name = spec["name"]
         about = spec.get("about", name)
+        status = [statuses.get(view, {}).get(about, "") for view in ("schematic", "extracted")]
         if spec.get("stretch") and "stretch" not in about:
             about += " (stretch)"
         about = about.replace(" (project row)", "")
         cells = [summary(view.get(name, [])) for view in (schematic, extracted)]
+        cells = ["not measured" if not view.get(name) and text.startswith("not measured") else cell
+                 for view, text, cell in zip((schematic, extracted), status, cells)]
         if with_model and model is None and name in MODEL_ROWS:
             cells.append("not run")
         elif with_model:
@@ -475,7 +482,8 @@ def document(arguments, command, specs, project_specs, corners, extracted, schem
                     else describe(Path(arguments.model) / "CORNER" / "command.log", True))
     views = (("schematic", schematic, statuses["schematic"]), ("extracted", extracted, statuses["extracted"]))
     missed, absent = misses([spec for spec in specs if not spec.get("stretch")], views)
-    stretch_missed, _ = misses([spec for spec in specs if spec.get("stretch")], views)
+    stretch_missed, stretch_absent = misses([spec for spec in specs if spec.get("stretch")], views)
+    absent += stretch_absent
 
     parts = [f"""# gyro_readout datasheet
 
@@ -541,7 +549,7 @@ folded from the carrier's odd harmonics, their half sum at 20 kHz (the inverting
 commutator passes unchopped), and the commutator and low-pass noise at baseband, referred to ΔC. \
 Whether a row is met is the status that signoff gives it in each run's table.md.
 
-{results_table(specs, extracted, schematic, model)}
+{results_table(specs, extracted, schematic, model, statuses=statuses)}
 """]
 
     # met or not is signoff's word, the status column of each run's table.md
@@ -558,7 +566,8 @@ Whether a row is met is the status that signoff gives it in each run's table.md.
 samples, the bias state at the end of its start-up runs, the commutator's break-before-make gap, the saturation \
 margin of every OTA device in the signal path, and the power-down current, wake-up and return.
 
-{results_table(project_specs, extracted, schematic, None, "Project's limit", with_model=False)}
+{results_table(project_specs, extracted, schematic, None, "Project's limit", with_model=False,
+              statuses=statuses)}
 
 ## Rate figures from the model
 """)

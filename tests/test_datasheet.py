@@ -141,6 +141,22 @@ def test_row_without_status_fails():
         datasheet.misses([spec], [("extracted", {"noise": [Figure("tt", 0.05, "")]}, {})])
 
 
+@pytest.mark.parametrize("stopped", ["schematic", "extracted"])
+def test_a_stopped_run_reads_not_measured_and_an_absent_one_not_run(stopped):
+    """An empty cell gives signoff's "not measured" for the view whose run stopped, and "not run" without a status."""
+    spec = {"name": "stretch", "about": "Stretch", "min": 5.0, "unit": "mV/fF"}
+    figures = {"stretch": [Figure("tt", 6.0, "")]}
+    views = {"schematic": {}, "extracted": figures} if stopped == "schematic" else {"schematic": figures, "extracted": {}}
+    statuses = {stopped: {"Stretch": "not measured (stretch)"}}
+    row = datasheet.results_table([spec], views["extracted"], views["schematic"], None, with_model=False,
+                                  statuses=statuses).splitlines()[-1]
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    assert cells[2:] == (["not measured", "6.000 (tt)"] if stopped == "schematic" else ["6.000 (tt)", "not measured"])
+    row = datasheet.results_table([spec], views["extracted"], views["schematic"], None,
+                                  with_model=False).splitlines()[-1]
+    assert "not run" in row and "not measured" not in row
+
+
 # model logs
 
 def test_model_case_reads_every_name():

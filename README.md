@@ -63,38 +63,51 @@ Magic writes every finger as a device of its own, which makes the channel benche
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every row in both views with its least, typical and greatest figure and the corner of each, and the curves. The table below holds the worst figure over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs). The extracted column is one `make signoff` of 2026-12-23 after the noise redesign, in which both signoff/charge_amp.toml and signoff/gyro_readout.toml ended SIGNOFF PASS. In that run the charge amplifier is its extracted layout with merged fingers and the other four blocks are their schematics. The schematic column is `make schematic` of the same day, every block as its schematic.
+The datasheet (doc/datasheet.md) gives every row in both views with its least, typical and greatest figure and the corner of each, and the curves. The table below holds the worst figure over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs), with en high. The extracted column is the `make test` of .ci/run on a clean clone of 2026-12-24, with the power-down switches in every block, in which both signoff/charge_amp.toml and signoff/gyro_readout.toml ended SIGNOFF PASS. In that run the charge amplifier is its extracted layout with merged fingers and the other four blocks are their schematics. The schematic column is `make schematic` of the same day, every block as its schematic. The column before is the extracted run of 2026-12-23 without the power-down.
 
-| Row | Specification's limit | Extracted core | Schematic | Where |
+| Row | Specification's limit | Extracted core | Schematic | Extracted, before | Where |
+|---|---|---|---|---|---|
+| Sensitivity, 2 pF parasitic | 5.096 to 7.644 mV/fF | 5.591 (6.588 greatest) | 5.595 (6.588) | 5.601 (6.528) | ss_cold (ff_hot) |
+| Nonlinearity over ±10 fF | at most 1% FS | 0.014% | 0.013% | 0.024% | ff_hot |
+| Sensitivity change, parasitic 0.5 to 2 pF | at most 2% | 1.73% | 1.77% | 1.73% | ff_hot |
+| Offset, 3 sigma of 30 mismatch samples | within ±2 fF | 0.38 fF | 0.37 fF | 0.43 fF | ss_cold |
+| Input-referred noise, 2 pF, 85 C, demodulated (.noise estimate) | at most 0.1 aF/rtHz | 0.0462 | 0.0476 | 0.0459 | tt |
+| Supply current, 1.2 V, 27 C | at most 3.3 mA | 2.88 mA | 2.88 mA | 2.88 mA | tt |
+| 20 kHz tone for ±10 fF, typical | 50.96 to 76.44 mV | 60.9 mV | 60.9 mV | 61.0 mV | tt |
+| 20 kHz tone for ±10 fF, all corners | 50.96 to 76.44 mV | 55.7 mV | 55.7 mV | 55.8 mV | ss_cold |
+| Charge-amplifier phase margin, 0.5 and 2 pF | at least 55 deg | 73.5 deg | 76.1 deg | 73.1 deg | ff_hot, 2 pF |
+| Charge-amplifier GBW | at least 120 MHz | 448 MHz | 441 MHz | 449 MHz | ss_cold, 2 pF |
+| Post-amplifier phase margin | at least 55 deg | 63.1 deg | 62.4 deg | 63.1 deg | ff_hot |
+| Post-amplifier GBW | at least 220 MHz | 356 MHz | 356 MHz | 296 MHz | ss_cold |
+| Inverting copy phase margin | at least 55 deg | 60.2 deg | 60.0 deg | 58.1 deg | ff_hot |
+| Sallen-Key buffer phase margin | at least 55 deg | 75.7 deg | 75.7 deg | 75.7 deg | ff_hot |
+| Bias start-up on a 1 us supply ramp | at most 5 us | 1.71 us | 1.71 us | 1.71 us | tt |
+| Model sensitivity against the transistors | at most 5% | 0.43% | not run | 0.43% | ss_cold |
+| Stretch: sensitivity with a 5 MHz carrier | 5.096 to 7.644 mV/fF | 5.219 mV/fF | 5.209 mV/fF, tt stopped | 5.236 mV/fF | ss_cold |
+| Stretch: noise | at most 0.05 aF/rtHz | 0.0462, met | 0.0476, met | 0.0459, met | tt |
+
+The core alone (signoff/charge_amp.toml, Magic's netlist as written, same run) has no DRC error, matches in LVS (26 devices and 8 ports, en and its two switches included) and keeps at least 74.0 deg of phase margin (ff_hot, 2 pF).
+
+In the schematic run the 5 MHz transfer at tt stopped with a timestep too small at a clock edge, so signoff gives that row no schematic figure; the figure above is its ss_cold run, and the design notes give what is known of these stops. The thinnest margins are the parasitic change at ff_hot (1.73% against 2%), since the post-amplifier's 2.5 kOhm input loads the charge amplifier, and the inverting copy's phase margin at ff_hot (60.2 deg against 55). The supply current is 4.28 mA at ff_hot, where the specification sets no limit; the supply bench as schematic gives 4.2721 mA there against 4.2754 mA before the power-down switches (−0.08%).
+
+The project's own rows, in the extracted run: every loop figure holds at mean less 3 sigma of 30 mismatch samples at every corner (worst 59.6 deg, the inverting copy at ff_hot, and 344 MHz, the post-amplifier's gain-bandwidth at ss_cold), the commutator breaks before it makes by 72.5 ps or more (ff_hot), the bias starts from its zero-current state within 0.70 us (ff_hot), its core current ends between 6.00 uA (ss_cold) and 13.9 uA, its start-up gate ends at 0.5% of the supply or less, and every OTA signal-path device keeps at least 28.3 mV of saturation margin (the post-amplifier's cascode at ff_hot; 23.7 mV at ff_hot_wcs in `make crossings`).
+
+### Power-down
+
+en low turns the channel off: the bias core is held off with its start-up injector opened by a series switch, every RC-filtered mirror gate is pulled to vdd at its filter capacitor by a 0.5u/1u PMOS, the clock chain of the commutator stops with both transmission gates open, and the low-pass input and output are clamped to vss, so that no capacitor keeps a charge while off. The power_down bench holds +10 fF, runs the carriers and clk throughout, takes en low at 30 us and high again at 50 us, and takes the currents as means of that transient over whole carrier periods (extracted run).
+
+| Mode | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Sensitivity, 2 pF parasitic | 5.096 to 7.644 mV/fF | 5.601 (6.528 greatest) | 5.605 (6.527) | ss_cold (ff_hot) |
-| Nonlinearity over ±10 fF | at most 1% FS | 0.024% | 0.023% | ff_hot |
-| Sensitivity change, parasitic 0.5 to 2 pF | at most 2% | 1.73% | 1.77% | ff_hot |
-| Offset, 3 sigma of 30 mismatch samples | within ±2 fF | 0.43 fF | 0.42 fF | ss_cold |
-| Input-referred noise, 2 pF, 85 C, demodulated (.noise estimate) | at most 0.1 aF/rtHz | 0.0459 | 0.0473 | tt |
-| Supply current, 1.2 V, 27 C | at most 3.3 mA | 2.88 mA | 2.88 mA | tt |
-| 20 kHz tone for ±10 fF, typical | 50.96 to 76.44 mV | 61.0 mV | 61.0 mV | tt |
-| 20 kHz tone for ±10 fF, all corners | 50.96 to 76.44 mV | 55.8 mV | 55.8 mV | ss_cold |
-| Charge-amplifier phase margin, 0.5 and 2 pF | at least 55 deg | 73.1 deg | 75.3 deg | ff_hot, 2 pF |
-| Charge-amplifier GBW | at least 120 MHz | 449 MHz | 442 MHz | ss_cold, 2 pF |
-| Post-amplifier phase margin | at least 55 deg | 63.1 deg | 62.3 deg | ff_hot |
-| Post-amplifier GBW | at least 220 MHz | 296 MHz | 295 MHz | ss_cold |
-| Inverting copy phase margin | at least 55 deg | 58.1 deg | 57.7 deg | ff_hot |
-| Sallen-Key buffer phase margin | at least 55 deg | 75.7 deg | 75.7 deg | ff_hot |
-| Bias start-up on a 1 us supply ramp | at most 5 us | 1.71 us | 1.71 us | tt |
-| Model sensitivity against the transistors | at most 5% | 0.43% | not run | ss_cold |
-| Stretch: sensitivity with a 5 MHz carrier | 5.096 to 7.644 mV/fF | 5.236 mV/fF | 5.227 mV/fF | ss_cold |
-| Stretch: noise | at most 0.05 aF/rtHz | 0.0459, met | 0.0473, met | tt |
+| Run (en high), supply current | 2.878 mA | 1.730 mA | 4.279 mA | |
+| Power-down (en low), supply current | 0.100 uA | 0.005 uA | 2.64 uA | at most 1 uA at tt (project row) |
+| Wake-up from en rising until out stays within 0.64 mV | 15.7 us | 24.3 us | 11.5 us | at most 50 us (project row) |
+| Output after wake-up less output before | 0.013 mV | 0.012 mV | 0.006 mV | within ±0.64 mV (project row) |
 
-The core alone (signoff/charge_amp.toml, Magic's netlist as written, same run) has no DRC error, matches in LVS (24 devices and 7 ports) and keeps at least 73.3 deg of phase margin (ff_hot, 2 pF).
+While off at tt the start-up node kick sits at 1.195 V (the injector is opened in series, so kick may stay high), both NMOS gate drives of the commutator at 48 nV and both PMOS drives at 1.2 V, and out at 0.02 mV from vss. The wake-up is the low-pass settling from vss. A planted fault, tests/faults/startup_injector_ungated.patch (the injector's series switch left out, so XMS1 runs from pcore straight to nbias), draws 28.7 uA off at tt and is caught by the power_down_current row.
 
-The thinnest margins are the parasitic change at ff_hot (1.73% against 2%), since the post-amplifier's 2.5 kOhm input now loads the charge amplifier, and the inverting copy's phase margin at ff_hot (58.1 deg against 55). The supply current is 4.28 mA at ff_hot, where the specification sets no limit.
+The Python model (model/, view: model) is built at each corner from block parameters alone, each OTA's gain from its loop bench, CI, R and the summing node from the charge-amplifier loop bench, the inverting stages' network ratios from their summing nodes, the low-pass from its own copy and the commutation instant from the gate drives, in the same run. It takes no closed-loop gain of the channel, and it predicts the transistor sensitivity within 0.43% (ss_cold), where the specification allows 5%. Its noise and offset also come from block benches: the charge amplifier's input-referred noise at the carrier's odd harmonics, the post-amplifier's and the inverting copy's at their outputs, the commutator and low-pass at 20 kHz, and each OTA's offset, the commutator's injection and the clock's coupling, carried to the output as the channel's noise estimate does. It predicts the channel noise bench's figure within 0.7% at every corner (0.04112 against 0.04086 aF/rtHz at tt, 0.03642 against 0.03617 at ss_cold, 0.04667 against 0.04642 at ff_hot, at each corner's temperature) and the channel offset bench's nominal offset within 0.007 fF (0.0245 against 0.0219 fF at tt, 0.1287 against 0.1318 at ss_cold, −0.1122 against −0.1186 at ff_hot). Driven with a 20 kHz ring motion carrying a 10 fF full-scale Coriolis modulation, it gives an SNR of 80.3 to 82.1 dB in a 100 Hz rate band over the corners, now from its own noise. With no phase correction of the drive's reference, the low-pass phase at 20 kHz (13.4 to 19.7 deg) reads 24 to 36% of the quadrature as rate. The datasheet and the design notes give the model's figures at each corner. A planted fault (tests/faults/post_amp_input_resistor_long.patch, the post-amplifier's input resistor drawn twice as long) takes the model's sensitivity out of the specification's window at every corner and is caught by a row of the project's own on it.
 
-The project's own rows, in the extracted run: every loop figure holds at mean less 3 sigma of 30 mismatch samples at every corner (worst 57.5 deg, the inverting copy at ff_hot, and 285 MHz, the post-amplifier's gain-bandwidth at ss_cold), the commutator breaks before it makes by 63 ps or more (ff_hot), the bias starts from its zero-current state within 0.70 us (ff_hot), its core current ends between 6.00 uA (ss_cold) and 13.9 uA, and its start-up gate ends at 0.5% of the supply or less.
-
-The Python model (model/, view: model) is built at each corner from block parameters alone, each OTA's gain from its loop bench, CI, R and the summing node from the charge-amplifier loop bench, the inverting stages' network ratios from their summing nodes, the low-pass from its own copy and the commutation instant from the gate drives, in the same `make signoff`. It takes no closed-loop gain of the channel, and it predicts the transistor sensitivity within 0.43% (ss_cold), where the specification allows 5%. Driven with a 20 kHz ring motion carrying a 10 fF full-scale Coriolis modulation, it gives an SNR of 80.4 to 82.2 dB in a 100 Hz rate band over the corners. With no phase correction of the drive's reference, the low-pass phase at 20 kHz (13.4 to 19.7 deg) reads 24 to 36% of the quadrature as rate. The datasheet and the design notes give the model's figures at each corner. A planted fault (tests/faults/post_amp_input_resistor_long.patch, the post-amplifier's input resistor drawn twice as long) takes the model's sensitivity out of the specification's window at every corner and is caught by a row of the project's own on it.
-
-The noise figure is the demodulated estimate in three parts: the half difference of the post-amplifier's outputs folded from the carrier's odd harmonics (0.0444 aF/rtHz of the extracted figure), their half sum at 20 kHz, which holds the inverting copy's own noise (0.0040), and the commutator and low-pass at baseband (0.0112). The noise bench also prints each device group's share, and the design notes give that table before and after the redesign with the error budget's prediction beside each. The largest parts are the charge amplifier's input pair (0.031) and the R chain (0.025, the specification's 2 MOhm at 85 C).
+The noise figure is the demodulated estimate in three parts: the half difference of the post-amplifier's outputs folded from the carrier's odd harmonics, their half sum at 20 kHz, which holds the inverting copy's own noise, and the commutator and low-pass at baseband. The noise bench also prints each device group's share, and the design notes give that table before and after the redesign with the error budget's prediction beside each. The largest parts are the charge amplifier's input pair and the R chain (the specification's 2 MOhm at 85 C).
 
 ![Channel output at typical](doc/tone_tt.png)
 
@@ -106,7 +119,7 @@ The plot is the function bench at tt from the extracted run, drawn by `make data
 
 ## Commands
 
-Run the tests (pytest of the measurement code, the datasheet generator, the netlist merge and the error budget, then the layout, its extraction and the whole sign-off of every configuration in signoff/). This takes most of CI's 30 minutes:
+Run the tests (pytest of the measurement code, the datasheet generator, the netlist merge and the error budget, then the layout, its extraction and the whole sign-off of every configuration in signoff/). This takes about 45 minutes on this machine's eight cores with nothing else running, over CI's aim of 30 minutes. Of the simulation time in a run of 2026-12-23, the offset row's 93 mismatch transients took about 7800 CPU seconds, the transfer runs 2900, the parasitic runs 930, the function runs 700, the power-down runs 590 and the model bench 580:
 
     make test
 

@@ -265,51 +265,38 @@ The changes that brought the figure down, by block: the charge amplifier's pair 
 
 ## Runs at the crossings (outside CI)
 
-`make crossings` runs the shortest benches where the specification's ranges cross: the headroom and loop benches at ss_cold and at ff_hot with 1.08 V, the demodulator's Ron at ss_cold, the supply current and the commutator's gaps at ff_hot with 1.08 V, and the same headroom, loop, Ron and gap benches at two corners of crossings/gyro_readout.toml that put transistors and passives at opposite ends (ss_cold_bcs: ss, 1.08 V, −40 C, passives bcs; ff_hot_wcs: ff, 1.32 V, 85 C, passives wcs). The figures below are from that target's commands on 2026-12-23 with the redesigned channel and the extracted core (merged fingers). The target first stopped at the supply run, which the supply_current row, held at tt alone, prints as missed elsewhere, so the Makefile no longer stops there and the commands after it were run by hand. `make dwell` is the transfer check further down.
+`make crossings` runs the shortest benches where the specification's ranges cross: the headroom and loop benches at ss_cold and at ff_hot with 1.08 V, the demodulator's Ron at ss_cold, the supply current and the commutator's gaps at ff_hot with 1.08 V, and the same headroom, loop, Ron and gap benches at two corners of crossings/gyro_readout.toml that put transistors and passives at opposite ends (ss_cold_bcs: ss, 1.08 V, −40 C, passives bcs; ff_hot_wcs: ff, 1.32 V, 85 C, passives wcs). The figures below are from that target's commands, run one by one into folders of their own on 2026-12-24 with the power-down switches, the post-amplifier's new mirror and cascode and the extracted core (merged fingers). The headroom bench at ff_hot (1.32 V) is the one of the sign-off run. `make dwell` is the transfer check further down.
 
-### Headroom of the OTA input pairs and tails
+### Headroom of every OTA signal-path device
 
-Saturation margin |Vds| − |Vdsat| in volts, with the PMOS pair's |Vgs|, at rest (headroom bench). The low-pass follower is also read with its input at vcm + 80 mV (lp at +80 mV).
+Least saturation margin |Vds| − |Vdsat| in mV of each OTA's signal-path devices (pairs, tails, mirrors, cascodes, second-stage drivers and loads), at rest, with the device that sets it (headroom bench). The low-pass follower is also read with its input at vcm + 80 mV (lp_hi).
 
-| OTA | | ss_cold | ff_hot, 1.08 V | ss_cold_bcs | ff_hot_wcs |
+| OTA | ss_cold | ff_hot | ff_hot, 1.08 V | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
-| charge amplifier | pair \|Vgs\| | 0.481 | 0.335 | 0.489 | 0.328 |
-| | pair margin | 0.353 | 0.085 | 0.335 | 0.102 |
-| | tail margin | 0.040 | 0.126 | 0.027 | 0.377 |
-| post-amplifier | pair \|Vgs\| | 0.469 | 0.347 | 0.478 | 0.342 |
-| | pair margin | 0.347 | 0.126 | 0.332 | 0.138 |
-| | tail margin | 0.055 | 0.111 | 0.041 | 0.361 |
-| inverter | pair \|Vgs\| | 0.450 | 0.327 | 0.459 | 0.322 |
-| | pair margin | 0.372 | 0.131 | 0.356 | 0.143 |
-| | tail margin | 0.073 | 0.131 | 0.059 | 0.380 |
-| low-pass follower | pair \|Vgs\| | 0.393 | 0.230 | 0.399 | 0.226 |
-| | pair margin | 0.330 | 0.148 | 0.319 | 0.156 |
-| | tail margin | 0.139 | 0.263 | 0.129 | 0.512 |
-| lp at +80 mV | pair \|Vgs\| | 0.392 | 0.230 | 0.398 | 0.226 |
-| | pair margin | 0.415 | 0.235 | 0.405 | 0.243 |
-| | tail margin | 0.058 | 0.180 | 0.047 | 0.429 |
+| charge amplifier | 40.4 (XM7, tail) | 62.5 (XM1A, pair) | 64.9 (XM4, mirror) | 26.9 (XM7) | 64.5 (XM4) |
+| post-amplifier | 31.3 (XMmirror) | 28.3 (XMcas_diode) | 25.4 (XMcas_diode) | 36.8 (XMmirror) | 23.7 (XMcas_mirror) |
+| inverting copy | 73.0 (XMtail_inv) | 80.5 (XMdrive_inv) | 103.4 (XMdrive_inv) | 59.4 (XMtail_inv) | 115.8 (XMdrive_inv) |
+| low-pass follower | 53.2 (lp_hi, XMT) | 55.3 (XM1) | 79.9 (XM1) | 42.2 (lp_hi, XMT) | 77.6 (lp_hi, XM4) |
 
-Every pair and tail stays in saturation at every point. The thinnest is now the charge amplifier's tail at ss_cold with fast passives (27 mV), since its longer tail device needs more headroom at 2.7 times the current, then the post-amplifier's tail there (41 mV). The charge amplifier's pair at ff_hot with 1.08 V keeps 85 mV, held by the mirror's Vgs.
+Every signal-path device stays in saturation at every point. The thinnest are the post-amplifier's cascodes at ff_hot_wcs (23.7 mV) and at ff_hot with 1.08 V (25.4 mV), and the charge amplifier's tail at ss_cold_bcs (26.9 mV).
 
 ### Loops at the crossings
 
-Phase margin and OTA gain-bandwidth (loop benches). The charge-amplifier lines with "Magic" are signoff/charge_amp.toml, which runs Magic's netlist as written.
+Least phase margin and gain-bandwidth over both parasitics (loop benches, nominal devices). "Magic" is signoff/charge_amp.toml, which runs Magic's netlist as written.
 
 | Bench | ss_cold | ff_hot, 1.08 V | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|
-| charge_amp_loop, 0.5 pF: PM / GBW | 81.9 deg / 467 MHz | 74.9 deg / 485 MHz | 75.5 deg / 528 MHz | 83.8 deg / 485 MHz |
-| charge_amp_loop, 2 pF: PM / GBW | 84.5 deg / 449 MHz | 71.8 deg / 470 MHz | 72.4 deg / 511 MHz | 85.2 deg / 466 MHz |
-| same, Magic, 0.5 pF: PM / GBW | 81.4 deg / 421 MHz | 72.8 deg / 437 MHz | not run | not run |
-| same, Magic, 2 pF: PM / GBW | 83.6 deg / 408 MHz | 72.3 deg / 425 MHz | not run | not run |
-| post_amp_loop: PM / GBW | 78.4 deg / 296 MHz | 63.3 deg / 359 MHz | 67.5 deg / 371 MHz | 74.2 deg / 322 MHz |
-| post_amp_loop, inverter: PM | 70.4 deg | 58.2 deg | 62.2 deg | 67.6 deg |
+| charge_amp_loop: PM / GBW | 81.6 deg / 448 MHz | 72.5 deg / 467 MHz | 73.1 deg / 509 MHz | 83.2 deg / 465 MHz |
+| same, Magic: PM | 81.1 deg | 72.0 deg | not run | not run |
+| post_amp_loop: PM / GBW | 81.8 deg / 356 MHz | 63.9 deg / 488 MHz | 70.5 deg / 458 MHz | 76.8 deg / 432 MHz |
+| post_amp_loop, inverter: PM | 70.3 deg | 59.7 deg | 62.1 deg | 68.4 deg |
 | lowpass_loop: PM | 83.4 deg | 74.2 deg | 76.2 deg | 84.2 deg |
 
-The inverting copy at ff_hot is the thinnest loop (58.1 deg at 1.32 V, 58.2 at 1.08 V, 57.5 at mean less 3 sigma of 30 samples), 2 deg less than before the commutator's wider switches. Sigma of 30 samples at ss_cold: 7 MHz on the charge amplifier's gain-bandwidth, 2.6 MHz on the inverter's and at most 0.33 deg on a phase margin.
+At ss_cold and ff_hot with 1.08 V the loops also ran 30 mismatch samples: the least mean less 3 sigma is 59.1 deg (the inverting copy at ff_hot, 1.08 V) and 344 MHz (the post-amplifier's gain-bandwidth at ss_cold). The inverting copy at ff_hot stays the thinnest loop (60.2 deg at 1.32 V in the sign-off run, 59.7 at 1.08 V).
 
 ### Supply current and the commutator
 
-The supply bench gives 2.88 mA at tt (the row's corner), 3.75 mA at ff_hot with 1.08 V and 4.28 mA at ff_hot (1.32 V, 85 C). The commutator breaks before it makes by 88 ps at ff_hot with 1.08 V, 119 ps at ss_cold_bcs and 63 ps at ff_hot_wcs (demodulator_overlap).
+The supply bench gives 2.88 mA at tt (the row's corner), 3.75 mA at ff_hot with 1.08 V and 4.28 mA at ff_hot (1.32 V, 85 C, power_down bench with en high). The commutator breaks before it makes by 93 ps at ff_hot with 1.08 V, 118 ps at ss_cold_bcs and 72 ps at ff_hot_wcs (demodulator_overlap).
 
 ### Demodulator on-resistance
 
