@@ -119,7 +119,7 @@ The plot is the function bench at tt from the extracted run, drawn by `make data
 
 ## Commands
 
-Run the tests (pytest of the measurement code, the datasheet generator, the netlist merge and the error budget, then the layout, its extraction and the whole sign-off of every configuration in signoff/). This takes about 45 minutes on this machine's eight cores with nothing else running, over CI's aim of 30 minutes. Of the simulation time in a run of 2026-12-23, the offset row's 93 mismatch transients took about 7800 CPU seconds, the transfer runs 2900, the parasitic runs 930, the function runs 700, the power-down runs 590 and the model bench 580:
+Run the tests (pytest of the measurement code, the datasheet generator, the netlist merge and the error budget, then the layout, its extraction and the whole sign-off of every configuration in signoff/). This took 38 minutes in .ci/run on a clean clone on this machine's eight cores (2026-12-24), over CI's aim of 30 minutes. Of the simulation time in a run of 2026-12-23, the offset row's 93 mismatch transients took about 7800 CPU seconds, the transfer runs 2900, the parasitic runs 930, the function runs 700, the power-down runs 590 and the model bench 580:
 
     make test
 
