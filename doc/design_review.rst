@@ -380,7 +380,8 @@ worked with short simulations. No case moves a row of the specification.
        short (240u/0.3u). Their bias is a diode copy of the cascode on a
        triode foot (0.5u/0.6u) whose drop follows the mirror's saturation
        voltage over the corners. Every signal-path device keeps at least
-       23 mV at ff_hot_wcs (schematic, headroom at the crossings).
+       23.7 mV at ff_hot_wcs (headroom bench of make crossings, extracted
+       core, 2026-12-24).
      - saturation_margin row (headroom.worst_margin_v at least 0 V) at
        every corner; headroom at the crossings in make crossings
    * - F2

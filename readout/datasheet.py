@@ -430,9 +430,8 @@ def results_table(specs, extracted, schematic, model, limit_name="Specification'
         if spec.get("stretch") and "stretch" not in about:
             about += " (stretch)"
         about = about.replace(" (project row)", "")
-        cells = [summary(view.get(name, [])) for view in (schematic, extracted)]
-        cells = ["not measured" if not view.get(name) and text.startswith("not measured") else cell
-                 for view, text, cell in zip((schematic, extracted), status, cells)]
+        cells = ["not measured" if not view.get(name) and text.startswith("not measured") else summary(view.get(name, []))
+                 for view, text in zip((schematic, extracted), status)]
         if with_model and model is None and name in MODEL_ROWS:
             cells.append("not run")
         elif with_model:

@@ -88,7 +88,7 @@ The datasheet (doc/datasheet.md) gives every row in both views with its least, t
 
 The core alone (signoff/charge_amp.toml, Magic's netlist as written, same run) has no DRC error, matches in LVS (26 devices and 8 ports, en and its two switches included) and keeps at least 74.0 deg of phase margin (ff_hot, 2 pF).
 
-In the schematic run the 5 MHz transfer at tt stopped with a timestep too small at a clock edge, so signoff gives that row no schematic figure; the figure above is its ss_cold run, and the design notes give what is known of these stops. The thinnest margins are the parasitic change at ff_hot (1.73% against 2%), since the post-amplifier's 2.5 kOhm input loads the charge amplifier, and the inverting copy's phase margin at ff_hot (60.2 deg against 55). The supply current is 4.28 mA at ff_hot, where the specification sets no limit; the supply bench as schematic gives 4.2721 mA there against 4.2754 mA before the power-down switches (−0.08%).
+In the schematic run the 5 MHz transfer at tt stopped with a timestep too small at a clock edge, so signoff gives that row no schematic figure; the figure above is its ss_cold run, and the design notes give what is known of these stops. The thinnest margins are the parasitic change at ff_hot (1.73% against 2%), since the post-amplifier's 2.5 kOhm input loads the charge amplifier, and the inverting copy's phase margin at ff_hot (60.2 deg against 55). The supply current is 4.28 mA at ff_hot (extracted run, power_down bench with en high), where the specification sets no limit; the supply bench as schematic (`signoff sim signoff/gyro_readout.toml supply --corner ff_hot --schematic`, 2026-12-24 against the same command on 2026-12-23) gives 4.2721 mA there against 4.2754 mA before the power-down switches (−0.08%).
 
 The project's own rows, in the extracted run: every loop figure holds at mean less 3 sigma of 30 mismatch samples at every corner (worst 59.6 deg, the inverting copy at ff_hot, and 344 MHz, the post-amplifier's gain-bandwidth at ss_cold), the commutator breaks before it makes by 72.5 ps or more (ff_hot), the bias starts from its zero-current state within 0.70 us (ff_hot), its core current ends between 6.00 uA (ss_cold) and 13.9 uA, its start-up gate ends at 0.5% of the supply or less, and every OTA signal-path device keeps at least 28.3 mV of saturation margin (the post-amplifier's cascode at ff_hot; 23.7 mV at ff_hot_wcs in `make crossings`).
 

@@ -210,7 +210,7 @@ The first cut of the power-down measurement ended its off-current window at en's
 
 ### No cascode bias could hold the post-amplifier's mirror saturated
 
-Read device by device, the post-amplifier's mirror was already 1.4 mV into triode at tt, and at ff_hot XMmirror sat 9.6 mV and XMcas_mirror 75 mV below saturation (headroom, schematic), which the old headroom bench could not see because it read only pairs and tails. A sweep of an ideal source on the cascode gate found no working value at any of the three hot corners, because the mirror's and the cascode's saturation voltages added up to 0.56 V at ff_hot against 0.48 V on stage1, and stage1 barely moves over the corners. The mirror is now short and narrow (16u/0.3u), so that its Vgs less its saturation voltage leaves room for the cascode on the diode side, and the cascodes are wide and short (240u/0.3u, gm/Id 22 at tt). The bias became a diode copy of the cascode on a triode foot (XMcas_foot, 0.5u/0.6u) whose drop follows the mirror's saturation voltage from 0.17 V at ss_cold to 0.30 V at ff_hot. A lone diode of any size or current rose too far at ff_hot, and a longer foot lost the temperature tracking and failed at tt and ss_cold by up to 39 mV. Every signal-path device now keeps at least 23 mV (ff_hot_wcs). The smaller mirror moved its pole from about 420 MHz into the GHz, so the gain-bandwidth rose 27 to 38% at the same Cc, and the post-amplifier's share of the noise went from 0.0070 to 0.0088 aF/rtHz.
+Read device by device, the post-amplifier's mirror was already 1.4 mV into triode at tt, and at ff_hot XMmirror sat 9.6 mV and XMcas_mirror 75 mV below saturation (headroom, schematic), which the old headroom bench could not see because it read only pairs and tails. A sweep of an ideal source on the cascode gate found no working value at any of the three hot corners, because the mirror's and the cascode's saturation voltages added up to 0.56 V at ff_hot against 0.48 V on stage1, and stage1 barely moves over the corners. The mirror is now short and narrow (16u/0.3u), so that its Vgs less its saturation voltage leaves room for the cascode on the diode side, and the cascodes are wide and short (240u/0.3u, gm/Id 22 at tt). The bias became a diode copy of the cascode on a triode foot (XMcas_foot, 0.5u/0.6u) whose drop follows the mirror's saturation voltage from 0.17 V at ss_cold to 0.30 V at ff_hot. A lone diode of any size or current rose too far at ff_hot, and a longer foot lost the temperature tracking and failed at tt and ss_cold by up to 39 mV. Every signal-path device now keeps at least 23 mV (ff_hot_wcs, schematic run of the redesign; 23.7 mV with the extracted core in the crossings runs below). The smaller mirror moved its pole from about 420 MHz into the GHz, so the gain-bandwidth rose 27 to 38% at the same Cc, and the post-amplifier's share of the noise went from 0.0070 to 0.0088 aF/rtHz.
 
 ### The worst margin was lost at the second operating point
 
@@ -237,6 +237,10 @@ The first power-down commutator put en into both gate enables as a third series 
 With the power-down switches in place, `make schematic` stopped offset sample 30 at ss_cold with a timestep too small at 43.5 us, a clock edge, with the trouble at carp once more. abstol of 0.1 pA moved the stop to sample 10 at 25.0 us, so it was taken out again. The carrier nodes had no capacitance to ground of their own, and a real sensor's drive electrode sits on a bond pad, so the bench now puts 0.5 pF from each carrier node to ground: with the 50 Ohm drive a 25 ps pole, 0.03 % of a carrier period and the same on both carriers. Samples 10 and 30 ran through with it by hand, and the whole extracted run of `make signoff` passed with it (31 of 31 rows and the four faults), but `make schematic` then stopped the 5 MHz transfer at tt (schematic) at 103.1 us, at carp again.
 
 Tried on that deck and on the two samples, run by hand: itl4=40 (more Newton iterations a step) changed nothing. A 10 Ohm noiseless resistor in series with each 1 pF charge capacitor of the sensor model let all three run, but the next whole runs stopped offset sample 19 at ff_hot (schematic) and sample 25 at tt (extracted) in the same way, and on sample 25 every other change tried (no clk-to-sense coupling, no F sources, method=trap, no rshunt, a 4 ns largest step, the pad) let it run. Each stop is the same on every rerun of its deck, sits 0.3 to 0.4 ns into a 1 ns clock edge, and hits about one transient in a hundred and fifty; every change to the numerics moves it to another deck. ngspice names the first node of the matrix that fails to converge, and carp is the first node that no source holds, so the name does not locate the cause, which is still open. The bench keeps the pad capacitance, which is physical and with which the extracted sign-off run passes whole, and not the series resistor. The 5 MHz transfer at tt has no schematic figure in this state.
+
+### The datasheet called a stopped run not run
+
+When the schematic 5 MHz transfer at tt stopped, signoff gave the row no figure at all in that run, and the datasheet printed "not run" for a run that had been made, and left it out of the list of rows without a figure because that list skipped the stretch rows. An empty cell now gives signoff's own status where that run's table.md says "not measured", and the stretch rows join the list (tests/test_datasheet.py, both views).
 
 ## Noise by contributor
 
