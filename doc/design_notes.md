@@ -269,7 +269,7 @@ The changes that brought the figure down, by block: the charge amplifier's pair 
 
 ## Runs at the crossings (outside CI)
 
-`make crossings` runs the shortest benches where the specification's ranges cross: the headroom and loop benches at ss_cold and at ff_hot with 1.08 V, the demodulator's Ron at ss_cold, the supply current and the commutator's gaps at ff_hot with 1.08 V, and the same headroom, loop, Ron and gap benches at two corners of crossings/gyro_readout.toml that put transistors and passives at opposite ends (ss_cold_bcs: ss, 1.08 V, −40 C, passives bcs; ff_hot_wcs: ff, 1.32 V, 85 C, passives wcs). The figures below are from that target's commands, run one by one into folders of their own on 2026-12-24 with the power-down switches, the post-amplifier's new mirror and cascode and the extracted core (merged fingers). The headroom bench at ff_hot (1.32 V) is the one of the sign-off run. `make dwell` is the transfer check further down.
+`make crossings` runs the shortest benches where the specification's ranges cross: the headroom and loop benches at ss_cold and at ff_hot with 1.08 V, the demodulator's Ron at ss_cold, the supply current and the commutator's gaps at ff_hot with 1.08 V, and the same headroom, loop, Ron and gap benches at two corners of crossings/gyro_readout.toml that put transistors and passives at opposite ends (ss_cold_bcs: ss, 1.08 V, −40 C, passives bcs; ff_hot_wcs: ff, 1.32 V, 85 C, passives wcs). The figures below are from that target's commands, run one by one into folders of their own on 2026-12-24 with the power-down switches, the post-amplifier's new mirror and cascode and the extracted core (merged fingers). `make dwell` is the transfer check further down.
 
 ### Headroom of every OTA signal-path device
 
