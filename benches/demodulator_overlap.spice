@@ -1,6 +1,9 @@
 Demodulator gate-drive timing at both clock edges
 .param fcarrier=2meg
 Vdd vdd 0 {vdd}
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/demodulator.spice
+.include $ROOT/cells/lowpass.spice
 Vdd_demod vdd_demod 0 {vdd}
 
 * clock as the channel benches give it

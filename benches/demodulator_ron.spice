@@ -1,6 +1,7 @@
 Demodulator on-resistance against input level
 
 Vdd vdd 0 {vdd}
+.include $ROOT/cells/demodulator.spice
 Vclk clk 0 {vdd}
 Vin in 0 0.45
 Vin_inv in_inv 0 0.45

@@ -3,6 +3,11 @@ lowpass follower loop gain in the channel
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/sensor.spice
 .include $ROOT/cells/gyro_readout.spice
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/charge_amp.spice
+.include $ROOT/cells/post_amp.spice
+.include $ROOT/cells/demodulator.spice
+.include $ROOT/cells/lowpass.spice
 Vdelta delta 0 0
 
 * the channel with the follower loop opened between out and fb

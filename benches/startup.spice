@@ -3,6 +3,11 @@ gyro_readout bias start-up on a supply ramp
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 .include $ROOT/benches/sensor.spice
 .include $ROOT/cells/gyro_readout.spice
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/charge_amp.spice
+.include $ROOT/cells/post_amp.spice
+.include $ROOT/cells/demodulator.spice
+.include $ROOT/cells/lowpass.spice
 * en is tied to the ramping supply, as on a chip that runs whenever it is powered
 Xchip vdd 0 sense vcm clk out vdd gyro_readout
 Vdelta delta 0 0

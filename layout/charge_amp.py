@@ -3,127 +3,12 @@
 import os
 import sys
 
-KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-sys.path[:0] = [os.path.join(KLAYOUT, "python"), os.path.join(KLAYOUT, "python/pycell4klayout-api/source/python")]
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Drawing, span  # noqa: E402
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
-STACK = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-CUTS = {"GatPoly": "Cont", "Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
-# cut size, space, enclosure by the metals on both sides
-CUT_RULES = {"Cont": (0.16, 0.18, 0.07), "Via1": (0.19, 0.22, 0.06), "Via2": (0.19, 0.22, 0.06),
-             "Via3": (0.19, 0.22, 0.06), "Via4": (0.19, 0.22, 0.06), "TopVia1": (0.42, 0.42, 0.42)}
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25)}
-
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("charge_amp")
-pcells = {}
-
-
-def layer(name):
-    return layout.layer(*LAYERS[name])
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def place(device, x, y, flip=False, rotation=0, **params):
-    key = (device, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(device, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DTrans(rotation, flip, pya.DVector(x, y))))
-    return pcells[key]
-
-
-def cuts(cut, x1, y1, x2, y2):
-    size, space, margin = CUT_RULES[cut]
-    columns = max(1, int((x2 - x1 - 2 * margin + space) // (size + space)))
-    rows = max(1, int((y2 - y1 - 2 * margin + space) // (size + space)))
-    if columns > 3 and rows > 3:
-        space = max(space, 0.29 if cut != "Cont" else 0.2)
-        columns = max(1, int((x2 - x1 - 2 * margin + space) // (size + space)))
-        rows = max(1, int((y2 - y1 - 2 * margin + space) // (size + space)))
-    left = (x1 + x2 - columns * size - (columns - 1) * space) / 2
-    bottom = (y1 + y2 - rows * size - (rows - 1) * space) / 2
-    for i in range(columns):
-        for j in range(rows):
-            x, y = left + i * (size + space), bottom + j * (size + space)
-            rect(cut, x, y, x + size, y + size)
-
-
-def via(x1, y1, x2, y2, lower, upper):
-    """Metal on every level from lower to upper over the box, and the cuts between."""
-    levels = STACK[STACK.index(lower):STACK.index(upper) + 1]
-    for level in levels:
-        if level != "GatPoly":
-            rect(level, x1, y1, x2, y2)
-    for level in levels[:-1]:
-        cuts(CUTS[level], x1, y1, x2, y2)
-
-
-def label(net, metal, x, y):
-    top.shapes(layout.layer(*TEXT[metal])).insert(pya.DText(net, pya.DTrans(pya.DVector(x, y))))
-
-
-def mos(device, x, y, w, l, ng, flip=False, tie=""):
-    """A MOS PCell at the lower left corner of its diffusion, with a drain bar below it and a
-    source bar and gate bar above it (mirrored if flip). tie="source" puts every column on the
-    source bar, as for a MOS capacitor, and tie="all" the gate too, as for a dummy."""
-    finger = w / ng
-    pitch = l + 0.38  # column pitch of the kit's PCell
-    if flip:
-        y += finger
-    place(device, x, y, flip, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
-    transform = pya.DTrans(0, flip, pya.DVector(x, y))
-
-    def put(name, x1, y1, x2, y2):
-        box = pya.DBox(x1, y1, x2, y2).transformed(transform)
-        top.shapes(layer(name)).insert(box)
-        return box
-
-    columns = [0.15 + i * pitch for i in range(ng + 1)]
-    gates = [0.34 + i * pitch for i in range(ng)]
-    left, right = columns[0] - 0.08, columns[-1] + 0.08
-    bars = {}
-
-    # source and drain columns out to their bars
-    for i, cx in enumerate(columns):
-        if i % 2 == 0 or tie:
-            put("Metal1", cx - 0.08, finger, cx + 0.08, finger + 0.85)
-        else:
-            put("Metal1", cx - 0.08, -0.85, cx + 0.08, 0)
-    bars["source"] = put("Metal1", left, finger + 0.25, right, finger + 0.85)
-    if not tie:
-        bars["drain"] = put("Metal1", left, -0.85, right, -0.25)
-
-    # gate fingers up to a poly bar with contacts
-    for gx in gates:
-        put("GatPoly", gx, finger, gx + l, finger + 1.55)
-    poly = put("GatPoly", gates[0], finger + 1.15, gates[-1] + l, finger + 1.55)
-    cuts("Cont", poly.left, poly.bottom, poly.right, poly.top)
-    bars["gate"] = put("Metal1", gates[0], finger + 1.15, gates[-1] + l, finger + 1.75)
-    if tie == "all":
-        put("Metal1", left, finger + 0.85, gates[0] + 0.3, finger + 1.15)
-    return bars
-
-
-def resistor(device, x, y, w, l, rotation=0):
-    """A straight poly resistor; returns its contact heads, bottom then top, or left then right
-    when it is turned (rotation 1 turns it by 90 degrees about its origin)."""
-    cell = place(device, x, y, rotation=rotation, w=f"{w:g}u", l=f"{l:g}u", b="0")
-    transform = pya.DTrans(rotation, False, pya.DVector(x, y))
-    heads = [shape.dbbox().transformed(transform) for shape in cell.shapes(layer("Metal1")).each()]
-    heads.sort(key=lambda box: (box.left, box.bottom) if rotation else (box.bottom, box.left))
-    return heads[0], heads[-1]
+cell = Drawing("charge_amp")
+rect, fill, place, cuts, via, label = cell.rect, cell.fill, cell.place, cell.cuts, cell.via, cell.label
+mos, resistor = cell.mos, cell.resistor
 
 
 # ---------------------------------------------------------------- devices
@@ -189,15 +74,6 @@ rect("NWell", 0.5, 0.5, PAIR_END + 1.5, 13.2)
 rect("NWell", 0.5, 32.0, WELL_RIGHT, 102.1)
 
 # ---------------------------------------------------------------- wiring
-
-
-def span(devices, bar):
-    boxes = [device[bar] for device in devices]
-    return pya.DBox(min(b.left for b in boxes), boxes[0].bottom, max(b.right for b in boxes), boxes[0].top)
-
-
-def fill(box, metal="Metal1"):
-    rect(metal, box.left, box.bottom, box.right, box.top)
 
 
 # tail: pair sources and the pair's well tap, XM7 drains
@@ -367,5 +243,4 @@ rect("Metal2", r7.left + 1.1, gate.bottom, SENSE_RIGHT, 11.64)
 via(r7.left + 1.1, 10.0, r7.left + 2.74, 11.64, "Metal2", "TopMetal1")
 rect("TopMetal1", r7.left + 1.1, 10.0, CI_X + 1.0, 11.64)
 
-os.makedirs("build/gds", exist_ok=True)
-layout.write("build/gds/charge_amp.gds")
+cell.write()
