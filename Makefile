@@ -3,6 +3,7 @@ CONFIG := signoff/gyro_readout.toml
 SIM := signoff sim $(CONFIG)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCKS := bias charge_amp post_amp demodulator lowpass
 CROSS := signoff sim crossings/gyro_readout.toml
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
@@ -19,9 +20,9 @@ help:
 	@echo "make budget       the error budget's predictions"
 	@echo "make device_noise the kit's single-device noise that the budget takes"
 	@echo "make model        the model bench alone at every corner and its rate spectrum, into build/"
-	@echo "make layout       the drawn charge amplifier, into build/gds"
-	@echo "make pex          its extraction with merged fingers, into build/pex"
-	@echo "make layout-plot  the picture of the drawn core, doc/charge_amp_layout.png"
+	@echo "make layout       every block drawn, into build/gds (BLOCKS=name for some)"
+	@echo "make pex          their extractions with merged fingers, into build/pex"
+	@echo "make layout-plot  a picture of each drawn block, doc/BLOCK_layout.png"
 	@echo "make crossings    the shortest benches at the crossings of the ranges (outside CI)"
 	@echo "make dwell        the transfer staircase at twice its dwell (outside CI)"
 	@echo "make slow_ramp    the start-up bench on a 1 ms supply ramp (outside CI)"
@@ -79,18 +80,19 @@ dwell: pex
 	$(SIM) transfer --corner tt
 	$(SIM) transfer --corner tt --at dwell=50u --out build/dwell
 
-# the drawn charge-amplifier core, and its picture
+# every block drawn, its extraction with merged fingers for the channel, and the pictures
 layout:
-	$(KLAYOUT_PYTHON) layout/charge_amp.py
+	for block in $(BLOCKS); do $(KLAYOUT_PYTHON) layout/$$block.py || exit 1; done
 
-# the extracted core for the channel benches, with its fingers merged
 pex: layout
-	signoff extract signoff/charge_amp.toml charge_amp
 	mkdir -p build/pex
-	$(PYTHON) layout/merge_fingers.py build/extracted/charge_amp.spice cells/charge_amp.spice build/pex/charge_amp.spice
+	for block in $(BLOCKS); do \
+	  signoff extract signoff/$$block.toml $$block || exit 1; \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$block.spice cells/$$block.spice build/pex/$$block.spice || exit 1; done
 
 layout-plot: layout
-	klayout -zz -r layout/render.py -rd gds=build/gds/charge_amp.gds -rd png=doc/charge_amp_layout.png
+	for block in $(BLOCKS); do \
+	  klayout -zz -r layout/render.py -rd gds=build/gds/$$block.gds -rd png=doc/$${block}_layout.png || exit 1; done
 
 # the start-up bench on a 1 ms supply ramp, outside CI
 slow_ramp: pex

@@ -60,8 +60,4 @@ XMOFF_PCORE pcore en vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u
 XMOFF_PBIAS pbias en vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMOFF_NBIAS nbias en_bar vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* wire loads
-Xwire_pbias pbias vss cparasitic c=30f
-Xwire_nbias nbias vss cparasitic c=40f
-Xwire_pcore pcore vss cparasitic c=20f
 .ends bias

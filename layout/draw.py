@@ -120,11 +120,16 @@ class Drawing:
             bars["drain"] = put("Metal1", left, -0.85, right, -0.25)
 
         # gate fingers up to a poly bar with contacts
+        # A single short finger is too narrow for a contact, so its bar is widened about its centre.
         for gx in gates:
             put("GatPoly", gx, finger, gx + l, finger + 1.55)
-        poly = put("GatPoly", gates[0], finger + 1.15, gates[-1] + l, finger + 1.55)
+        gate_left, gate_right = gates[0], gates[-1] + l
+        if gate_right - gate_left < 0.36:
+            middle = (gate_left + gate_right) / 2
+            gate_left, gate_right = middle - 0.18, middle + 0.18
+        poly = put("GatPoly", gate_left, finger + 1.15, gate_right, finger + 1.55)
         self.cuts("Cont", poly.left, poly.bottom, poly.right, poly.top)
-        bars["gate"] = put("Metal1", gates[0], finger + 1.15, gates[-1] + l, finger + 1.75)
+        bars["gate"] = put("Metal1", gate_left, finger + 1.15, gate_right, finger + 1.75)
         if tie == "all":
             put("Metal1", left, finger + 0.85, gates[0] + 0.3, finger + 1.15)
         return bars
