@@ -68,10 +68,4 @@ XMP_DP_INV gate_p_inv enable_bar_inv vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p 
 XMN_INV in_inv gate_n_inv out vss sg13_lv_nmos w=28u l=1u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
 XMP_INV in_inv gate_p_inv out vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
-* wire loads
-Xwire_gate_n_in gate_n_in vss cparasitic c=10f
-Xwire_gate_p_in gate_p_in vss cparasitic c=10f
-Xwire_gate_n_inv gate_n_inv vss cparasitic c=10f
-Xwire_gate_p_inv gate_p_inv vss cparasitic c=10f
-Xwire_out out vss cparasitic c=10f
 .ends demodulator
