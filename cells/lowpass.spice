@@ -66,11 +66,4 @@ XMEN_P en_bar en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 XMCLAMP out en_bar vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * long, for its leakage into the commutator output while on
 XMCLAMP_IN in en_bar vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* wire loads
-Xwire_mid mid vss cparasitic c=20f
-Xwire_inp inp vss cparasitic c=20f
-Xwire_fb fb vss cparasitic c=20f
-Xwire_out out vss cparasitic c=20f
-Xwire_tail tail vss cparasitic c=10f
 .ends lowpass

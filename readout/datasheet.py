@@ -27,6 +27,9 @@ EXTRACTED = "build/signoff/gyro_readout/spec"
 SCHEMATIC = "build/schematic/spec"
 MODEL = "build/signoff/gyro_readout/spec/model"
 NOISE = "build/signoff/gyro_readout/spec/noise/tt_cpar_2p_temp_85"
+BLOCK_RUNS = "build/signoff"
+GDS = "build/gds"
+BLOCKS = ("bias", "charge_amp", "post_amp", "demodulator", "lowpass")
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -166,6 +169,45 @@ def read_specs():
     return limits.get("spec", []), config.get("spec", []), limits.get("corner", [])
 
 
+def read_block_specs(block, config_folder=ROOT / "signoff"):
+    """Rows of a block's own configuration, those of its included limits first."""
+    path = Path(config_folder) / f"{block}.toml"
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+        rows = []
+        if "include" in config:
+            with open(ROOT / config["include"], "rb") as handle:
+                rows += tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    return rows + config.get("spec", [])
+
+
+def channel_row(spec, channel_specs):
+    """The channel row of a block row: the same figure at the same conditions, without mismatch."""
+    for other in channel_specs:
+        if (other["figure"] == spec["figure"] and other.get("at") == spec.get("at")
+                and not other.get("samples") and not other.get("stretch")):
+            return other["name"]
+    return None
+
+
+def gds_size(path):
+    """Width and height in um of the top cell of a GDS."""
+    import klayout.db
+
+    layout = klayout.db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    if layout.top_cell() is None:
+        raise measure.MeasureError(f"{path}: no top cell")
+    box = layout.top_cell().dbbox()
+    return box.width(), box.height()
+
+
 def run_name(folder):
     text = Path(folder).as_posix()
     match = re.search(r"build/signoff/gyro_readout\.sim\.(\w+)/spec/\w+/([a-z]+_?[a-z]*)", text)
@@ -174,6 +216,9 @@ def run_name(folder):
         return f"signoff sim signoff/gyro_readout.toml {match[1]}" + (f" --corner {corner}" if corner else "")
     if "build/signoff/gyro_readout/" in text:
         return "make signoff"
+    match = re.search(r"build/signoff/(\w+)/", text)
+    if match:
+        return f"signoff run signoff/{match[1]}.toml"
     if "build/schematic/" in text:
         return "make schematic"
     return None
@@ -472,7 +517,50 @@ def corner_table(model, figures):
     return "\n".join(lines)
 
 
-def document(arguments, command, specs, project_specs, corners, extracted, schematic, model, statuses, modes):
+def layout_section(arguments, channel_specs, schematic):
+    """Size and area of each drawn block and its own rows, schematic in the channel against the block
+    alone on its extraction."""
+    sizes = ["| Block | Width | Height | Area |", "|---|---|---|---|"]
+    rows = ["| Block | Row | Limit | Schematic, in the channel | Extracted, block alone | Status |",
+            "|---|---|---|---|---|---|"]
+    total = 0.0
+    for block in arguments.blocks:
+        width, height = gds_size(Path(arguments.gds) / f"{block}.gds")
+        total += width * height
+        sizes.append(f"| {block} | {width:.1f} um | {height:.1f} um | {width * height:.0f} um² |")
+        spec_folder = Path(arguments.block_runs) / block / "spec"
+        values = read_values(spec_folder / "values.csv")
+        statuses = read_statuses(spec_folder / "table.md")
+        for spec in read_block_specs(block, arguments.configs):
+            about = spec.get("about", spec["name"])
+            if about not in statuses:
+                raise measure.MeasureError(f"{spec_folder / 'table.md'}: no row {about!r}")
+            channel = channel_row(spec, channel_specs)
+            in_channel = summary(schematic.get(channel, [])) if channel else "no channel row"
+            rows.append(f"| {block} | {about.replace(' (project row)', '')} | {limit_text(spec)} | {in_channel} | "
+                        f"{summary(values.get(spec['name'], []))} | {statuses[about]} |")
+    sizes.append(f"| all five blocks | | | {total:.0f} um² |")
+    pictures = "\n\n".join(f"![Drawn {block}]({block}_layout.png)" for block in arguments.blocks)
+    return f"""## Layout
+
+Every block is drawn by its own klayout.db script under layout/ and runs from its extraction, with its \
+fingers merged, in every channel figure above. The sizes are the bounding boxes of the GDS in \
+{describe(arguments.gds)}. The top level is not drawn, so the total is the sum of the blocks.
+
+{chr(10).join(sizes)}
+
+Each block also has a configuration of its own, in which DRC, LVS and its rows are judged on the block alone, \
+extracted, with the rest of the channel as schematics. The schematic column is the same figure in the channel's \
+schematic run, where the channel has that row. The block runs are {describe(Path(arguments.block_runs) / 'BLOCK')}.
+
+{chr(10).join(rows)}
+
+{pictures}
+"""
+
+
+def document(arguments, command, specs, project_specs, corners, extracted, schematic, model, statuses, modes,
+             layout):
     conditions, corner_rows = conditions_table(corners)
     values_name = "values.csv"
     extracted_csv = Path(arguments.extracted) / values_name
@@ -540,8 +628,8 @@ temperature where they name one.
 Each view gives the least figure over the corners, the figure at tt and the greatest, with the corner of each \
 extreme. Where a row has more than one figure at tt (two parasitics, or the two ends of mean ± 3 sigma of a \
 30-sample mismatch run), the middle entry is their range. The schematic column is the run {describe(arguments.schematic, True)} \
-(every block as its schematic). The extracted layout column is the run {describe(arguments.extracted, True)}, in which the charge \
-amplifier is its extracted layout with merged fingers and the other four blocks are their schematics. The model \
+(every block as its schematic). The extracted layout column is the run {describe(arguments.extracted, True)}, in which every \
+block is its extracted layout with merged fingers. The model \
 column is the Python model at the same corners, where it gives the row's figure. Noise is an estimate from \
 .noise, because ngspice has no periodic noise analysis: the half difference of the post-amplifier's two outputs \
 folded from the carrier's odd harmonics, their half sum at 20 kHz (the inverting copy's own noise, which the \
@@ -622,14 +710,7 @@ in-phase noise at each odd harmonic k of the carrier to baseband with a weight o
 The function testbench drives ±10 fF at 20 kHz after 25 us. The dashed line is the ideal 6.37 mV/fF without \
 the channel's phase lag, most of which is the low-pass at 20 kHz.
 
-## Layout
-
-The charge amplifier with CI and R is drawn (245.9 um by 104.2 um). The input pair is one common-centroid \
-row with dummies in its own n-well, and CI and the R chain sit at the end of the sense wire. The other four \
-blocks are schematics in every figure above.
-
-![Drawn charge amplifier](charge_amp_layout.png)
-""")
+{layout}""")
     return "\n".join(part.strip("\n") + "\n" for part in parts)
 
 
@@ -641,6 +722,10 @@ def main(argv):
     parser.add_argument("--without-model", action="store_true", help="leave the model column empty")
     parser.add_argument("--noise", default=NOISE, help="run folder of the noise bench at tt")
     parser.add_argument("--out", default="doc", help="folder for datasheet.md and its curves")
+    parser.add_argument("--block-runs", default=BLOCK_RUNS, help="folder of each block configuration's run")
+    parser.add_argument("--gds", default=GDS, help="folder of the blocks' GDS")
+    parser.add_argument("--configs", default=str(ROOT / "signoff"), help="folder of the block configurations")
+    parser.add_argument("--blocks", nargs="+", default=list(BLOCKS), help="drawn blocks")
     arguments = parser.parse_args(argv)
     command = " ".join(["python3 -m readout.datasheet", *map(shlex.quote, argv)])
 
@@ -665,8 +750,9 @@ def main(argv):
             "tone_tt.png": tone_curve(spec_folder / "function" / "tt"),
         }
         modes = modes_table(spec_folder / "power_down")
+        layout = layout_section(arguments, specs + project_specs, schematic)
         text = document(arguments, command, specs, project_specs, corners, extracted, schematic, model, statuses,
-                        modes)
+                        modes, layout)
     except measure.MeasureError as error:
         plt.close("all")
         print(f"error: {error}", file=sys.stderr)
