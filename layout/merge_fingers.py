@@ -90,22 +90,23 @@ def schematic_names(lines):
 def passive_names(lines, passives):
     """Schematic name of each extracted resistor and capacitor, by its line index.
 
-    A device on the same end nets comes first, then the first one left of
-    the same model and size, which is how the chain segments between
-    unnamed nets are matched.
+    A device on the same end nets comes first, then one that shares an end
+    net, then the first one left of the same model and size, which is how the
+    chain segments between unnamed nets are matched. A dummy, both ends on
+    one net, takes no schematic name and is called XDR and its line index.
     """
     left = list(passives)
     found = [(index, passive(line)) for index, line in enumerate(lines)]
     found = [(index, device) for index, device in found if device]
-    names = {}
-    for same_nets in (True, False):
+    names = {index: f"XDR{index}" for index, (_, _, ends, _) in found if len(ends) == 1}
+    for shared in (2, 1, 0):
         for index, (_, model, ends, size) in found:
             if index in names:
                 continue
             for candidate in left:
                 _, other_model, other_ends, other_size = candidate
                 if other_model == model and all(abs(a - b) <= 1e-3 * b for a, b in zip(size, other_size)) \
-                        and (other_ends == ends or not same_nets):
+                        and len(other_ends & ends) >= shared:
                     names[index] = candidate[0]
                     left.remove(candidate)
                     break

@@ -103,6 +103,7 @@ def test_a_missing_file_fails(tmp_path):
 
 
 CHAIN = """.subckt chain a b c vss
+X11 vss vss vss rhigh l=77.13u w=0.5u b=0
 X7 n1 b vss rhigh l=77.13u w=0.5u b=0
 X3 a n1 vss rhigh l=77.13u w=0.5u b=0
 X9 a c vss rhigh l=84u w=0.5u b=0
@@ -126,8 +127,19 @@ def test_passives_take_schematic_names(tmp_path):
     # same size and nets first, whichever way round the ends are written
     assert names[("a", "c")] == "XRfilter"
     assert names[("b", "a")] == "XCI"
-    # chain segments between unnamed nets take the names left, one each
-    assert sorted([names[("n1", "b")], names[("a", "n1")]]) == ["XR0", "XR1"]
+    # chain segments take the schematic segment that shares an end net with them
+    assert names[("n1", "b")] == "XR1"
+    assert names[("a", "n1")] == "XR0"
+    # a dummy with both ends on vss takes no schematic name
+    assert names[("vss", "vss")] == "XDR1"
+
+
+def test_chain_segments_between_unnamed_nets_take_the_names_left(tmp_path):
+    text = CHAIN.replace("X7 n1 b", "X7 n1 n2").replace("X3 a n1", "X3 n2 n1")
+    status, text = merged(tmp_path, text, CHAIN_SCHEMATIC)
+    assert status == 0
+    names = {tuple(line.split()[1:3]): line.split()[0] for line in text.splitlines() if line.startswith("X")}
+    assert sorted([names[("n1", "n2")], names[("n2", "n1")]]) == ["XR0", "XR1"]
 
 
 def test_a_passive_without_its_size_fails(tmp_path):
