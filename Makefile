@@ -13,8 +13,8 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 help:
 	@echo "make test         pytest, then the layout, its extraction and the whole sign-off (what CI runs)"
 	@echo "make pytest       the pytest cases alone"
-	@echo "make signoff      the extracted core and signoff run on every configuration in signoff/"
-	@echo "make schematic    every row with the charge amplifier as its schematic, into build/schematic"
+	@echo "make signoff      the extracted blocks and signoff run on every configuration in signoff/"
+	@echo "make schematic    every row with every block as its schematic, into build/schematic"
 	@echo "make datasheet    doc/datasheet.md and its curves from the last signoff and schematic runs"
 	@echo "make plot         the channel at tt with ring motion, into build/channel_tt.png"
 	@echo "make budget       the error budget's predictions"
@@ -99,7 +99,7 @@ slow_ramp: pex
 	$(SIM) startup --corner ss_cold --at ramp=1m --out build/slow_ramp/ss_cold
 	$(SIM) startup --corner ff_hot --at ramp=1m --out build/slow_ramp/ff_hot
 
-# every row with the charge amplifier as its schematic, beside the extracted run
+# every row with every block as its schematic, beside the extracted run
 schematic:
 	$(SIM) transfer parasitic function offset noise supply startup startup_zero power_down \
 	  charge_amp_loop post_amp_loop lowpass_loop demodulator_overlap headroom --schematic --out build/schematic

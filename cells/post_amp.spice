@@ -117,11 +117,4 @@ XRfb_1 rfb_1 sum_inv vss rppd w=1u l=9.4u
 * 0.3 pF returns part of the phase of the sum_inv pole, which the large pair brought to 55 MHz
 XClead_inv fb_inv sum_inv cap_cmim w=14u l=14u
 
-* wire loads
-Xwire_out out vss cparasitic c=20f
-Xwire_out_inv out_inv vss cparasitic c=20f
-Xwire_sum sum vss cparasitic c=10f
-Xwire_sum_inv sum_inv vss cparasitic c=10f
-Xwire_tail tail vss cparasitic c=10f
-Xwire_tail_inv tail_inv vss cparasitic c=10f
 .ends post_amp
