@@ -33,10 +33,23 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations with faults copy the project, build/ included, so they run one at a time
+# and before the rest. The channel then runs beside the other blocks, whose logs follow its own.
+SIGNOFF_FIRST := charge_amp post_amp
+SIGNOFF_BESIDE := bias demodulator lowpass
+
 signoff: pex
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@test "$(sort $(basename $(notdir $(CONFIGS))))" = "$(sort $(SIGNOFF_FIRST) gyro_readout $(SIGNOFF_BESIDE))" \
+	  || { echo "signoff/ holds a configuration that make signoff does not run" >&2; exit 1; }
+	for name in $(SIGNOFF_FIRST); do signoff run signoff/$$name.toml || exit 1; done
+	status=0; pids=""; \
+	for name in $(SIGNOFF_BESIDE); do signoff run signoff/$$name.toml > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; done; \
+	signoff run signoff/gyro_readout.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for name in $(SIGNOFF_BESIDE); do cat build/signoff-$$name.log; done; \
+	exit $$status
 
 budget:
 	$(PYTHON) budget/error_budget.py

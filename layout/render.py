@@ -25,5 +25,7 @@ while not layer.at_end():
 box = globals().get("box")
 bbox = pya.DBox(*[float(v) for v in box.split(",")]) if box else view.active_cellview().cell.dbbox().enlarged(1, 1)
 view.zoom_box(bbox)
+# a tall cell is drawn at most 900 pixels high
 width = int(globals().get("width", "1200"))
+width = min(width, int(900 * bbox.width() / bbox.height()))
 view.save_image(png, width, int(width * bbox.height() / bbox.width()))  # noqa: F821

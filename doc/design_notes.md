@@ -238,9 +238,73 @@ With the power-down switches in place, `make schematic` stopped offset sample 30
 
 Tried on that deck and on the two samples, run by hand: itl4=40 (more Newton iterations a step) changed nothing. A 10 Ohm noiseless resistor in series with each 1 pF charge capacitor of the sensor model let all three run, but the next whole runs stopped offset sample 19 at ff_hot (schematic) and sample 25 at tt (extracted) in the same way, and on sample 25 every other change tried (no clk-to-sense coupling, no F sources, method=trap, no rshunt, a 4 ns largest step, the pad) let it run. Each stop is the same on every rerun of its deck, sits 0.3 to 0.4 ns into a 1 ns clock edge, and hits about one transient in a hundred and fifty; every change to the numerics moves it to another deck. ngspice names the first node of the matrix that fails to converge, and carp is the first node that no source holds, so the name does not locate the cause, which is still open. The bench keeps the pad capacitance, which is physical and with which the extracted sign-off run passes whole, and not the series resistor. The 5 MHz transfer at tt has no schematic figure in this state.
 
+### The stops moved when the blocks were drawn
+
+With the wire loads gone from the four schematics that are now drawn, `make schematic` of 2026-12-24 stopped two other transients in the same way: the 5 MHz transfer at tt at 9.90 us and the power-down run at tt at 106.75 us, both 0.4 ns into a clock edge with the trouble reported at carp. The all-extracted `make signoff` of the same day ran every one of its transients through. The transfer deck, rerun by hand from its folder, stopped at the same 9.90043 us. trtol=1, a 0.5 ns largest step, method=trap and the deck without its clk-to-sense coupling each ran past that instant; those runs were ended there, so they show only that the stop moves. The cause is still open, and the schematic column has no figure at tt for the 5 MHz row and the three power-down rows.
+
+### The merged post-amplifier reads more phase margin
+
+The post-amplifier's phase margin at ff_hot is 65.5 deg in the channel, on the merged extraction, and 62.5 deg on its own configuration, on Magic's netlist with one device a finger (62.8 deg on the schematic, 62.4 deg with the old wire loads in a scratch run of the block bench). The charge amplifier showed the same effect at about 1 deg, where a two-device test found about 9% more gate capacitance on 80 single-finger instances than on one device with ng = 80 ("Magic's fingers made the channel ten times slower" above). Both pairs of the post-amplifier have 20 to 48 fingers a half. The post-amplifier's difference was not traced further. The channel's rows are judged on the merged netlists and the locked block rows on the unmerged ones, so the post-amplifier's locked rows hold on the more pessimistic netlist.
+
 ### The datasheet called a stopped run not run
 
 When the schematic 5 MHz transfer at tt stopped, signoff gave the row no figure at all in that run, and the datasheet printed "not run" for a run that had been made, and left it out of the list of rows without a figure because that list skipped the stretch rows. An empty cell now gives signoff's own status where that run's table.md says "not measured", and the stretch rows join the list (tests/test_datasheet.py, both views).
+
+### Neighbouring drops shorted the bias's nets
+
+The first bias layout took every terminal of its small start-up and power-down devices down to the channel tracks on Metal3, each drop beside its bar. On the 0.5u and 2u devices the gate drop and the drain or source drop of one device overlapped, and the vss drop from the middle tap landed on the pcore drop. DRC sees no fault in an overlap of one layer, so only LVS found it ("the ports vss and pbias are shorted", and the same for nbias and en). Each terminal now leaves its device at a column of its own: the gate bar is carried out to the right of the device, the outer bar to the left, and the inner bar drops where it is. A Metal3 notch of 0.07 um between two such drops on the 1.6 um XMOFF_NBIAS (M3.b) was the one DRC error of the same cut.
+
+### The bias tracks coupled en into kick
+
+The seven Metal2 tracks between the bias's start-up row and its PMOS row first ran the whole width of the channel, 107 um each on a 0.8 um pitch. Magic put 16.7 fF between en and kick and 16.7 fF between kick and pcore. Each track now runs only between its outermost drops, which leaves 12.7 fF and 12.0 fF. kick only moves at start-up and en only at power-down, so neither coupling reaches a row, but the longer tracks bought nothing.
+
+### A single short finger had no room for a gate contact
+
+The shared mos() helper ends the gate fingers in a poly bar as wide as the fingers. For one finger of L 0.13u that bar is 0.13 um wide, too narrow for a 0.16 um contact with its enclosure. It was met in the bias's switches and the low-pass's en inverter. The helper now widens a bar under 0.36 um about its centre, which leaves every earlier block's GDS unchanged (the charge amplifier's was compared shape for shape).
+
+### The post-amplifier pair's outer halves were too far from a well tie
+
+With n-well ties only at the ends and the centre of the gain stage's ABBA pair, the outer halves (19 um wide) were 20.8 um from a tie, and DRC gave two LU.a markers. A tie now sits between each outer and inner half, which makes the pair 3.2 um wider.
+
+### A MIM bottom plate left floating
+
+The first post-amplifier layout had 28 nets against the schematic's 27 in LVS: the bottom plate of Ccas, on Metal5, was tied to nothing. A via stack and a Metal5 strap now take it to the vss strap beside XMdrive.
+
+### Two overlaps seen only in the picture
+
+In the first post-amplifier cut Cc overlapped the end of the gain pair, and Clead_inv's plate overlapped the bottom heads of the gain resistor row. Neither was a DRC or LVS fault, because a MIM plate over a device is legal and nothing was joined. Cc was moved up, and Clead_inv was lowered 1.1 um so that its edge sits over the quiet vcm track.
+
+### Dummy resistors took the schematic's names
+
+The finger merge named each extracted resistor after a schematic resistor of the same size, first on the same nets and then in order. The drawn arrays' shorted dummies then took real names (in the post-amplifier's extraction XR2_0, XR2_1, XR2_8 and XRin_1 were dummies, and XR2_3 was really Rfb_0). The netlist was right, but the names were misleading. A resistor with both ends on one net is now a dummy named XDR, and a unit that shares an end net with a schematic resistor takes that name first (tests/test_merge_fingers.py).
+
+### The schematic faults no longer reached the drawn channel
+
+Three planted faults changed the bias's schematic and one the post-amplifier's. Once both blocks run from their extractions, a change to the schematic alone reaches no channel bench. Each of these faults now changes the layout script and the schematic alike, as a sizing slip of the designer would, so LVS still matches and the row that the fault aims at must catch it, and its build remakes that block's extraction (`make pex BLOCKS=bias`). The post-amplifier's input resistor is now half the unit's width rather than twice its length, because a longer R1 would have run into the gain pair above it.
+
+## Wiring on the sensitive nets
+
+These are sums of Magic's wiring capacitors on each net (layout/wiring.py on build/extracted/BLOCK.spice, `make pex` of 2026-12-24), with the largest shares. Much of it is the devices' own gate, source and drain overlap that Magic counts as wiring, so the figure is larger than what the routing adds.
+
+| Block | Net | Wiring | Largest shares |
+|---|---|---|---|
+| charge_amp | sense | 96.3 fF | tail 69.4, mirror 11.6, vss 8.2 |
+| charge_amp | fb | 7.8 fF | vss 5.7, sense 1.7 |
+| post_amp | sum | 58.4 fF | tail 41.1, mirror 8.9, vss 4.4 |
+| post_amp | sum_inv | 53.3 fF | tail_inv 35.8, mirror_inv 6.8, vss 5.2 |
+| post_amp | out | 61.3 fF | vdd 29.7, vss 14.9, bias_load 10.6 |
+| post_amp | out_inv | 36.4 fF | vdd 17.8, vss 10.2, bias_load_inv 5.7 |
+| post_amp | fb, fb_inv | 12.2 fF, 12.2 fF | vss 8.0 and 8.1 |
+| lowpass | mid | 101.2 fF | vss 48.6, fb 29.2, inp 23.2 |
+| lowpass | inp | 188.5 fF | tail 92.5, vss 45.8, mid 23.2 |
+| lowpass | fb | 309.5 fF | vss 154.6, tail 98.0, mid 29.2 |
+| lowpass | x2 | 49.3 fF | inp 15.2, tail 13.9, vss 12.7 |
+| demodulator | in, in_inv | 3.9 fF each | out 1.8, gate_n 1.0 |
+| demodulator | out | 10.5 fF | gate_n_in 1.9, gate_n_inv 1.9, in 1.8, in_inv 1.8 |
+| demodulator | gate_n_in, gate_n_inv | 10.4 fF each | vss 5.5, out 1.9 |
+| bias | pbias | 71.9 fF | nbias 42.4, vdd 13.0, vss 11.8 |
+
+The summing nodes carry most of their wiring to the common source of their own pair (sense to tail, sum to tail, sum_inv to tail_inv), where the Metal2 strap that joins the outer gates crosses the pair's source bars. That capacitance is bootstrapped by the pair, so it costs far less than the same capacitance to ground would. The post-amplifier's routing adds about 8 fF on sum and 10 fF on sum_inv beyond it, within the 10 fF that the schematic carried, and its phase margins on the extracted block lie within 0.3 deg of the schematic without wire loads at ff_hot (62.47 and 60.41 deg against 62.82 and 60.65, `signoff sim signoff/post_amp.toml post_amp_loop`). The low-pass's mid and inp each see about 48 fF to vss against 20 fF in the schematic's wire loads, 0.2 to 0.4% of C1 and C2, which moves its phase at 20 kHz by 0.07 deg (−16.43 against −16.36 deg at tt in a scratch deck of the bias and the low-pass). fb's 155 fF to vss is mostly the Metal5 bottom plates of C1, which the follower drives. Nothing switching couples into mid or inp (0.01 fF from out, none from en or en_bar). In the demodulator, clk and en have no extracted capacitor to in, in_inv or out, and the two sides come out within a few aF of each other.
 
 ## Noise by contributor
 
