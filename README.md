@@ -82,7 +82,7 @@ Magic writes every finger as a device of its own, which makes the channel benche
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every row in both views with its least, typical and greatest figure and the corner of each, the curves, and each block's size and own rows. The table below holds the worst figure over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs), with en high. The all-extracted column is `make signoff` of 2026-12-24 on this design, in which every block of the channel is its extracted layout with merged fingers and signoff/gyro_readout.toml met all 31 rows. The schematic column is `make schematic` of the same day, every block as its schematic, which no longer carries the wire loads that the drawn blocks replaced. The column before is the clean-clone CI run of 2026-12-24 with the charge amplifier alone drawn.
+The datasheet (doc/datasheet.md) gives every row in both views with its least, typical and greatest figure and the corner of each, the curves, and each block's size and own rows. The table below holds the worst figure over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C, passives wcs) and ff_hot (1.32 V, 85 C, passives bcs), with en high. The all-extracted column is `make signoff` of 2026-12-24 on this design, in which every block of the channel is its extracted layout with merged fingers and signoff/gyro_readout.toml met all 31 rows. The clean-clone CI run of commit 3a8164f the same day gave the same values.csv and ended SIGNOFF PASS in all six configurations. The schematic column is `make schematic` of the same day, every block as its schematic, which no longer carries the wire loads that the drawn blocks replaced. The column before is the clean-clone CI run of 2026-12-24 with the charge amplifier alone drawn.
 
 | Row | Specification's limit | All extracted | Schematic | Core extracted, before | Where |
 |---|---|---|---|---|---|
@@ -138,7 +138,7 @@ The plot is the function bench at tt from the extracted run, drawn by `make data
 
 ## Commands
 
-Run the tests (pytest of the measurement code, the datasheet generator, the netlist merge, the wiring reader and the error budget, then the five layouts, their extractions and the whole sign-off of every configuration in signoff/). The two block configurations with planted faults run first, one at a time, because a fault copies the project with its build folder, and the channel then runs beside the other three blocks. This took 38 minutes in .ci/run on a clean clone on this machine's eight cores (2026-12-24), over CI's aim of 30 minutes. Of the simulation time in a run of 2026-12-23, the offset row's 93 mismatch transients took about 7800 CPU seconds, the transfer runs 2900, the parasitic runs 930, the function runs 700, the power-down runs 590 and the model bench 580:
+Run the tests (pytest of the measurement code, the datasheet generator, the netlist merge, the wiring reader and the error budget, then the five layouts, their extractions and the whole sign-off of every configuration in signoff/). The two block configurations with planted faults run first, one at a time, because a fault copies the project with its build folder, and the channel then runs beside the other three blocks. This took 44 minutes in .ci/run on a clean clone on this machine's eight cores (2026-12-24, all five blocks drawn; 41 minutes with the charge amplifier alone drawn), over CI's aim of 30 minutes. Of that, the channel's rows took 2156 s and its four faults 378 s, and the five block configurations and pytest most of the rest. In the channel's rows the offset row's 93 mismatch transients took about 7650 CPU seconds, the transfer runs 3010, the function runs 770, the parasitic runs 770, the power-down runs 600 and the three loop benches with their mismatch samples 1290 (the model bench is not in this count):
 
     make test
 

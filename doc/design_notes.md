@@ -282,6 +282,10 @@ The finger merge named each extracted resistor after a schematic resistor of the
 
 Three planted faults changed the bias's schematic and one the post-amplifier's. Once both blocks run from their extractions, a change to the schematic alone reaches no channel bench. Each of these faults now changes the layout script and the schematic alike, as a sizing slip of the designer would, so LVS still matches and the row that the fault aims at must catch it, and its build remakes that block's extraction (`make pex BLOCKS=bias`). The post-amplifier's input resistor is now half the unit's width rather than twice its length, because a longer R1 would have run into the gain pair above it.
 
+### CI time with every block drawn
+
+The clean-clone .ci/run of 2026-12-24 at 3a8164f took 2638 s, against 2455 s with the charge amplifier alone drawn. The channel's rows took 2156 s and its faults 378 s. Summed from the run folders, the offset row's 93 transients took about 7650 CPU seconds (7800 before), the transfer runs 3010 and the three loop benches with their mismatch samples 1290. The drawn blocks cost little in the channel benches: by hand, one offset sample at tt took 275 s with all five extracted against 226 s with the charge amplifier alone, four decks side by side on a loaded machine. Running bias, demodulator and low-pass beside the channel, rather than after it, saves their two to three minutes. Nothing was cut to meet the 30-minute aim.
+
 ## Wiring on the sensitive nets
 
 These are sums of Magic's wiring capacitors on each net (layout/wiring.py on build/extracted/BLOCK.spice, `make pex` of 2026-12-24), with the largest shares. Much of it is the devices' own gate, source and drain overlap that Magic counts as wiring, so the figure is larger than what the routing adds.
