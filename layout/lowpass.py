@@ -12,7 +12,7 @@ mos, resistor = cell.mos, cell.resistor
 
 
 def gate_pad(device):
-    """Widen the gate bar of a 0.13 um device, which is too narrow for its contact and Metal1."""
+    """A 0.6 um landing on the gate bar of a 0.13 um device, for the via stack of its en wiring."""
     bar = device["gate"]
     x = bar.center().x
     box = (x - 0.3, bar.bottom, x + 0.3, bar.top)

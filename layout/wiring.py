@@ -7,10 +7,12 @@ For each net, the sum of the wiring capacitors (the C lines) that touch it,
 in fF, then the three largest shares by the net on the other side.
 """
 
+import os
 import sys
 from collections import defaultdict
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from merge_fingers import NetlistError, number  # noqa: E402
 
 
 class WiringError(ValueError):
@@ -18,13 +20,10 @@ class WiringError(ValueError):
 
 
 def farads(text):
-    suffix = text[-1].lower()
     try:
-        if suffix in SCALE:
-            return float(text[:-1]) * SCALE[suffix]
-        return float(text)
-    except ValueError:
-        raise WiringError(f"cannot read the capacitance {text!r}") from None
+        return number(text)
+    except NetlistError as error:
+        raise WiringError(str(error)) from None
 
 
 def couplings(lines):
