@@ -64,7 +64,7 @@ Each block is drawn by a short klayout.db script of its own under layout/, from 
 | lowpass | C1 and C2 as a 3 × 3 array of 50 um units with C2 on the diagonal, R1 and R2 as eight units interleaved ABBAABBA between dummies, the follower pair ABBA in its own well | 269.6 um × 210.7 um | 56 811 um² |
 | all five | the top level is not drawn yet | | 122 727 um² |
 
-The sizes are the GDS bounding boxes and the areas signoff's figure CELL.area_um2, from the run named under Results. The wiring capacitance that Magic extracts on the sensitive nets is in the design notes (sense 96.3 fF, of which 69.4 fF to the pair's own common source; fb 7.8 fF; the post-amplifier's summing nodes 58.4 and 53.3 fF, mostly to their pairs' tails; the low-pass's mid and inp 101 and 188 fF, of which 49 and 46 fF to vss against 22.5 and 11.25 pF of filter capacitance).
+The sizes are the GDS bounding boxes and the areas signoff's figure CELL.area_um2, from the run named under Results. The wiring capacitance that Magic extracts on the sensitive nets (`make pex` of 2026-12-24, extracted view) is in the design notes (sense 96.3 fF, of which 69.4 fF to the pair's own common source; fb 7.8 fF; the post-amplifier's summing nodes 58.4 and 53.3 fF, mostly to their pairs' tails; the low-pass's mid and inp 101 and 188 fF, of which 49 and 46 fF to vss against 22.5 and 11.25 pF of filter capacitance).
 
 Two planted faults aim at the drawn matched structures. tests/faults/post_amp_feedback_unit_open.patch leaves the unit R2_3 of the post-amplifier's feedback array unconnected, which LVS in signoff/post_amp.toml catches, and tests/faults/pair_drain_via_missing.patch drops the via that joins one half of the charge amplifier's input pair to the mirror, which LVS in signoff/charge_amp.toml catches.
 

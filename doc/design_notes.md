@@ -252,11 +252,11 @@ When the schematic 5 MHz transfer at tt stopped, signoff gave the row no figure 
 
 ### Neighbouring drops shorted the bias's nets
 
-The first bias layout took every terminal of its small start-up and power-down devices down to the channel tracks on Metal3, each drop beside its bar. On the 0.5u and 2u devices the gate drop and the drain or source drop of one device overlapped, and the vss drop from the middle tap landed on the pcore drop. DRC sees no fault in an overlap of one layer, so only LVS found it ("the ports vss and pbias are shorted", and the same for nbias and en). Each terminal now leaves its device at a column of its own: the gate bar is carried out to the right of the device, the outer bar to the left, and the inner bar drops where it is. A Metal3 notch of 0.07 um between two such drops on the 1.6 um XMOFF_NBIAS (M3.b) was the one DRC error of the same cut.
+The first bias layout took every terminal of its small start-up and power-down devices down to the channel tracks on Metal3, each drop beside its bar. On the 0.5u and 2u devices the gate drop and the drain or source drop of one device overlapped, and the vss drop from the middle tap landed on the pcore drop. DRC sees no fault in an overlap of one layer, so only LVS found it (`signoff run signoff/bias.toml --only drc,lvs`, 2026-12-24: "the ports vss and pbias are shorted", and the same for nbias and en). Each terminal now leaves its device at a column of its own: the gate bar is carried out to the right of the device, the outer bar to the left, and the inner bar drops where it is. A Metal3 notch of 0.07 um between two such drops on the 1.6 um XMOFF_NBIAS (M3.b) was the one DRC error of the same cut.
 
 ### The bias tracks coupled en into kick
 
-The seven Metal2 tracks between the bias's start-up row and its PMOS row first ran the whole width of the channel, 107 um each on a 0.8 um pitch. Magic put 16.7 fF between en and kick and 16.7 fF between kick and pcore. Each track now runs only between its outermost drops, which leaves 12.7 fF and 12.0 fF. kick only moves at start-up and en only at power-down, so neither coupling reaches a row, but the longer tracks bought nothing.
+The seven Metal2 tracks between the bias's start-up row and its PMOS row first ran the whole width of the channel, 107 um each on a 0.8 um pitch. Magic put 16.7 fF between en and kick and 16.7 fF between kick and pcore (`signoff extract signoff/bias.toml bias`, 2026-12-24). Each track now runs only between its outermost drops, which leaves 12.7 fF and 12.0 fF in the same extraction. kick only moves at start-up and en only at power-down, so neither coupling reaches a row, but the longer tracks bought nothing.
 
 ### A single short finger had no room for a gate contact
 
@@ -264,11 +264,11 @@ The shared mos() helper ends the gate fingers in a poly bar as wide as the finge
 
 ### The post-amplifier pair's outer halves were too far from a well tie
 
-With n-well ties only at the ends and the centre of the gain stage's ABBA pair, the outer halves (19 um wide) were 20.8 um from a tie, and DRC gave two LU.a markers. A tie now sits between each outer and inner half, which makes the pair 3.2 um wider.
+With n-well ties only at the ends and the centre of the gain stage's ABBA pair, the outer halves (19 um wide) were 20.8 um from a tie, and DRC gave two LU.a markers (`signoff run signoff/post_amp.toml --only drc,lvs` on the first cut, 2026-12-24). A tie now sits between each outer and inner half, which makes the pair 3.2 um wider.
 
 ### A MIM bottom plate left floating
 
-The first post-amplifier layout had 28 nets against the schematic's 27 in LVS: the bottom plate of Ccas, on Metal5, was tied to nothing. A via stack and a Metal5 strap now take it to the vss strap beside XMdrive.
+The first post-amplifier layout had 28 nets against the schematic's 27 in LVS (the same command): the bottom plate of Ccas, on Metal5, was tied to nothing. A via stack and a Metal5 strap now take it to the vss strap beside XMdrive.
 
 ### Two overlaps seen only in the picture
 
