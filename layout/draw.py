@@ -4,8 +4,17 @@ via stacks with their cuts, taps and port labels, all in um.
 A script makes one Drawing for its cell, places devices and draws its own wires with
 rect and via, then calls write(). Nothing here routes or chooses a place.
 """
+import atexit
 import os
+import shutil
 import sys
+import tempfile
+
+# The kit's PCell library writes each preprocessed module to the temporary folder under a fixed
+# name and deletes it after loading, so layout scripts that start together delete each other's
+# files. Each script gets a temporary folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="pycells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path[:0] = [os.path.join(KLAYOUT, "python"), os.path.join(KLAYOUT, "python/pycell4klayout-api/source/python")]

@@ -282,6 +282,10 @@ The finger merge named each extracted resistor after a schematic resistor of the
 
 Three planted faults changed the bias's schematic and one the post-amplifier's. Once both blocks run from their extractions, a change to the schematic alone reaches no channel bench. Each of these faults now changes the layout script and the schematic alike, as a sizing slip of the designer would, so LVS still matches and the row that the fault aims at must catch it, and its build remakes that block's extraction (`make pex BLOCKS=bias`). The post-amplifier's input resistor is now half the unit's width rather than twice its length, because a longer R1 would have run into the gain pair above it.
 
+### Fault builds that started together broke each other's PCells
+
+The clean-clone .ci/run at 2ec796c failed the channel's faults check although its 31 rows passed: all four fault builds stopped in `make pex` with "No such file or directory: .../sg13g2_pycell_lib/ihp/via_stack_code.py". The file is there. The kit's PCell library preprocesses each of its modules into the temporary folder under a fixed name, loads it and deletes it, and signoff builds the faults at the same time, so one script deleted another's copy before it was loaded (the library's trace then names the original module). The run at 3a8164f had passed by chance. Eight copies of layout/bias.py started together failed three times in eight with the old helpers. layout/draw.py now gives each script a temporary folder of its own before it loads the library, and the same eight passed eight times in eight (bias, and again for the post-amplifier), with the same GDS shape for shape. The four fault builds, started together in patched copies, all passed.
+
 ### CI time with every block drawn
 
 The clean-clone .ci/run of 2026-12-24 at 3a8164f took 2638 s, against 2455 s with the charge amplifier alone drawn. The channel's rows took 2156 s and its faults 378 s. Summed from the run folders, the offset row's 93 transients took about 7650 CPU seconds (7800 before), the transfer runs 3010 and the three loop benches with their mismatch samples 1290. The drawn blocks cost little in the channel benches: by hand, one offset sample at tt took 275 s with all five extracted against 226 s with the charge amplifier alone, four decks side by side on a loaded machine. Running bias, demodulator and low-pass beside the channel, rather than after it, saves their two to three minutes. Nothing was cut to meet the 30-minute aim.
